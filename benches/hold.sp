@@ -1,0 +1,157 @@
+hold: static noise margin of the unselected cells while the column copies at read code 7
+
+* SUPPLIES
+Vvdda vdda 0 {vdd}
+Vvddp vddp 0 {vdd}
+
+* CONTROL LEVELS, through 1 kohm
+Vhigh high_s 0 {vdd}
+Rhigh high_s high 1k
+Vlow low_s 0 0
+Rlow low_s low 1k
+
+* LEVELS, read code 7 and write code 7
+Xgen high high high high high high high vr vw vddp 0 vaxs_generator
+
+* ROW DRIVERS
+* Row 0 is the source and the IOcell the destination. The idle lines share one
+* driver with sel low, which in DC gives each of them the level of its own driver.
+Xsource high high low high high vr vw axs0 vddp 0 row_driver
+Xdestination high low high high high vr vw io_axs vddp 0 row_driver
+Xidle low high low high high vr vw idle vddp 0 row_driver
+
+* COLUMN
+Xcol axs0 idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle io_axs
++ low low low low dout vdda vddp 0 sram_column
+Xload dout 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+
+* CHECKERBOARD, row 0 holding 1
+.nodeset v(xcol.xcell0.t)={vdd} v(xcol.xcell0.f)=0
+.nodeset v(xcol.xcell1.t)=0 v(xcol.xcell1.f)={vdd}
+.nodeset v(xcol.xcell2.t)={vdd} v(xcol.xcell2.f)=0
+.nodeset v(xcol.xcell3.t)=0 v(xcol.xcell3.f)={vdd}
+.nodeset v(xcol.xcell4.t)={vdd} v(xcol.xcell4.f)=0
+.nodeset v(xcol.xcell5.t)=0 v(xcol.xcell5.f)={vdd}
+.nodeset v(xcol.xcell6.t)={vdd} v(xcol.xcell6.f)=0
+.nodeset v(xcol.xcell7.t)=0 v(xcol.xcell7.f)={vdd}
+.nodeset v(xcol.xcell8.t)={vdd} v(xcol.xcell8.f)=0
+.nodeset v(xcol.xcell9.t)=0 v(xcol.xcell9.f)={vdd}
+.nodeset v(xcol.xcell10.t)={vdd} v(xcol.xcell10.f)=0
+.nodeset v(xcol.xcell11.t)=0 v(xcol.xcell11.f)={vdd}
+.nodeset v(xcol.xcell12.t)={vdd} v(xcol.xcell12.f)=0
+.nodeset v(xcol.xcell13.t)=0 v(xcol.xcell13.f)={vdd}
+.nodeset v(xcol.xcell14.t)={vdd} v(xcol.xcell14.f)=0
+.nodeset v(xcol.xcell15.t)=0 v(xcol.xcell15.f)={vdd}
+.nodeset v(xcol.xio.t)={vdd} v(xcol.xio.f)=0
+
+* RAIL HOLDS
+* Open (1 Tohm) for the copy's operating point, then closed at the rail values
+* it found, so the sweeps below see the copy's rails and cannot move them.
+Vhbltp hbltp 0 0
+Vhbltn hbltn 0 0
+Vhblfp hblfp 0 0
+Vhblfn hblfn 0 0
+Rhbltp hbltp xcol.bltp 1e12
+Rhbltn hbltn xcol.bltn 1e12
+Rhblfp hblfp xcol.blfp 1e12
+Rhblfn hblfn xcol.blfn 1e12
+
+* NODE FORCING
+* One source reaches the T or F node of every unselected cell through 1 ohm
+* once its resistors are closed. With the rails held the cells do not
+* interact, so all fifteen curves of one inverter come from one sweep.
+Vforce force 0 0
+Rft1 force xcol.xcell1.t 1e12
+Rft2 force xcol.xcell2.t 1e12
+Rft3 force xcol.xcell3.t 1e12
+Rft4 force xcol.xcell4.t 1e12
+Rft5 force xcol.xcell5.t 1e12
+Rft6 force xcol.xcell6.t 1e12
+Rft7 force xcol.xcell7.t 1e12
+Rft8 force xcol.xcell8.t 1e12
+Rft9 force xcol.xcell9.t 1e12
+Rft10 force xcol.xcell10.t 1e12
+Rft11 force xcol.xcell11.t 1e12
+Rft12 force xcol.xcell12.t 1e12
+Rft13 force xcol.xcell13.t 1e12
+Rft14 force xcol.xcell14.t 1e12
+Rft15 force xcol.xcell15.t 1e12
+Rff1 force xcol.xcell1.f 1e12
+Rff2 force xcol.xcell2.f 1e12
+Rff3 force xcol.xcell3.f 1e12
+Rff4 force xcol.xcell4.f 1e12
+Rff5 force xcol.xcell5.f 1e12
+Rff6 force xcol.xcell6.f 1e12
+Rff7 force xcol.xcell7.f 1e12
+Rff8 force xcol.xcell8.f 1e12
+Rff9 force xcol.xcell9.f 1e12
+Rff10 force xcol.xcell10.f 1e12
+Rff11 force xcol.xcell11.f 1e12
+Rff12 force xcol.xcell12.f 1e12
+Rff13 force xcol.xcell13.f 1e12
+Rff14 force xcol.xcell14.f 1e12
+Rff15 force xcol.xcell15.f 1e12
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option itl1=1000
+save vdda vr vw axs0 io_axs idle force xcol.bltp xcol.bltn xcol.blfp xcol.blfn
++ xcol.xio.t xcol.xio.f xcol.xcell0.t xcol.xcell0.f xcol.xcell1.t xcol.xcell1.f xcol.xcell2.t xcol.xcell2.f
++ xcol.xcell3.t xcol.xcell3.f xcol.xcell4.t xcol.xcell4.f xcol.xcell5.t xcol.xcell5.f xcol.xcell6.t xcol.xcell6.f
++ xcol.xcell7.t xcol.xcell7.f xcol.xcell8.t xcol.xcell8.f xcol.xcell9.t xcol.xcell9.f xcol.xcell10.t xcol.xcell10.f
++ xcol.xcell11.t xcol.xcell11.f xcol.xcell12.t xcol.xcell12.f xcol.xcell13.t xcol.xcell13.f xcol.xcell14.t xcol.xcell14.f
++ xcol.xcell15.t xcol.xcell15.f
+
+* COPY STATE
+op
+wrdata hold_state.txt vdda vr vw axs0 io_axs idle xcol.bltp xcol.bltn xcol.blfp xcol.blfn
++ xcol.xio.t xcol.xio.f xcol.xcell0.t xcol.xcell0.f xcol.xcell1.t xcol.xcell1.f xcol.xcell2.t xcol.xcell2.f
++ xcol.xcell3.t xcol.xcell3.f xcol.xcell4.t xcol.xcell4.f xcol.xcell5.t xcol.xcell5.f xcol.xcell6.t xcol.xcell6.f
++ xcol.xcell7.t xcol.xcell7.f xcol.xcell8.t xcol.xcell8.f xcol.xcell9.t xcol.xcell9.f xcol.xcell10.t xcol.xcell10.f
++ xcol.xcell11.t xcol.xcell11.f xcol.xcell12.t xcol.xcell12.f xcol.xcell13.t xcol.xcell13.f xcol.xcell14.t xcol.xcell14.f
++ xcol.xcell15.t xcol.xcell15.f
+let supply = v(vdda)
+let rail_tp = v(xcol.bltp)
+let rail_tn = v(xcol.bltn)
+let rail_fp = v(xcol.blfp)
+let rail_fn = v(xcol.blfn)
+
+* HOLD THE RAILS
+alter vhbltp dc = $&rail_tp
+alter vhbltn dc = $&rail_tn
+alter vhblfp dc = $&rail_fp
+alter vhblfn dc = $&rail_fn
+alter rhbltp = 1m
+alter rhbltn = 1m
+alter rhblfp = 1m
+alter rhblfn = 1m
+
+* F INVERTERS, T forced
+foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter rft{$row} = 1
+end
+dc vforce 0 $&supply 10m
+wrdata hold_force_t.txt force xcol.bltp xcol.bltn xcol.blfp xcol.blfn
++ xcol.xcell1.t xcol.xcell1.f xcol.xcell2.t xcol.xcell2.f xcol.xcell3.t xcol.xcell3.f xcol.xcell4.t xcol.xcell4.f
++ xcol.xcell5.t xcol.xcell5.f xcol.xcell6.t xcol.xcell6.f xcol.xcell7.t xcol.xcell7.f xcol.xcell8.t xcol.xcell8.f
++ xcol.xcell9.t xcol.xcell9.f xcol.xcell10.t xcol.xcell10.f xcol.xcell11.t xcol.xcell11.f xcol.xcell12.t xcol.xcell12.f
++ xcol.xcell13.t xcol.xcell13.f xcol.xcell14.t xcol.xcell14.f xcol.xcell15.t xcol.xcell15.f
+foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter rft{$row} = 1e12
+end
+
+* T INVERTERS, F forced
+foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter rff{$row} = 1
+end
+dc vforce 0 $&supply 10m
+wrdata hold_force_f.txt force xcol.bltp xcol.bltn xcol.blfp xcol.blfn
++ xcol.xcell1.t xcol.xcell1.f xcol.xcell2.t xcol.xcell2.f xcol.xcell3.t xcol.xcell3.f xcol.xcell4.t xcol.xcell4.f
++ xcol.xcell5.t xcol.xcell5.f xcol.xcell6.t xcol.xcell6.f xcol.xcell7.t xcol.xcell7.f xcol.xcell8.t xcol.xcell8.f
++ xcol.xcell9.t xcol.xcell9.f xcol.xcell10.t xcol.xcell10.f xcol.xcell11.t xcol.xcell11.f xcol.xcell12.t xcol.xcell12.f
++ xcol.xcell13.t xcol.xcell13.f xcol.xcell14.t xcol.xcell14.f xcol.xcell15.t xcol.xcell15.f
+rusage totiter
+.endc
+.end

@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+"""Bit errors, read access and search length from an access bench's data-out trace.
+
+Usage: macro_post.py SCHEDULE [--access PASS] [--search]
+Errors are summed for each pass of the schedule and printed under its name."""
+
+import bisect
+import csv
+import math
+import os
+import sys
+
+BITS = 16
+SAMPLE_AT = 0.9           # share of the period after the edge where dout is read
+
+
+class TraceError(Exception):
+    pass
+
+
+def load_trace(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise TraceError(f"cannot read {path}: {error}")
+    if len(rows) < 3:
+        raise TraceError(f"{path} has no data")
+    names = rows[0]
+    if names[0] != "time":
+        raise TraceError(f"{path} does not start with a time column")
+    columns = {name: [] for name in names}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(names):
+            raise TraceError(f"{path} line {number} has {len(row)} fields, not {len(names)}")
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            raise TraceError(f"{path} line {number} is not numeric")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    times = columns["time"]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise TraceError(f"{path} has a time column that does not rise")
+    return columns
+
+
+def load_schedule(path):
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if not line.startswith("#")]
+    except OSError as error:
+        raise TraceError(f"cannot read {path}: {error}")
+    reader = csv.DictReader(lines)
+    accesses, search_start = [], None
+    for row in reader:
+        try:
+            edge = float(row["edge_ns"]) * 1e-9
+            if row["kind"] == "start":
+                search_start = edge
+                continue
+            if row["kind"] not in ("read", "write"):
+                raise ValueError(row["kind"])
+            accesses.append({"edge": edge, "pass": row["pass"], "kind": row["kind"],
+                             "row": int(row["row"]), "word": int(row["word"], 16)})
+        except (KeyError, ValueError, TypeError) as error:
+            raise TraceError(f"{path}: unreadable access {row} ({error})")
+    if search_start is None or not accesses:
+        raise TraceError(f"{path} has no search start or no accesses")
+    return accesses, search_start
+
+
+def value_at(trace, name, time):
+    times, values = trace["time"], trace[name]
+    if time < times[0] or time > times[-1]:
+        raise TraceError(f"{name} is not traced at {time:.3e} s")
+    index = bisect.bisect_left(times, time)
+    if times[index] == time:
+        return values[index]
+    t0, t1 = times[index - 1], times[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (time - t0) / (t1 - t0)
+
+
+def crossing(trace, name, start, stop, level, rising):
+    """First time in (start, stop] where name crosses level in the given direction."""
+    times, values = trace["time"], trace[name]
+    index = max(bisect.bisect_left(times, start), 1)
+    while index < len(times) and times[index] <= stop:
+        before, after = values[index - 1], values[index]
+        if times[index - 1] >= start or index == 1:
+            if rising and before < level <= after or not rising and before > level >= after:
+                t0, t1 = times[index - 1], times[index]
+                return t0 + (level - before) * (t1 - t0) / (after - before)
+        index += 1
+    return None
+
+
+def traced_bits(trace):
+    return [bit for bit in range(BITS) if f"dout{bit}" in trace]
+
+
+def read_word(trace, time, vdd):
+    word = 0
+    for bit in traced_bits(trace):
+        if value_at(trace, f"dout{bit}", time) > vdd / 2:
+            word |= 1 << bit
+    return word
+
+
+def bit_errors(trace, accesses, period, vdd, passes):
+    errors = 0
+    for access in accesses:
+        if access["kind"] == "read" and access["pass"] in passes:
+            word = read_word(trace, access["edge"] + SAMPLE_AT * period, vdd)
+            mask = sum(1 << bit for bit in traced_bits(trace))
+            errors += bin((word ^ access["word"]) & mask).count("1")
+    return errors
+
+
+def worst_access(trace, accesses, period, vdd, passes):
+    """Worst clock-to-dout delay over the bits that change in each read.
+
+    A bit that should change and does not within the cycle counts as a whole period."""
+    worst, checked = 0.0, 0
+    previous = None
+    for access in accesses:
+        if access["kind"] != "read" or access["pass"] not in passes:
+            continue
+        edge = access["edge"]
+        if previous is None:
+            previous = read_word(trace, edge, vdd)
+        clock = crossing(trace, "clk", edge - period / 4, edge + period / 4, vdd / 2, True)
+        if clock is None:
+            raise TraceError(f"no rising clock edge near {edge:.3e} s")
+        for bit in traced_bits(trace):
+            old, new = previous >> bit & 1, access["word"] >> bit & 1
+            if old == new:
+                continue
+            checked += 1
+            moved = crossing(trace, f"dout{bit}", clock, edge + SAMPLE_AT * period, vdd / 2, bool(new))
+            delay = period if moved is None else moved - clock
+            worst = max(worst, delay)
+        previous = read_word(trace, edge + SAMPLE_AT * period, vdd)
+    return worst, checked
+
+
+def search_cycles(trace, search_start, period, vdd):
+    """Rising edges from the search's first edge up to the one that sees trim_done high."""
+    done = crossing(trace, "trim_done", search_start, trace["time"][-1], vdd / 2, True)
+    if done is None:
+        return None
+    return math.floor((done - search_start) / period) + 2
+
+
+def main(argv):
+    if not argv or argv[0].startswith("-"):
+        raise TraceError("usage: macro_post.py SCHEDULE [--access PASS] [--search]")
+    schedule_path, options = argv[0], argv[1:]
+    access_pass = options[options.index("--access") + 1] if "--access" in options else None
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    period = float(os.environ.get("MACRO_PERIOD_NS", "20")) * 1e-9
+    trace = load_trace(os.path.join(run_dir, "out.txt"))
+    missing = [name for name in ("clk", "trim_done") if name not in trace]
+    if missing or not traced_bits(trace):
+        raise TraceError(f"trace lacks {' '.join(missing) or 'every dout'}")
+    accesses, search_start = load_schedule(schedule_path)
+    for name in sorted({access["pass"] for access in accesses if access["kind"] == "read"}):
+        print(f"{name} = {bit_errors(trace, accesses, period, vdd, {name})}")
+    if access_pass:
+        access, checked = worst_access(trace, accesses, period, vdd, {access_pass})
+        print(f"read_access_ns = {access * 1e9:.4f}")
+        print(f"bits_timed = {checked}")
+    if "--search" in options:
+        cycles = search_cycles(trace, search_start, period, vdd)
+        if cycles is None:
+            raise TraceError("trim_done never rose")
+        print(f"trim_cycles = {cycles}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (TraceError, KeyError) as error:
+        print(f"macro_post: {error}", file=sys.stderr)
+        sys.exit(2)

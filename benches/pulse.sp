@@ -1,0 +1,30 @@
+pulse generator: read, write and the timing replica on bench levels
+.option method=gear
+Vd vdd 0 {vdd}
+Vr vr0 0 {0.68*vdd}
+Rr vr0 vr 200
+Xcr vr 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Vw vw0 0 {vdd}
+Rw vw0 vw 200
+Xcw vw 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Vck ck0 0 PULSE(0 {vdd} 5n 150p 150p 9.85n 20n)
+Rck ck0 clk 1k
+Vrs rs0 0 PWL(0 0 2n 0 2.15n {vdd})
+Rrs rs0 rst_n 1k
+Vsl sleep 0 0
+* we_q: read, read, write, read, write ...
+Vwe we0 0 PWL(0 0 45.3n 0 45.45n {vdd} 65.3n {vdd} 65.45n 0 85.3n 0 85.45n {vdd} 105.3n {vdd} 105.45n 0)
+Rwe we0 we_q 1k
+Vpre rpre 0 0
+Xpg clk rst_n sleep we_q rpre vr vw en rp wp src_row io_we rio_we q_en vdd 0 pulse_generator
+Crp rp 0 400f
+Cwp wp 0 400f
+Cqe q_en 0 40f
+Cio io_we 0 40f
+.control
+set num_threads=1
+tran 10p 130n
+wrdata pg.txt v(clk) v(rp) v(wp) v(q_en) v(io_we) v(xpg.df) v(xpg.dt) v(xpg.line_s) v(xpg.line_d) v(xpg.ok) v(xpg.go)
+meas tran rp_width TRIG v(rp) VAL=0.9 RISE=1 TD=25n TARG v(rp) VAL=0.9 FALL=1 TD=25n
+.endc
+.end

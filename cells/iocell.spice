@@ -1,0 +1,36 @@
+.subckt iocell io_axs io_we d db q_en dout bltp bltn blfp blfn vdda vddp vss
+* CORE
+XPT t f bltp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38    $ matches the array cell
+XNT t f bltn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2268 as=0.2268 pd=2.22 ps=2.22     $ matches the array cell
+XPF f t blfp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38    $ matches the array cell
+XNF f t blfn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2268 as=0.2268 pd=2.22 ps=2.22     $ matches the array cell
+XAX t io_axs f vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1134 as=0.1134 pd=1.38 ps=1.38  $ matches the array cell
+
+* LOAD
+XWF f io_we d vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54      $ overpowers the long pull-up within the load pulse
+XWT t io_we db vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54     $ twin of XWF keeps both nodes equally loaded
+
+* SENSE
+XSP fb f vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38 $ small gate load on the node
+XSN fb f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38   $ small gate load on the node
+XDP vddp t vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38 $ dummy, balances the gate load on t
+XDN vss t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38    $ dummy, balances the gate load on t
+
+* LATCH
+XEN q_enb q_en vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38 $ minimum, local enable inverter
+XEM q_enb q_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38    $ minimum, local enable inverter
+XGN fb q_en m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38       $ input gate, minimum
+XGP fb q_enb m vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38     $ input gate, minimum
+XLP mb m vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38      $ forward inverter
+XLN mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38        $ forward inverter
+XKP1 k1 mb vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38    $ keeper, clocked off while open
+XKP2 m q_en k1 vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38     $ keeper, clocked off while open
+XKN2 m q_enb k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38     $ keeper, clocked off while open
+XKN1 k2 mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38      $ keeper, clocked off while open
+
+* BUFFER
+XBP1 ob mb vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54         $ taper stage
+XBN1 ob mb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.135 as=0.135 pd=1.54 ps=1.54         $ taper stage
+XBP2 dout ob vddp vddp sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54       $ 20 fF in about 100 ps
+XBN2 dout ob vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54       $ 20 fF in about 100 ps
+.ends iocell

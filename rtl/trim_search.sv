@@ -1,0 +1,191 @@
+// Start-up search for the read-level code on the replica column.
+`timescale 1ns / 1ps
+
+module trim_search (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       sleep,
+    input  logic       replica_q,
+    output logic [2:0] code_read,
+    output logic       busy,
+    output logic       done,
+    output logic       fail,
+    output logic       trim_we,
+    output logic [3:0] trim_addr,
+    output logic       replica_din,
+    output logic       replica_preset
+);
+
+    typedef enum logic [2:0] {
+        WAIT,      // hold-off after reset or sleep
+        INIT,      // write 1 before the first code
+        WRITE0,
+        READ0,     // IOcell preset to 1
+        WRITE1,
+        READ1,     // IOcell preset to 0
+        FINISH
+    } step_t;
+
+    // The rising-edge state plans the next cycle, and the falling-edge
+    // registers present that plan to the row decoder and the generator.
+    step_t      plan;          // access of the next cycle
+    step_t      current;       // access of the running cycle
+    logic [2:0] plan_code;
+    logic [2:0] test_code;     // code whose four copies are being checked
+    logic       plan_fail;
+    logic       wake;          // first wake cycle has passed
+    logic       started;       // initial write has been made
+    logic       read0_pass;
+
+    // SIMULATION HOOK
+    // +untrimmed_cycles=N keeps the search idle for N cycles after reset,
+    // with busy low and code 0, so that a bench can first access the array
+    // untrimmed. Synthesis leaves the search starting at once.
+    logic idle;
+`ifdef SYNTHESIS
+    assign idle = 1'b0;
+`else
+    int unsigned untrimmed_cycles = 0;
+    int unsigned idle_left;
+    initial void'($value$plusargs("untrimmed_cycles=%d", untrimmed_cycles));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            idle_left <= untrimmed_cycles;
+        else if (idle_left != 0)
+            idle_left <= idle_left - 1;
+    end
+
+    assign idle = (idle_left != 0);
+`endif
+
+    logic [2:0] next_code;
+    assign next_code = (test_code == 3'd7) ? 3'd7 : test_code + 3'd1;
+
+    // RISING EDGE: RESULTS AND NEXT ACCESS
+    // replica_q is taken at the rising edge that ends a read, after the
+    // falling edge has closed any copy that timed out, so the output latch
+    // has had the whole low half-cycle to settle.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            plan       <= WAIT;
+            current    <= WAIT;
+            plan_code  <= 3'd0;
+            test_code  <= 3'd0;
+            plan_fail  <= 1'b0;
+            wake       <= 1'b0;
+            started    <= 1'b0;
+            read0_pass <= 1'b0;
+        end else begin
+            current <= plan;
+
+            if (plan == FINISH) begin
+                plan <= FINISH;
+
+            // A copy that overlapped sleep cannot be trusted, and the cycle
+            // that starts now has no copy, so the code under test is run again
+            // from its first write. The code may step down here because the
+            // levels are clamped until the wake.
+            end else if (idle) begin
+                plan <= WAIT;
+
+            end else if (sleep) begin
+                current   <= WAIT;
+                plan      <= WAIT;
+                plan_code <= test_code;
+                wake      <= 1'b0;
+
+            end else begin
+                if (current == INIT)
+                    started <= 1'b1;
+                if (current == READ0)
+                    read0_pass <= (replica_q == 1'b0);
+
+                case (plan)
+                    WAIT: begin
+                        wake <= 1'b1;
+                        if (wake && started)
+                            plan <= WRITE0;
+                        else if (wake)
+                            plan <= INIT;
+                    end
+
+                    INIT:   plan <= WRITE0;
+                    READ0:  plan <= WRITE1;
+                    WRITE1: plan <= READ1;
+
+                    // Step the code at the falling edge of the second read,
+                    // before its result is known. If the code passes, the step
+                    // is the guard step and the write that follows is spare.
+                    READ1: begin
+                        plan      <= WRITE0;
+                        plan_code <= next_code;
+                    end
+
+                    WRITE0: begin
+                        if (current != READ1) begin
+                            plan <= READ0;
+                        end else if (read0_pass && replica_q) begin
+                            plan <= FINISH;
+                        end else if (test_code == 3'd7) begin
+                            plan      <= FINISH;
+                            plan_fail <= 1'b1;
+                        end else begin
+                            plan      <= READ0;
+                            test_code <= next_code;
+                        end
+                    end
+
+                    default: plan <= FINISH;
+                endcase
+            end
+        end
+    end
+
+    // FALLING EDGE: OUTPUTS
+    // Every output but the end of the preset moves here, half a cycle away
+    // from the decoder's sampling edge. The replica IOcell is preset in the
+    // low half of the write ahead of each read, from the value on replica_din.
+    logic preset_set;          // toggles at the falling edge
+    logic preset_clear;        // follows at the rising edge
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code_read   <= 3'd0;
+            busy        <= 1'b1;  // decoder stays with the search in reset
+            done        <= 1'b0;
+            fail        <= 1'b0;
+            trim_we     <= 1'b0;
+            replica_din <= 1'b0;
+            preset_set  <= 1'b0;
+        end else begin
+            code_read <= plan_code;
+            busy      <= (plan != FINISH) && !idle;
+            done      <= (plan == FINISH);
+            fail      <= plan_fail;
+            trim_we   <= (plan == INIT) || (plan == WRITE0) || (plan == WRITE1);
+
+            case (plan)
+                INIT, WRITE1: replica_din <= 1'b1;
+                WRITE0:       replica_din <= 1'b0;
+                READ0:        replica_din <= 1'b1;
+                READ1:        replica_din <= 1'b0;
+                default:      replica_din <= replica_din;
+            endcase
+
+            if ((plan == READ0) || (plan == READ1))
+                preset_set <= ~preset_set;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            preset_clear <= 1'b0;
+        else
+            preset_clear <= preset_set;
+    end
+
+    assign replica_preset = preset_set ^ preset_clear;
+    assign trim_addr      = 4'd0;
+
+endmodule

@@ -1,0 +1,342 @@
+#!/usr/bin/env python3
+"""Type out the access-sequence benches and their schedules.
+
+benches/macro.sp          checkerboard before the search, the search, checkerboard and inverse
+benches/leakage.sp        search, checkerboard, sleep with the array current taken, read back
+benches/retention.sp      as leakage, with the array supply at vdd_retention during sleep
+benches/critical_column.sp  the far column and the replica with the periphery, both values
+Each deck has benches/NAME_schedule.csv, read by benches/macro_post.py.
+"""
+
+import csv
+
+PERIOD_NS = 20.0
+FIRST_EDGE_NS = 5.0
+EDGE_NS = 0.15
+ROWS = 16
+BITS = 16
+RELEASE_EDGE = 2          # rst_n rises in the low half before this edge
+SEARCH_CYCLES = 38        # the search's worst case is 37 cycles
+FAR_COLUMN = 15
+
+
+def edge(index):
+    return FIRST_EDGE_NS + index * PERIOD_NS
+
+
+def checkerboard(row, inverse):
+    word = 0
+    for bit in range(BITS):
+        if (row + bit + (1 if inverse else 0)) % 2:
+            word |= 1 << bit
+    return word
+
+
+class Plan:
+    """Accesses, sleep and supply steps of one bench, on clock-edge indices."""
+
+    def __init__(self):
+        self.accesses = []        # (edge, figure, kind, row, word)
+        self.cycle = RELEASE_EDGE
+        self.search_start = None
+        self.untrimmed_cycles = 0
+        self.sleep = None         # (first edge under sleep, first edge after)
+
+    def block(self, figure, kind, inverse):
+        for row in range(ROWS):
+            self.accesses.append((self.cycle, figure, kind, row, checkerboard(row, inverse)))
+            self.cycle += 1
+
+    def search(self):
+        self.search_start = self.cycle
+        self.cycle += SEARCH_CYCLES
+
+
+def macro_plan():
+    plan = Plan()
+    plan.cycle = RELEASE_EDGE + 2           # two hold-off cycles
+    plan.block("bit_errors_untrimmed", "write", False)
+    plan.block("bit_errors_untrimmed", "read", False)
+    plan.untrimmed_cycles = plan.cycle - RELEASE_EDGE
+    plan.search()
+    for inverse in (False, True):
+        plan.block("bit_errors", "write", inverse)
+        plan.block("bit_errors", "read", inverse)
+        plan.block("bit_errors", "read", inverse)
+    return plan
+
+
+def sleep_plan(figure):
+    plan = Plan()
+    plan.search()
+    plan.block(figure, "write", False)
+    plan.sleep = (plan.cycle + 1, plan.cycle + 11)
+    plan.cycle += 14                        # ten cycles asleep, two to wake
+    plan.block(figure, "read", False)
+    return plan
+
+
+def critical_plan():
+    plan = Plan()
+    plan.search()
+    for inverse in (False, True):
+        plan.block("bit_errors", "write", inverse)
+        plan.block("bit_errors", "read", inverse)
+        plan.block("bit_errors", "read", inverse)
+    return plan
+
+
+def pwl(points):
+    return " ".join(f"{time_ns:.3f}n {value}" for time_ns, value in points)
+
+
+def stepped(levels, start):
+    """PWL points for a signal taking levels[edge] from the falling edge before that edge."""
+    points, current = [(0.0, start)], start
+    for index in sorted(levels):
+        value = levels[index]
+        if value == current:
+            continue
+        change = edge(index) - PERIOD_NS / 2
+        points += [(change, current), (change + EDGE_NS, value)]
+        current = value
+    return points
+
+
+def level(high):
+    return "{vdd}" if high else "0"
+
+
+def stimulus(plan, bits):
+    we, addr, din = {}, [dict() for _ in range(4)], [dict() for _ in range(BITS)]
+    for index, _, kind, row, word in plan.accesses:
+        we[index] = level(kind == "write")
+        for bit in range(4):
+            addr[bit][index] = level(row >> bit & 1)
+        if kind == "write":
+            for bit in range(BITS):
+                din[bit][index] = level(word >> bit & 1)
+    release = edge(RELEASE_EDGE) - PERIOD_NS / 2
+    lines = [
+        "* CLOCK AND CONTROL, through 1 kohm with 150 ps edges",
+        f"Vclk clk_s 0 PULSE(0 {{vdd}} {FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n {PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
+        "Rclk clk_s clk 1k",
+        f"Vrst rst_s 0 PWL({pwl([(0.0, '0'), (release, '0'), (release + EDGE_NS, '{vdd}')])})",
+        "Rrst rst_s rst_n 1k",
+    ]
+    if plan.sleep:
+        start, stop = (edge(index) - PERIOD_NS / 2 for index in plan.sleep)
+        lines.append(f"Vsleep sleep_s 0 PWL({pwl([(0.0, '0'), (start, '0'), (start + EDGE_NS, '{vdd}'), (stop, '{vdd}'), (stop + EDGE_NS, '0')])})")
+    else:
+        lines.append("Vsleep sleep_s 0 0")
+    lines.append("Rsleep sleep_s sleep 1k")
+    lines.append(f"Vwe we_s 0 PWL({pwl(stepped(we, '0'))})")
+    lines.append("Rwe we_s we 1k")
+    for bit in range(4):
+        lines.append(f"Vaddr{bit} addr{bit}_s 0 PWL({pwl(stepped(addr[bit], '0'))})")
+        lines.append(f"Raddr{bit} addr{bit}_s addr{bit} 1k")
+    lines += ["", "* WRITE CODE, top code"]
+    lines += [f"Vcw{bit} code_write{bit} 0 {{vdd}}" for bit in range(3)]
+    lines += ["", "* DATA IN"]
+    for bit in bits:
+        lines.append(f"Vdin{bit} din{bit}_s 0 PWL({pwl(stepped(din[bit], '0'))})")
+        lines.append(f"Rdin{bit} din{bit}_s din{bit} 1k")
+    lines += ["", "* DATA OUT LOADS, 20 fF each"]
+    lines += [f"Xload{bit} dout{bit} 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16" for bit in bits]
+    return lines
+
+
+def cosim_model(plan):
+    args = '"$ROOT/build/cosim/trim_search.vvp"'
+    if plan.untrimmed_cycles:
+        args += f' "+untrimmed_cycles={plan.untrimmed_cycles}"'
+    return f".model trim_logic d_cosim simulation=\"ivlng\" sim_args=[{args}] delay=300p"
+
+
+def macro_instance():
+    dins = " ".join(f"din{bit}" for bit in range(BITS))
+    douts = " ".join(f"dout{bit}" for bit in range(BITS))
+    return [
+        "* MACRO",
+        ".include cells/portless_sram.spice",
+        "Xmacro clk rst_n sleep we addr0 addr1 addr2 addr3",
+        f"+ {dins}",
+        f"+ {douts}",
+        "+ code_write0 code_write1 code_write2 code_read0 code_read1 code_read2 trim_done trim_fail",
+        "+ vdda vddp 0 portless_sram",
+    ]
+
+
+def critical_instance():
+    """The far column, the replica and the periphery, the other columns as gate load on each line."""
+    axs = " ".join(f"axs{row}" for row in range(ROWS))
+    sels = " ".join(f"sel{row}" for row in range(ROWS))
+    lines = [
+        "* PERIPHERY",
+        ".include cells/portless_sram.spice",
+        "Xdec clk addr0 addr1 addr2 addr3 we busy trim_addr0 trim_addr1 trim_addr2 trim_addr3 trim_we",
+        f"+ {sels} we_q vddp 0 row_decoder",
+        "Xpg clk rst_n sleep we_q replica_preset vr vw en rp wp src_row io_we replica_io_we q_en vddp 0 pulse_generator",
+        "Xgen en code_read0 code_read1 code_read2 code_write0 code_write1 code_write2 vr vw vddp 0 vaxs_generator",
+    ]
+    for row in range(ROWS):
+        lines.append(f"Xrow{row} sel{row} src_row we_q rp wp vr vw axs{row} vddp 0 row_driver")
+    lines.append("Xrowio vddp we_q src_row rp wp vr vw io_axs vddp 0 row_driver")
+    lines += ["", "* COLUMNS", f"Xcol{FAR_COLUMN} {axs} io_axs io_we q_en 0 din{FAR_COLUMN} dout{FAR_COLUMN} vdda vddp 0 sram_column",
+              f"Xreplica {axs} io_axs replica_io_we q_en busy replica_din replica_q vddp vddp 0 sram_column",
+              "", "* THE OTHER FIFTEEN COLUMNS, one access gate and one line segment each"]
+    for line in [f"axs{row}" for row in range(ROWS)] + ["io_axs"]:
+        lines.append(f"Xgate_{line} 0 {line} 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=1.2 ad=0 as=0 pd=0 ps=0")
+        lines.append(f"Xwire_{line} {line} 0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7")
+    lines += ["", "* SEARCH",
+              "Atrim_in [clk rst_n sleep replica_q] [clk_d rst_n_d sleep_d replica_q_d] trim_to_logic",
+              "Atrim [clk_d rst_n_d sleep_d replica_q_d]",
+              "+ [code2_d code1_d code0_d busy_d done_d fail_d trim_we_d",
+              "+  trim_addr3_d trim_addr2_d trim_addr1_d trim_addr0_d replica_din_d replica_preset_d] trim_logic",
+              "Atrim_out [code2_d code1_d code0_d busy_d done_d fail_d trim_we_d",
+              "+  trim_addr3_d trim_addr2_d trim_addr1_d trim_addr0_d replica_din_d replica_preset_d]",
+              "+ [code_read2 code_read1 code_read0 busy trim_done trim_fail trim_we",
+              "+  trim_addr3 trim_addr2 trim_addr1 trim_addr0 replica_din replica_preset] trim_to_analog"]
+    return lines
+
+
+def control(plan, name, bits, probes):
+    douts = " ".join(f"dout{bit}" for bit in bits)
+    done_at = edge(plan.search_start + SEARCH_CYCLES - 1)
+    lines = [
+        ".control",
+        "set num_threads=1",
+        f"save clk {douts} code_read0 code_read1 code_read2 trim_done trim_fail i(Vvdda) i(Vvddp) {probes}",
+        f"tran 0.5n {edge(plan.cycle) + 2.0:.1f}n",
+        "",
+        "* SEARCH RESULT",
+        f"meas tran code0 FIND v(code_read0) AT={done_at}n",
+        f"meas tran code1 FIND v(code_read1) AT={done_at}n",
+        f"meas tran code2 FIND v(code_read2) AT={done_at}n",
+        f"meas tran fail FIND v(trim_fail) AT={done_at}n",
+        "let trim_code = (code0 > vdd / 2) + 2 * (code1 > vdd / 2) + 4 * (code2 > vdd / 2)",
+        "let trim_fail = fail > vdd / 2",
+        'echo "trim_code = $&trim_code"',
+        'echo "trim_fail = $&trim_fail"',
+    ]
+    return lines
+
+
+def finish(bits):
+    douts = " ".join(f"dout{bit}" for bit in bits)
+    return [
+        "",
+        "* DATA OUT FOR THE POST SCRIPT",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"linearize clk {douts} trim_done",
+        f"wrdata out.txt clk {douts} trim_done",
+        ".endc",
+        ".end",
+    ]
+
+
+def read_window(plan, figure, repeat):
+    """Edges of the given repeat of the 16 reads of figure."""
+    reads = [index for index, name, kind, _, _ in plan.accesses if name == figure and kind == "read"]
+    block = reads[repeat * ROWS:(repeat + 1) * ROWS]
+    return edge(block[0]), edge(block[-1] + 1)
+
+
+def macro_deck(plan):
+    bits = list(range(BITS))
+    start, stop = read_window(plan, "bit_errors", 1)
+    probe = edge([a[0] for a in plan.accesses if a[1] == "bit_errors" and a[2] == "read"][21])
+    lines = ["macro: checkerboard before the search, the search, then checkerboard and inverse"] + header()
+    lines += stimulus(plan, bits) + [""] + macro_instance() + [cosim_model(plan), ""]
+    lines += control(plan, "macro", bits, "xmacro.rp xmacro.wp")
+    lines += [
+        "",
+        "* ENERGY OVER 16 TRIMMED READS",
+        f"meas tran qa INTEG i(Vvdda) FROM={start}n TO={stop}n",
+        f"meas tran qp INTEG i(Vvddp) FROM={start}n TO={stop}n",
+        f"let read_energy_pj = -(qa + qp) * vdd / {ROWS} * 1e12",
+        f"let copy_charge_fc = -qa / {ROWS} / {BITS} * 1e15",
+        'echo "read_energy_pj = $&read_energy_pj"',
+        'echo "copy_charge_fc = $&copy_charge_fc"',
+        "",
+        "* PULSES OF ONE TRIMMED READ",
+        f"meas tran rp_s TRIG v(xmacro.rp) VAL={{vdd/2}} RISE=1 TD={probe - 1}n TARG v(xmacro.rp) VAL={{vdd/2}} FALL=1 TD={probe - 1}n",
+        f"meas tran wp_s TRIG v(xmacro.wp) VAL={{vdd/2}} RISE=1 TD={probe - 1}n TARG v(xmacro.wp) VAL={{vdd/2}} FALL=1 TD={probe - 1}n",
+        "let rp_ns = rp_s * 1e9",
+        "let wp_ns = wp_s * 1e9",
+        'echo "rp_ns = $&rp_ns"',
+        'echo "wp_ns = $&wp_ns"',
+    ]
+    return lines + finish(bits)
+
+
+def sleep_deck(plan, retention):
+    bits = list(range(BITS))
+    start, stop = (edge(index) - PERIOD_NS / 2 for index in plan.sleep)
+    title = ("retention: checkerboard kept at vdd_retention on the array supply, read at nominal"
+             if retention else "leakage: checkerboard, sleep with the array current taken, read back")
+    lines = [title] + header(vdda=None if not retention else (start + 20, stop - 20))
+    lines += stimulus(plan, bits) + [""] + macro_instance() + [cosim_model(plan), ""]
+    lines += control(plan, "sleep", bits, "")
+    if not retention:
+        lines += [
+            "",
+            "* ARRAY CURRENT, last 100 ns of sleep",
+            f"meas tran ia AVG i(Vvdda) FROM={stop - 100}n TO={stop}n",
+            "let array_leakage_na = -ia * 1e9",
+            'echo "array_leakage_na = $&array_leakage_na"',
+        ]
+    return lines + finish(bits)
+
+
+def critical_deck(plan):
+    bits = [FAR_COLUMN]
+    lines = ["critical column: the far column and the replica under mismatch, both values"] + header()
+    lines += stimulus(plan, bits) + [""] + critical_instance() + [cosim_model(plan), ""]
+    lines += control(plan, "critical", bits, "")
+    return lines + finish(bits)
+
+
+def header(vdda=None):
+    lines = [
+        "* Generated by scripts/gen_macro_bench.py; edit the script, not this file.",
+        "* XSPICE devices would cut trtol to 1, which triples the time points.",
+        ".option method=gear klu xtrtol=7",
+        "",
+        "* SUPPLIES",
+    ]
+    if vdda:
+        low, high = vdda
+        lines.append(f"Vvdda vdda 0 PWL(0 {{vdd}} {low}n {{vdd}} {low + 20}n {{vdd_retention}} {high - 20}n {{vdd_retention}} {high}n {{vdd}})")
+    else:
+        lines.append("Vvdda vdda 0 {vdd}")
+    lines += ["Vvddp vddp 0 {vdd}", ""]
+    return lines
+
+
+def schedule(plan, path):
+    with open(path, "w", newline="") as handle:
+        handle.write("# Generated by scripts/gen_macro_bench.py; edit the script, not this file.\n")
+        writer = csv.writer(handle)
+        writer.writerow(["edge_ns", "pass", "kind", "row", "word"])
+        writer.writerow([f"{edge(plan.search_start):.3f}", "search", "start", "", ""])
+        for index, figure, kind, row, word in plan.accesses:
+            writer.writerow([f"{edge(index):.3f}", figure, kind, row, f"{word:04x}"])
+
+
+def main():
+    benches = {
+        "macro": (macro_plan(), lambda plan: macro_deck(plan)),
+        "leakage": (sleep_plan("bit_errors_after_sleep"), lambda plan: sleep_deck(plan, False)),
+        "retention": (sleep_plan("bit_errors"), lambda plan: sleep_deck(plan, True)),
+        "critical_column": (critical_plan(), lambda plan: critical_deck(plan)),
+    }
+    for name, (plan, build) in benches.items():
+        with open(f"benches/{name}.sp", "w") as handle:
+            handle.write("\n".join(build(plan)) + "\n")
+        schedule(plan, f"benches/{name}_schedule.csv")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,126 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import macro_post  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.8
+PERIOD = 20e-9
+
+
+def trace(edges, douts=None, done=None, stop=80e-9):
+    """Piecewise-linear trace: clock edges at the given times, dout bits stepping at given times."""
+    times = [0.0]
+    step = 0.05e-9
+    while times[-1] < stop:
+        times.append(times[-1] + step)
+    columns = {"time": times}
+
+    def ramp(changes, start_value):
+        values = []
+        for time in times:
+            value = start_value
+            for when, level in changes:
+                if time >= when + 0.1e-9:
+                    value = level
+                elif time > when:
+                    value = value + (level - value) * (time - when) / 0.1e-9
+            values.append(value)
+        return values
+
+    clock_changes = []
+    for edge in edges:
+        clock_changes += [(edge - 0.05e-9, VDD), (edge + PERIOD / 2, 0.0)]
+    columns["clk"] = ramp(clock_changes, 0.0)
+    for bit in range(macro_post.BITS):
+        columns[f"dout{bit}"] = ramp((douts or {}).get(bit, []), 0.0)
+    columns["trim_done"] = ramp([(done, VDD)] if done else [], 0.0)
+    return columns
+
+
+def reads(words, first=25e-9):
+    return [{"edge": first + index * PERIOD, "pass": "checkerboard", "kind": "read", "row": index, "word": word}
+            for index, word in enumerate(words)]
+
+
+def test_access_known_answer():
+    # dout0 rises 3 ns after the clock edge at 25 ns
+    data = trace([25e-9], {0: [(28e-9 - 0.05e-9, VDD)]})
+    worst, checked = macro_post.worst_access(data, reads([0x0001]), PERIOD, VDD, {"checkerboard"})
+    assert checked == 1
+    assert worst == pytest.approx(3e-9, abs=0.05e-9)
+
+
+def test_access_worst_in_both_orders():
+    early_late = trace([25e-9, 45e-9], {0: [(27e-9, VDD), (49e-9, 0.0)]})
+    late_early = trace([25e-9, 45e-9], {0: [(29e-9, VDD), (47e-9, 0.0)]})
+    first, _ = macro_post.worst_access(early_late, reads([1, 0]), PERIOD, VDD, {"checkerboard"})
+    second, _ = macro_post.worst_access(late_early, reads([1, 0]), PERIOD, VDD, {"checkerboard"})
+    assert first == pytest.approx(4.05e-9, abs=0.1e-9)
+    assert second == pytest.approx(4.05e-9, abs=0.1e-9)
+
+
+def test_access_of_a_bit_that_never_moves_is_a_period():
+    data = trace([25e-9])
+    worst, checked = macro_post.worst_access(data, reads([0x0001]), PERIOD, VDD, {"checkerboard"})
+    assert (worst, checked) == (PERIOD, 1)
+
+
+def test_access_needs_the_right_direction():
+    # dout0 falls at 28 ns while the read expects it to rise from 0, which it does at 31 ns
+    data = trace([25e-9], {0: [(26e-9, 0.0), (31e-9 - 0.05e-9, VDD)]})
+    worst, _ = macro_post.worst_access(data, reads([0x0001]), PERIOD, VDD, {"checkerboard"})
+    assert worst == pytest.approx(6e-9, abs=0.05e-9)
+
+
+def test_bit_errors_counts_each_wrong_bit():
+    data = trace([25e-9, 45e-9], {0: [(28e-9, VDD)], 3: [(48e-9, VDD)]})
+    assert macro_post.bit_errors(data, reads([0x0001, 0x0000]), PERIOD, VDD, {"checkerboard"}) == 2
+    assert macro_post.bit_errors(data, reads([0x0001, 0x0008]), PERIOD, VDD, {"checkerboard"}) == 1
+    assert macro_post.bit_errors(data, reads([0x0001, 0x0000]), PERIOD, VDD, {"untrimmed"}) == 0
+
+
+def test_search_cycles_counts_from_the_first_edge():
+    # done rises in the low half of the third cycle, so the fourth edge sees it
+    data = trace([5e-9, 25e-9, 45e-9, 65e-9], done=55e-9)
+    assert macro_post.search_cycles(data, 5e-9, PERIOD, VDD) == 4
+    assert macro_post.search_cycles(trace([5e-9]), 5e-9, PERIOD, VDD) is None
+
+
+def test_schedule_reads_accesses():
+    accesses, start = macro_post.load_schedule(os.path.join(CASES, "macro_schedule_two_reads.csv"))
+    assert start == pytest.approx(5e-9)
+    assert [access["word"] for access in accesses] == [1, 0]
+
+
+@pytest.mark.parametrize("name", ["macro_trace_garbled.txt", "macro_trace_short_row.txt", "no_such_trace.txt"])
+def test_bad_trace_fails(name):
+    with pytest.raises(macro_post.TraceError):
+        macro_post.load_trace(os.path.join(CASES, name))
+
+
+def test_schedule_without_start_fails():
+    with pytest.raises(macro_post.TraceError):
+        macro_post.load_schedule(os.path.join(CASES, "macro_schedule_no_start.csv"))
+
+
+def test_untraced_time_fails():
+    with pytest.raises(macro_post.TraceError):
+        macro_post.value_at(trace([25e-9]), "dout0", 1.0)
+
+
+def test_only_traced_bits_count():
+    # a one-column trace: bit 15 alone is compared
+    data = trace([25e-9], {15: [(28e-9, VDD)]})
+    for bit in range(15):
+        del data[f"dout{bit}"]
+    assert macro_post.bit_errors(data, reads([0x8001]), PERIOD, VDD, {"checkerboard"}) == 0
+    assert macro_post.bit_errors(data, reads([0x0001]), PERIOD, VDD, {"checkerboard"}) == 1
+
+
+def test_main_needs_a_schedule():
+    with pytest.raises(macro_post.TraceError):
+        macro_post.main([])
