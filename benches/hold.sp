@@ -26,23 +26,25 @@ Xcol axs0 idle idle idle idle idle idle idle idle idle idle idle idle idle idle 
 Xload dout 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 
 * CHECKERBOARD, row 0 holding 1
-.nodeset v(xcol.xcell0.t)={vdd} v(xcol.xcell0.f)=0
-.nodeset v(xcol.xcell1.t)=0 v(xcol.xcell1.f)={vdd}
-.nodeset v(xcol.xcell2.t)={vdd} v(xcol.xcell2.f)=0
-.nodeset v(xcol.xcell3.t)=0 v(xcol.xcell3.f)={vdd}
-.nodeset v(xcol.xcell4.t)={vdd} v(xcol.xcell4.f)=0
-.nodeset v(xcol.xcell5.t)=0 v(xcol.xcell5.f)={vdd}
-.nodeset v(xcol.xcell6.t)={vdd} v(xcol.xcell6.f)=0
-.nodeset v(xcol.xcell7.t)=0 v(xcol.xcell7.f)={vdd}
-.nodeset v(xcol.xcell8.t)={vdd} v(xcol.xcell8.f)=0
-.nodeset v(xcol.xcell9.t)=0 v(xcol.xcell9.f)={vdd}
-.nodeset v(xcol.xcell10.t)={vdd} v(xcol.xcell10.f)=0
-.nodeset v(xcol.xcell11.t)=0 v(xcol.xcell11.f)={vdd}
-.nodeset v(xcol.xcell12.t)={vdd} v(xcol.xcell12.f)=0
-.nodeset v(xcol.xcell13.t)=0 v(xcol.xcell13.f)={vdd}
-.nodeset v(xcol.xcell14.t)={vdd} v(xcol.xcell14.f)=0
-.nodeset v(xcol.xcell15.t)=0 v(xcol.xcell15.f)={vdd}
-.nodeset v(xcol.xio.t)={vdd} v(xcol.xio.f)=0
+* Set with .ic, which each transient below applies at its start only. Nodesets
+* would be enforced again at every later operating point, at about four times the CPU.
+.ic v(xcol.xcell0.t)={vdd} v(xcol.xcell0.f)=0
+.ic v(xcol.xcell1.t)=0 v(xcol.xcell1.f)={vdd}
+.ic v(xcol.xcell2.t)={vdd} v(xcol.xcell2.f)=0
+.ic v(xcol.xcell3.t)=0 v(xcol.xcell3.f)={vdd}
+.ic v(xcol.xcell4.t)={vdd} v(xcol.xcell4.f)=0
+.ic v(xcol.xcell5.t)=0 v(xcol.xcell5.f)={vdd}
+.ic v(xcol.xcell6.t)={vdd} v(xcol.xcell6.f)=0
+.ic v(xcol.xcell7.t)=0 v(xcol.xcell7.f)={vdd}
+.ic v(xcol.xcell8.t)={vdd} v(xcol.xcell8.f)=0
+.ic v(xcol.xcell9.t)=0 v(xcol.xcell9.f)={vdd}
+.ic v(xcol.xcell10.t)={vdd} v(xcol.xcell10.f)=0
+.ic v(xcol.xcell11.t)=0 v(xcol.xcell11.f)={vdd}
+.ic v(xcol.xcell12.t)={vdd} v(xcol.xcell12.f)=0
+.ic v(xcol.xcell13.t)=0 v(xcol.xcell13.f)={vdd}
+.ic v(xcol.xcell14.t)={vdd} v(xcol.xcell14.f)=0
+.ic v(xcol.xcell15.t)=0 v(xcol.xcell15.f)={vdd}
+.ic v(xcol.xio.t)={vdd} v(xcol.xio.f)=0
 
 * RAIL HOLDS
 * Open (1 Tohm) for the copy's operating point, then closed at the rail values
@@ -60,7 +62,12 @@ Rhblfn hblfn xcol.blfn 1e12
 * One source reaches the T or F node of every unselected cell through 1 ohm
 * once its resistors are closed. With the rails held the cells do not
 * interact, so all fifteen curves of one inverter come from one sweep.
-Vforce force 0 0
+* The sweep is a 4 us ramp rather than a dc analysis. Under the kit's HSPICE
+* compatibility mode ngspice solves every dc point from scratch, with gmin
+* stepping at -40 C, which costs about ten times the budget. At tt the margin
+* from this ramp is within 0.5 mV of a 10 mV dc sweep and of a 16 us ramp.
+.param settle=20n ramp=4u
+Vforce force 0 PWL(0 0 {settle} 0 {settle + ramp} {vdd})
 Rft1 force xcol.xcell1.t 1e12
 Rft2 force xcol.xcell2.t 1e12
 Rft3 force xcol.xcell3.t 1e12
@@ -96,7 +103,6 @@ Rff15 force xcol.xcell15.f 1e12
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option itl1=1000
 save vdda vr vw axs0 io_axs idle force xcol.bltp xcol.bltn xcol.blfp xcol.blfn
 + xcol.xio.t xcol.xio.f xcol.xcell0.t xcol.xcell0.f xcol.xcell1.t xcol.xcell1.f xcol.xcell2.t xcol.xcell2.f
 + xcol.xcell3.t xcol.xcell3.f xcol.xcell4.t xcol.xcell4.f xcol.xcell5.t xcol.xcell5.f xcol.xcell6.t xcol.xcell6.f
@@ -105,18 +111,19 @@ save vdda vr vw axs0 io_axs idle force xcol.bltp xcol.bltn xcol.blfp xcol.blfn
 + xcol.xcell15.t xcol.xcell15.f
 
 * COPY STATE
-op
-wrdata hold_state.txt vdda vr vw axs0 io_axs idle xcol.bltp xcol.bltn xcol.blfp xcol.blfn
+* A collapsed source drifts for tens of ns at ss and 85 C, so the copy runs 100 ns.
+tran 1n 100n
+wrdata hold_copy.txt vdda vr vw axs0 io_axs idle xcol.bltp xcol.bltn xcol.blfp xcol.blfn
 + xcol.xio.t xcol.xio.f xcol.xcell0.t xcol.xcell0.f xcol.xcell1.t xcol.xcell1.f xcol.xcell2.t xcol.xcell2.f
 + xcol.xcell3.t xcol.xcell3.f xcol.xcell4.t xcol.xcell4.f xcol.xcell5.t xcol.xcell5.f xcol.xcell6.t xcol.xcell6.f
 + xcol.xcell7.t xcol.xcell7.f xcol.xcell8.t xcol.xcell8.f xcol.xcell9.t xcol.xcell9.f xcol.xcell10.t xcol.xcell10.f
 + xcol.xcell11.t xcol.xcell11.f xcol.xcell12.t xcol.xcell12.f xcol.xcell13.t xcol.xcell13.f xcol.xcell14.t xcol.xcell14.f
 + xcol.xcell15.t xcol.xcell15.f
-let supply = v(vdda)
-let rail_tp = v(xcol.bltp)
-let rail_tn = v(xcol.bltn)
-let rail_fp = v(xcol.blfp)
-let rail_fn = v(xcol.blfn)
+let last = length(time) - 1
+let rail_tp = v(xcol.bltp)[last]
+let rail_tn = v(xcol.bltn)[last]
+let rail_fp = v(xcol.blfp)[last]
+let rail_fn = v(xcol.blfn)[last]
 
 * HOLD THE RAILS
 alter vhbltp dc = $&rail_tp
@@ -128,11 +135,11 @@ alter rhbltn = 1m
 alter rhblfp = 1m
 alter rhblfn = 1m
 
-* F INVERTERS, T forced
+* F INVERTERS, T FORCED
 foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter rft{$row} = 1
 end
-dc vforce 0 $&supply 10m
+tran 20n 4.02u
 wrdata hold_force_t.txt force xcol.bltp xcol.bltn xcol.blfp xcol.blfn
 + xcol.xcell1.t xcol.xcell1.f xcol.xcell2.t xcol.xcell2.f xcol.xcell3.t xcol.xcell3.f xcol.xcell4.t xcol.xcell4.f
 + xcol.xcell5.t xcol.xcell5.f xcol.xcell6.t xcol.xcell6.f xcol.xcell7.t xcol.xcell7.f xcol.xcell8.t xcol.xcell8.f
@@ -142,16 +149,15 @@ foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter rft{$row} = 1e12
 end
 
-* T INVERTERS, F forced
+* T INVERTERS, F FORCED
 foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter rff{$row} = 1
 end
-dc vforce 0 $&supply 10m
+tran 20n 4.02u
 wrdata hold_force_f.txt force xcol.bltp xcol.bltn xcol.blfp xcol.blfn
 + xcol.xcell1.t xcol.xcell1.f xcol.xcell2.t xcol.xcell2.f xcol.xcell3.t xcol.xcell3.f xcol.xcell4.t xcol.xcell4.f
 + xcol.xcell5.t xcol.xcell5.f xcol.xcell6.t xcol.xcell6.f xcol.xcell7.t xcol.xcell7.f xcol.xcell8.t xcol.xcell8.f
 + xcol.xcell9.t xcol.xcell9.f xcol.xcell10.t xcol.xcell10.f xcol.xcell11.t xcol.xcell11.f xcol.xcell12.t xcol.xcell12.f
 + xcol.xcell13.t xcol.xcell13.f xcol.xcell14.t xcol.xcell14.f xcol.xcell15.t xcol.xcell15.f
-rusage totiter
 .endc
 .end

@@ -23,9 +23,10 @@ Xd8 c7 ck_load vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
 Xd9 ck_load c9 vddp vss pg_inv wp=0.42 wn=0.42 l=0.5
 Xd10 c9 ck_write vddp vss pg_inv wp=0.42 wn=0.42 l=0.5
 
-* IOCELL LOAD, from ck_read to ck_load in a write
+* IOCELL LOAD, from ck_read to ck_load in a write; rows are the source in a read
 Xw1 we_q we_n vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
-Xw2 we_n src_row vddp vss pg_inv wp=1.68 wn=0.84 l=0.15
+Xw2 we_n we_b vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
+Xw3 we_b src_row vddp vss pg_inv wp=3.36 wn=1.68 l=0.15
 Xl1 ok we_q ck_read c9 load_n vddp vss pg_nand4
 Xl2 load_n io_we vddp vss pg_inv wp=6 wn=3 l=0.15
 
@@ -66,45 +67,39 @@ Xpr1 ck_read_n en clk_low_n vddp vss pg_nand2n
 Xpr2 clk_low_n preset vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
 
 * TIMING REPLICA RAILS, loaded like a column
+* The wire caps include about 4 fF a rail for the junctions of fifteen idle cells.
 XLTP rtp vss vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1134 as=0.1134 pd=1.38 ps=1.38  $ as the column load
 XLFP rfp vss vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1134 as=0.1134 pd=1.38 ps=1.38  $ as the column load
 XLTN rtn vddp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1134 as=0.1134 pd=1.38 ps=1.38   $ as the column load
 XLFN rfn vddp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1134 as=0.1134 pd=1.38 ps=1.38   $ as the column load
-Xwtp rtp vss sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
-Xwtn rtn vss sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
-Xwfp rfp vss sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
-Xwfn rfn vss sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
-Xr0 vss rtp rtn rfp rfn vddp vss portless_cell
-Xr1 vss rtp rtn rfp rfn vddp vss portless_cell
-Xr2 vss rtp rtn rfp rfn vddp vss portless_cell
-Xr3 vss rtp rtn rfp rfn vddp vss portless_cell
-Xr4 vss rtp rtn rfp rfn vddp vss portless_cell
-Xr5 vss rtp rtn rfp rfn vddp vss portless_cell
-Xr6 vss rtp rtn rfp rfn vddp vss portless_cell
-Xr7 vss rtp rtn rfp rfn vddp vss portless_cell
-Xr8 vss rtp rtn rfp rfn vddp vss portless_cell
-Xr9 vss rtp rtn rfp rfn vddp vss portless_cell
-Xr10 vss rtp rtn rfp rfn vddp vss portless_cell
-Xr11 vss rtp rtn rfp rfn vddp vss portless_cell
-Xr12 vss rtp rtn rfp rfn vddp vss portless_cell
-Xr13 vss rtp rtn rfp rfn vddp vss portless_cell
-Xr14 vss rtp rtn rfp rfn vddp vss portless_cell
+Xwtp rtp vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
+Xwtn rtn vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
+Xwfp rfp vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
+Xwfn rfn vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
 
-* COPY DETECTORS, collapse seen as dt falling, regeneration as df rising
+* COPY DETECTORS, collapse seen as dt falling, regeneration as either node rising
+* Regeneration in either direction ends rp, so a replica copy that falls back to
+* its preset still closes the pulses and opens the output latches.
 XCP col dt vddp vddp sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54      $ strong, trip near 1.0 V
 XCN col dt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1134 as=0.1134 pd=1.38 ps=1.38      $ weak, trip near 1.0 V
 XGP reg_n df vddp vddp sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54    $ strong, trip near 1.2 V
 XGN reg_n df vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1134 as=0.1134 pd=1.38 ps=1.38    $ weak, trip near 1.2 V
 XMP1 vddp df vddp vddp sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54   $ dummy gate, balances XCP
 XMN1 vss df vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1134 as=0.1134 pd=1.38 ps=1.38     $ dummy gate, balances XCN
-XMP2 vddp dt vddp vddp sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54    $ dummy gate, balances XGP
-XMN2 vss dt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1134 as=0.1134 pd=1.38 ps=1.38     $ dummy gate, balances XGN
-Xcn col col_n vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
+XBP back_n dt vddp vddp sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54   $ twin of XGP on the other node
+XBN back_n dt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1134 as=0.1134 pd=1.38 ps=1.38   $ twin of XGN on the other node
+Xcn col col_n1 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
+Xcd col_n1 col_d vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
+Xce col_d col_n vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
+Xrg1 reg_n back_n either vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.15
+Xrg2 either col_q ck_read reg_set_n vddp vss pg_nand3
 
 * SEEN LATCHES, set by the detectors, cleared while the delayed clock is low
+* The collapse latch is set through a short delay, so the destination collapses
+* further before wp closes.
 Xc1 col_n col_q_n col_q vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.15
 Xc2 ck_read col_q col_q_n vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.15
-Xg1 reg_n reg_q_n reg_q vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.15
+Xg1 reg_set_n reg_q_n reg_q vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.15
 Xg2 ck_read reg_q reg_q_n vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.15
 
 * PULSES into 17 row drivers

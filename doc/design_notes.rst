@@ -68,3 +68,91 @@ Macro bench too slow
    the print step, and the XSPICE devices of the search cut trtol from 7 to 1. The
    decks now print at 0.5 ns and set ``xtrtol=7``, which halved the time points of
    a 130 ns trial (3333 to 1574).
+
+Search logic
+   At first the search ran twice a cycle in ngspice. The input bridge's band
+   between its two thresholds gave an unknown state at every edge, and Verilog
+   counts both 0 to x and x to 1 as rising edges. The bridge now has one threshold
+   at half the supply.
+
+   If sleep was first seen at the edge right after the initial write of 1, the
+   restart skipped that write, because the cycle that began under sleep was still
+   recorded as the write. A cycle that starts with sleep high is now recorded as a
+   wait.
+
+   In Icarus 13, ``$isunknown`` on a concatenation returned 1 with every bit known.
+   The testbench applies it to a packed vector of the outputs instead.
+
+Row decoder and driver
+   A run stopped with a too-small time step at a clock edge, with trapezoidal
+   ringing on the clock node. The decoder bench uses Gear integration.
+
+   Decode took 0.435 ns at typical, because the predecoders drove a fanout of
+   about 7.5 and the address complements came one inverter late. A second slave
+   latch per flip-flop, fed from a buffered master, and wider predecoders brought
+   it to 0.33 ns.
+
+   The first row driver (43 devices, with an interlock between its switch gates
+   and sensed break-before-make) cost a fifth of the macro's devices and fell in
+   0.46 ns. It was replaced by one three-input gate per switch and a two-nfet
+   pull-down in series (16 devices). The decoder bench then gives a line rise of
+   0.20 ns, a fall of 0.24 ns and a turn-off kick of 149 mV at typical, with no
+   decode error and vr never joined to vw. The read switch still rises in about
+   1 ns at ss, 1.62 V, -40 C for a level of 1.10 V, against 0.6 ns, which is open.
+
+V_AXS generator
+   With the follower input's well on its source, clamping the level in sleep
+   forward-biased that device's drain junction and let about 240 uA flow into the
+   clamp. The wells of the input and shift devices are now on vddp, which still
+   cancels the body effect because tap and level are about equal.
+
+   A diode at the follower's internal node cut the loop gain to the mirror ratio.
+   It was removed, and the second device made smaller.
+
+   A binary-tree tap multiplexer glitched through higher codes when several bits
+   changed, and its floating nodes dumped charge on the follower's gate. The
+   follower sinks only its bias, so the overshoot took 50 to 80 ns to decay. Each
+   tap now has its own decoded switch with late turn-on, a diode-connected shift
+   device and a trickle current; the worst step at ss went from 82 ns to 12.5 ns.
+
+   Wake-up still takes 65 ns at typical and about 100 ns at ss, against 40 ns. The
+   bias node charges only from the 3 uA string current through the capacitance of
+   the sixteen trickle devices, and the follower slews its 3 pF slowly. That row is
+   open.
+
+Hold bench
+   With node sets on only four cells, the operating point went through gmin
+   stepping and left every cell metastable. Every cell now has ``.ic`` values;
+   node sets were dropped because they are enforced at every later operating point.
+
+   A 20 ns copy had not settled at ss and 85 C, because the collapsed source drifts
+   for tens of nanoseconds. The held copy now runs 100 ns.
+
+   At read code 7 (1.64 V at typical) the source cell itself collapses, so the
+   held copy moves the rails by only a few millivolts and the margin is optimistic
+   against a copy whose source keeps its data. The read taps are higher than this
+   cell allows; moving them down is part of the corner work.
+
+src_row of the wrong polarity
+   The first macro-level run of the search ended with trim_fail at typical. In a
+   write both the IOcell line and row 0 went to vr, and in a read no line rose,
+   because the pulse generator's src_row was we_q through two inverters instead of
+   its complement. src_row is now the complement of we_q, so rows are the source in
+   a read and the IOcell line in a write. The pulse-generator bench had checked rp,
+   wp and q_en but not src_row.
+
+Control-block comparison read as a redirect
+   ``let trim_code = (code0 > vdd / 2)`` in a ``.control`` block stopped ngspice
+   with "ambiguous output redirect", after the whole transient had run. The decks
+   use ``gt``.
+
+Timing replica falling back to its preset
+   In the macro, vw sags to about 1.70 V when the lines switch on, and the replica
+   destination was released at dt = 0.77 V, before it had fully collapsed. Its copy
+   then fell back to the preset state, regeneration was never seen, and q_en never
+   opened, so every read returned the previous word. The collapse latch is now set
+   through a short delay, so wp stays open until the destination sits at its
+   metastable point, and regeneration in either direction ends rp and opens q_en.
+   The replica thus times every copy but decides none. The preset's own swing then
+   set the regeneration latch for a moment while the delayed clock was low, so that
+   latch is gated by the delayed clock as well.

@@ -1,0 +1,181 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import hold_post  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "hold_post.py")
+VDD = 1.8
+LEVELS = [index * 1e-3 for index in range(1801)]
+
+
+def ramp(low, high):
+    """Inverter falling linearly from VDD at low to 0 at high."""
+    def transfer(level):
+        if level <= low:
+            return VDD
+        if level >= high:
+            return 0.0
+        return VDD * (high - level) / (high - low)
+    return transfer
+
+
+def step(threshold):
+    return lambda level: VDD if level < threshold else 0.0
+
+
+def butterfly(f_inverter, t_inverter):
+    """Arguments of lobes(): t forced with f following, then f forced with t following."""
+    return LEVELS, [f_inverter(level) for level in LEVELS], LEVELS, [t_inverter(level) for level in LEVELS]
+
+
+# KNOWN ANSWERS
+
+def test_ideal_inverters_give_half_the_supply():
+    low, high = hold_post.lobes(*butterfly(step(0.9), step(0.9)))
+    assert low == pytest.approx(0.9, abs=2e-3)
+    assert high == pytest.approx(0.9, abs=2e-3)
+
+
+def test_linear_transition_from_0v6_to_1v2():
+    # The square sits between the foot of one transition (1.2 V, 0) and the flat top of the other.
+    low, high = hold_post.lobes(*butterfly(ramp(0.6, 1.2), ramp(0.6, 1.2)))
+    assert low == pytest.approx(0.6, abs=2e-3)
+    assert high == pytest.approx(0.6, abs=2e-3)
+
+
+def test_unequal_lobes_keep_their_sides():
+    # F inverter ramps from 0.6 to 1.2 V, T inverter switches at f = 0.6 V.
+    # T low: corner (0, 0.6) to (s, 0.6 + s) under 3 (1.2 - s), so s = 0.75.
+    # T high: corner (1.2, 0) to (1.2 + s, s) under f = 0.6, so s = 0.6.
+    low, high = hold_post.lobes(*butterfly(ramp(0.6, 1.2), step(0.6)))
+    assert low == pytest.approx(0.75, abs=3e-3)
+    assert high == pytest.approx(0.6, abs=3e-3)
+
+
+def test_swapping_the_inverters_swaps_the_lobes():
+    low, high = hold_post.lobes(*butterfly(step(0.6), ramp(0.6, 1.2)))
+    assert low == pytest.approx(0.6, abs=3e-3)
+    assert high == pytest.approx(0.75, abs=3e-3)
+
+
+def test_gain_below_one_has_no_margin():
+    def weak(level):
+        return min(VDD, max(0.0, 0.9 - 0.5 * (level - 0.9)))
+    assert hold_post.lobes(*butterfly(weak, weak)) == (0.0, 0.0)
+
+
+# WORST CELL
+
+def test_smallest_in_both_orders():
+    assert hold_post.smallest({1: 0.31, 2: 0.22, 3: 0.40}) == (2, 0.22)
+    assert hold_post.smallest({1: 0.22, 2: 0.31, 3: 0.40}) == (1, 0.22)
+    assert hold_post.smallest({1: 0.40, 2: 0.31, 3: 0.22}) == (3, 0.22)
+
+
+# WHOLE RUN
+
+def write_columns(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for values in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.6e}" for value in values) + "\n")
+
+
+def write_run(folder, weak_row=7, follow_slip=0.0):
+    times = [index * 1e-9 for index in range(20)]
+    copy = {"time": times, "vdda": [VDD] * 20, "axs0": [1.5] * 20, "io_axs": [VDD] * 20, "idle": [0.0] * 20,
+            "xcol.bltp": [1.78] * 20, "xcol.bltn": [0.02] * 20, "xcol.blfp": [1.79] * 20, "xcol.blfn": [0.01] * 20,
+            "xcol.xcell0.t": [0.9] * 20, "xcol.xcell0.f": [0.9] * 20}
+    for row in range(16):
+        high, low = (VDD, 0.0) if row % 2 == 0 else (0.0, VDD)
+        copy[f"xcol.xcell{row}.t"] = [high] * 20 if row else copy["xcol.xcell0.t"]
+        copy[f"xcol.xcell{row}.f"] = [low] * 20 if row else copy["xcol.xcell0.f"]
+    write_columns(os.path.join(folder, "hold_copy.txt"), copy)
+
+    levels = [0.0] * 5 + LEVELS[::10]
+    times = [index * 1e-9 for index in range(len(levels))]
+    for forced, following in (("t", "f"), ("f", "t")):
+        columns = {"time": times, "force": levels}
+        for row in hold_post.ROWS:
+            transfer = ramp(0.5, 1.3) if row == weak_row else ramp(0.6, 1.2)
+            columns[f"xcol.xcell{row}.{forced}"] = [level + (follow_slip if row == 3 else 0.0) for level in levels]
+            columns[f"xcol.xcell{row}.{following}"] = [transfer(level) for level in levels]
+        write_columns(os.path.join(folder, f"hold_force_{forced}.txt"), columns)
+
+
+def run_script(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    return subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("weak_row", [1, 8, 15])
+def test_run_reports_the_weakest_cell(tmp_path, weak_row):
+    # A transition from 0.5 to 1.3 V leaves a square of 0.5 V against 0.6 V for the others.
+    write_run(tmp_path, weak_row=weak_row)
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["hold_margin_mv"]) == pytest.approx(500, abs=2)
+    assert figures["hold_worst_row"] == str(weak_row)
+    assert float(figures["rail_tp_drop_mv"]) == pytest.approx(20, abs=0.01)
+
+
+def test_forced_node_that_does_not_follow_fails(tmp_path):
+    write_run(tmp_path, follow_slip=5e-3)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "row 3" in result.stderr
+
+
+# BAD INPUT
+
+def test_missing_run_folder_fails(tmp_path):
+    result = run_script(tmp_path / "absent")
+    assert result.returncode != 0
+    assert "hold_margin_mv" not in result.stdout
+
+
+def test_missing_sweep_fails(tmp_path):
+    write_run(tmp_path)
+    os.remove(tmp_path / "hold_force_f.txt")
+    assert run_script(tmp_path).returncode != 0
+
+
+@pytest.mark.parametrize("name", ["hold_sweep_garbled.txt", "hold_sweep_short_row.txt"])
+def test_garbled_sweep_fails(name):
+    with pytest.raises(hold_post.SweepError):
+        hold_post.load_columns(os.path.join(CASES, name))
+
+
+def test_garbled_copy_state_fails(tmp_path):
+    write_run(tmp_path)
+    with open(tmp_path / "hold_copy.txt", "a") as handle:
+        handle.write("1e-8 1.8 oops\n")
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_copy_that_has_not_settled_fails(tmp_path):
+    write_run(tmp_path)
+    copy = hold_post.load_columns(tmp_path / "hold_copy.txt")
+    copy["xcol.bltn"] = [0.02 + 1e-3 * index for index in range(20)]
+    write_columns(tmp_path / "hold_copy.txt", copy)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "xcol.bltn" in result.stderr
+
+
+def test_cell_that_lost_its_value_fails(tmp_path):
+    write_run(tmp_path)
+    copy = hold_post.load_columns(tmp_path / "hold_copy.txt")
+    copy["xcol.xcell4.t"] = [0.9] * 20
+    copy["xcol.xcell4.f"] = [0.9] * 20
+    write_columns(tmp_path / "hold_copy.txt", copy)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "row 4" in result.stderr
