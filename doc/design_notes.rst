@@ -30,6 +30,33 @@ Cell characterisation
    -40 C and above the supply at fs, 1.62 V, 85 C. The write level can then not
    collapse a cell at the hot corners, which is open for the corner work.
 
+Port changes from the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - change
+     - reason
+   * - column_driver, sram_column
+     - ``stiff`` is replaced by ``oppose``
+     - stiffening the replica's loads by 4 measures the copy against the replica's
+       own offset, so the search can settle where the data columns have little
+       margin; the opposing path holds every replica copy to a fixed signal
+   * - pulse_generator
+     - takes ``rst_n``, ``sleep`` and ``replica_preset``; ``en`` is an output
+     - some block must form en (rst_n and not sleep) for the generator and the
+       hold-off, and the replica IOcell's preset must be timed from the delayed
+       clock, which only the pulse generator has
+   * - row_decoder
+     - ``trim_addr`` is four ports, ``trim_addr0`` to ``trim_addr3``
+     - it is a 4-bit bus
+   * - trim_search
+     - takes ``sleep``
+     - the search must hold while the levels are clamped, and repeat the code it
+       was testing
+
 Failures and fixes
 ------------------
 

@@ -50,7 +50,26 @@ typed out by the scripts in `scripts/`, which are committed beside them.
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic, from one `signoff run` of `signoff/portless_sram.toml`
+whose macro and critical-column runs were read with `benches/macro_post.py`, and
+from the generator and hold benches run with `signoff sim`. Rows that are not met
+stand in `signoff/pending`.
+
+| row | limit | tt, 1.8 V, 25 C | ff, 1.98 V, 85 C | fs, 1.62 V, 85 C | ss, 1.62 V, -40 C | sf, 1.62 V, -40 C |
+|---|---|---|---|---|---|---|
+| bit errors, checkerboard and inverse, read twice | 0 | 0 | 0 | 0 | 512 | 496 |
+| bit errors before the search (code 0) | printed | 24 | 0 | 0 | 128 | 128 |
+| settled read code | | 1 | 5 | 4 | 7, trim_fail | 7, trim_fail |
+| search length, cycles | 40 | 9 | 25 | 21 | 37 | 37 |
+| read access, ns | 6.0 | 7.63 | 4.08 | 6.90 | no read | no read |
+| energy per read, pJ | 4.0 at tt | 8.4 | | | | |
+| critical column, 10 mismatch samples | 0 | 2 errors in 2 samples | | | | |
+| hold margin, mV (hold bench, 10 samples, both temperatures) | 100 | | 627 | 556 (2 samples) | 585 | 556 (2 samples) |
+| follower phase margin, deg (generator bench) | 45 | 71 | 80 | | 61 | 73 |
+| generator wake, ns (generator bench) | 40 | 65 | 91 | | 102 | 101 |
+
+The cell at -40 C collapses below the lowest read tap, which is why the cold
+corners fail; moving the taps and the cell's collapse threshold is the next step.
 
 ## Sign-off
 
