@@ -183,3 +183,16 @@ Timing replica falling back to its preset
    The replica thus times every copy but decides none. The preset's own swing then
    set the regeneration latch for a moment while the delayed clock was low, so that
    latch is gated by the delayed clock as well.
+
+First macro runs
+   The first ``signoff run`` gave, read with ``benches/macro_post.py``: no bit
+   error at tt, ff and fs, with read codes 1, 5 and 4; at ss and sf every read
+   fails and the search ends at code 7 with trim_fail. At -40 C the cell collapses
+   near 1.2 V, and the lowest read tap at the line is 1.13 to 1.22 V, so every read
+   code upsets the source. The read taps and the cell's collapse threshold must be
+   moved together, which is the corner work. Read access is 7.6 ns at tt, because
+   the long-channel destination takes about 1.6 ns to collapse and 2 to 3 ns to
+   regenerate, and the energy per read is 8.4 pJ at tt, against 4.0. That run's
+   ngspice control blocks then stopped on a comparison against ``vdd``, which is
+   a parameter and not a vector there; the decks now take the supply from
+   ``v(vddp)``, and the figures above were read from the traces it had written.

@@ -63,8 +63,9 @@ stand in `signoff/pending`.
 | search length, cycles | 40 | 9 | 25 | 21 | 37 | 37 |
 | read access, ns | 6.0 | 7.63 | 4.08 | 6.90 | no read | no read |
 | energy per read, pJ | 4.0 at tt | 8.4 | | | | |
+| array standby leakage, nA (leakage bench), and errors after sleep | 500 at ff | | 7.1, 0 errors | | | |
 | critical column, 10 mismatch samples | 0 | 2 errors in 2 samples | | | | |
-| hold margin, mV (hold bench, 10 samples, both temperatures) | 100 | | 627 | 556 (2 samples) | 585 | 556 (2 samples) |
+| hold margin, mV (hold bench, both temperatures; fs and sf with 2 samples, together 556 at worst) | 100 | 672, no mismatch | 627 | 556 | 585 | 556 |
 | follower phase margin, deg (generator bench) | 45 | 71 | 80 | | 61 | 73 |
 | generator wake, ns (generator bench) | 40 | 65 | 91 | | 102 | 101 |
 
