@@ -50,9 +50,11 @@ typed out by the scripts in `scripts/`, which are committed beside them.
 
 ## Results
 
-All figures are schematic, from one `signoff run` of `signoff/portless_sram.toml`
-whose macro and critical-column runs were read with `benches/macro_post.py`, and
-from the generator and hold benches run with `signoff sim`. Rows that are not met
+All figures are schematic. The macro figures come from a first `signoff run` of
+`signoff/portless_sram.toml` read with `benches/macro_post.py`, and agree with the
+`.ci/run` on a clean clone that followed; the critical-column, generator and energy
+figures are from that `.ci/run`, the hold figures from the hold bench run with
+`signoff sim`, and the leakage figure from the leakage bench run with `signoff sim`. Rows that are not met
 stand in `signoff/pending`.
 
 | row | limit | tt, 1.8 V, 25 C | ff, 1.98 V, 85 C | fs, 1.62 V, 85 C | ss, 1.62 V, -40 C | sf, 1.62 V, -40 C |
@@ -66,8 +68,8 @@ stand in `signoff/pending`.
 | array standby leakage, nA (leakage bench), and errors after sleep | 500 at ff | | 7.1, 0 errors | | | |
 | critical column, 10 mismatch samples | 0 | 2 errors in 2 samples | | | | |
 | hold margin, mV (hold bench, both temperatures; fs and sf with 2 samples, together 556 at worst) | 100 | 672, no mismatch | 627 | 556 | 585 | 556 |
-| follower phase margin, deg (generator bench) | 45 | 71 | 80 | | 61 | 73 |
-| generator wake, ns (generator bench) | 40 | 65 | 91 | | 102 | 101 |
+| follower phase margin, deg (generator bench) | 45 | 71 | 80 | no crossing: write code 6 out of regulation | 61 | 73 |
+| generator wake, ns (generator bench) | 40 | 65 | 91 | 76 | 102 | 101 |
 
 The cell at -40 C collapses below the lowest read tap, which is why the cold
 corners fail; moving the taps and the cell's collapse threshold is the next step.
