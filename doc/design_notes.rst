@@ -91,10 +91,13 @@ Read start too late
    leaves the decoder's 0.33 ns.
 
 Macro bench too slow
-   The first macro run took 20 ps steps throughout, because ngspice caps the step at
+   The first full macro run at typical was stopped by its 40-minute limit with no
+   figure. It took 20 ps steps throughout, because ngspice caps the step at
    the print step, and the XSPICE devices of the search cut trtol from 7 to 1. The
    decks now print at 0.5 ns and set ``xtrtol=7``, which halved the time points of
-   a 130 ns trial (3333 to 1574).
+   a 130 ns trial (3333 to 1574). A relative tolerance of 3e-3 halved them
+   again (to 662), and the whole macro bench then ran in about 35 CPU minutes a
+   corner, still over the 20 minutes budgeted.
 
 Search logic
    At first the search ran twice a cycle in ngspice. The input bridge's band
