@@ -1,28 +1,42 @@
-hold: static noise margin of the unselected cells while the column copies at read code 7
+hold: static noise margin of the unselected cells while the column copies at its highest keeping read code
 
 * SUPPLIES
 Vvdda vdda 0 {vdd}
 Vvddp vddp 0 {vdd}
 
-* CONTROL LEVELS, through 1 kohm
-Vhigh high_s 0 {vdd}
-Rhigh high_s high 1k
-Vlow low_s 0 0
-Rlow low_s low 1k
+* LEVELS
+* The write code is the top one. The read code is stepped down from 7 in the
+* control block until the source keeps its data, which is at or above the
+* highest code that the search can settle at.
+Ven en_s 0 {vdd}
+Ren en_s en 1k
+Vcr0 cr0_s 0 {vdd}
+Vcr1 cr1_s 0 {vdd}
+Vcr2 cr2_s 0 {vdd}
+Rcr0 cr0_s cr0 1k
+Rcr1 cr1_s cr1 1k
+Rcr2 cr2_s cr2 1k
+Xgen en cr0 cr1 cr2 en en en vr vw vddp 0 vaxs_generator
 
-* LEVELS, read code 7 and write code 7
-Xgen high high high high high high high vr vw vddp 0 vaxs_generator
+* LINES
+* In DC a row driver's switch drops nothing, so each line is joined to its
+* level by a resistor that the control block opens or closes.
+Vidle idle 0 0
+Rsource_read vr axs0 1
+Rsource_write vw axs0 1e12
+Rio_read vw io_axs 1
+Rio_write vr io_axs 1e12
 
-* ROW DRIVERS
-* Row 0 is the source and the IOcell the destination. The idle lines share one
-* driver with sel low, which in DC gives each of them the level of its own driver.
-Xsource high high low high high vr vw axs0 vddp 0 row_driver
-Xdestination high low high high high vr vw io_axs vddp 0 row_driver
-Xidle low high low high high vr vw idle vddp 0 row_driver
+* IOCELL LOAD, held through a write's copy; writes 0 over row 0's 1
+Vwe we_s 0 0
+Rwe we_s io_we 1k
+Vdin din_s 0 0
+Rdin din_s din 1k
 
 * COLUMN
 Xcol axs0 idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle io_axs
-+ low low low low dout vdda vddp 0 sram_column
++ io_we low low din dout vdda vddp 0 sram_column
+Vlow low 0 0
 Xload dout 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 
 * CHECKERBOARD, row 0 holding 1
@@ -103,61 +117,121 @@ Rff15 force xcol.xcell15.f 1e12
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdda vr vw axs0 io_axs idle force xcol.bltp xcol.bltn xcol.blfp xcol.blfn
-+ xcol.xio.t xcol.xio.f xcol.xcell0.t xcol.xcell0.f xcol.xcell1.t xcol.xcell1.f xcol.xcell2.t xcol.xcell2.f
-+ xcol.xcell3.t xcol.xcell3.f xcol.xcell4.t xcol.xcell4.f xcol.xcell5.t xcol.xcell5.f xcol.xcell6.t xcol.xcell6.f
-+ xcol.xcell7.t xcol.xcell7.f xcol.xcell8.t xcol.xcell8.f xcol.xcell9.t xcol.xcell9.f xcol.xcell10.t xcol.xcell10.f
-+ xcol.xcell11.t xcol.xcell11.f xcol.xcell12.t xcol.xcell12.f xcol.xcell13.t xcol.xcell13.f xcol.xcell14.t xcol.xcell14.f
-+ xcol.xcell15.t xcol.xcell15.f
+set copy_names = ( vdda vr vw axs0 io_axs idle xcol.bltp xcol.bltn xcol.blfp xcol.blfn xcol.xio.t xcol.xio.f
++ xcol.xcell0.t xcol.xcell0.f xcol.xcell1.t xcol.xcell1.f xcol.xcell2.t xcol.xcell2.f xcol.xcell3.t
++ xcol.xcell3.f xcol.xcell4.t xcol.xcell4.f xcol.xcell5.t xcol.xcell5.f xcol.xcell6.t xcol.xcell6.f
++ xcol.xcell7.t xcol.xcell7.f xcol.xcell8.t xcol.xcell8.f xcol.xcell9.t xcol.xcell9.f xcol.xcell10.t
++ xcol.xcell10.f xcol.xcell11.t xcol.xcell11.f xcol.xcell12.t xcol.xcell12.f xcol.xcell13.t xcol.xcell13.f
++ xcol.xcell14.t xcol.xcell14.f xcol.xcell15.t xcol.xcell15.f )
+set sweep_names = ( force xcol.bltp xcol.bltn xcol.blfp xcol.blfn xcol.xcell1.t xcol.xcell1.f xcol.xcell2.t
++ xcol.xcell2.f xcol.xcell3.t xcol.xcell3.f xcol.xcell4.t xcol.xcell4.f xcol.xcell5.t xcol.xcell5.f
++ xcol.xcell6.t xcol.xcell6.f xcol.xcell7.t xcol.xcell7.f xcol.xcell8.t xcol.xcell8.f xcol.xcell9.t
++ xcol.xcell9.f xcol.xcell10.t xcol.xcell10.f xcol.xcell11.t xcol.xcell11.f xcol.xcell12.t xcol.xcell12.f
++ xcol.xcell13.t xcol.xcell13.f xcol.xcell14.t xcol.xcell14.f xcol.xcell15.t xcol.xcell15.f )
+save $copy_names force
 
-* COPY STATE
-* A collapsed source drifts for tens of ns at ss and 85 C, so the copy runs 100 ns.
+* READ CODE
+* Highest code at which the source keeps its data through the copy. Plain
+* variables carry the results, because each transient starts a new plot.
+op
+let supply_now = v(vdda)
+set supply = $&supply_now
+set kept = 0
+set code = 0
+foreach step 7 6 5 4 3 2 1 0
+  if $kept eq 0
+    let bit0 = ($step - 2 * floor($step / 2)) * $supply
+    let bit1 = (floor($step / 2) - 2 * floor($step / 4)) * $supply
+    let bit2 = floor($step / 4) * $supply
+    alter vcr0 dc = $&bit0
+    alter vcr1 dc = $&bit1
+    alter vcr2 dc = $&bit2
+    tran 1n 100n
+    let last = length(time) - 1
+    let split = v(xcol.xcell0.t)[last] - v(xcol.xcell0.f)[last]
+    let half = $supply / 2
+    if split gt half
+      set kept = 1
+      set code = $step
+    end
+  end
+end
+echo "read_code = $code"
+
+* READ COPY
+* A collapsed source or destination drifts for tens of ns at ss and 85 C, so the copy runs 100 ns.
 tran 1n 100n
-wrdata hold_copy.txt vdda vr vw axs0 io_axs idle xcol.bltp xcol.bltn xcol.blfp xcol.blfn
-+ xcol.xio.t xcol.xio.f xcol.xcell0.t xcol.xcell0.f xcol.xcell1.t xcol.xcell1.f xcol.xcell2.t xcol.xcell2.f
-+ xcol.xcell3.t xcol.xcell3.f xcol.xcell4.t xcol.xcell4.f xcol.xcell5.t xcol.xcell5.f xcol.xcell6.t xcol.xcell6.f
-+ xcol.xcell7.t xcol.xcell7.f xcol.xcell8.t xcol.xcell8.f xcol.xcell9.t xcol.xcell9.f xcol.xcell10.t xcol.xcell10.f
-+ xcol.xcell11.t xcol.xcell11.f xcol.xcell12.t xcol.xcell12.f xcol.xcell13.t xcol.xcell13.f xcol.xcell14.t xcol.xcell14.f
-+ xcol.xcell15.t xcol.xcell15.f
+wrdata hold_read_copy.txt $copy_names
 let last = length(time) - 1
 let rail_tp = v(xcol.bltp)[last]
 let rail_tn = v(xcol.bltn)[last]
 let rail_fp = v(xcol.blfp)[last]
 let rail_fn = v(xcol.blfn)[last]
-
-* HOLD THE RAILS
 alter vhbltp dc = $&rail_tp
 alter vhbltn dc = $&rail_tn
 alter vhblfp dc = $&rail_fp
 alter vhblfn dc = $&rail_fn
-alter rhbltp = 1m
-alter rhbltn = 1m
-alter rhblfp = 1m
-alter rhblfn = 1m
-
-* F INVERTERS, T FORCED
+foreach rail bltp bltn blfp blfn
+  alter rh$rail = 1m
+end
 foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter rft{$row} = 1
+  alter rft$row = 1
 end
 tran 20n 4.02u
-wrdata hold_force_t.txt force xcol.bltp xcol.bltn xcol.blfp xcol.blfn
-+ xcol.xcell1.t xcol.xcell1.f xcol.xcell2.t xcol.xcell2.f xcol.xcell3.t xcol.xcell3.f xcol.xcell4.t xcol.xcell4.f
-+ xcol.xcell5.t xcol.xcell5.f xcol.xcell6.t xcol.xcell6.f xcol.xcell7.t xcol.xcell7.f xcol.xcell8.t xcol.xcell8.f
-+ xcol.xcell9.t xcol.xcell9.f xcol.xcell10.t xcol.xcell10.f xcol.xcell11.t xcol.xcell11.f xcol.xcell12.t xcol.xcell12.f
-+ xcol.xcell13.t xcol.xcell13.f xcol.xcell14.t xcol.xcell14.f xcol.xcell15.t xcol.xcell15.f
+wrdata hold_read_force_t.txt $sweep_names
 foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter rft{$row} = 1e12
-end
-
-* T INVERTERS, F FORCED
-foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter rff{$row} = 1
+  alter rft$row = 1e12
+  alter rff$row = 1
 end
 tran 20n 4.02u
-wrdata hold_force_f.txt force xcol.bltp xcol.bltn xcol.blfp xcol.blfn
-+ xcol.xcell1.t xcol.xcell1.f xcol.xcell2.t xcol.xcell2.f xcol.xcell3.t xcol.xcell3.f xcol.xcell4.t xcol.xcell4.f
-+ xcol.xcell5.t xcol.xcell5.f xcol.xcell6.t xcol.xcell6.f xcol.xcell7.t xcol.xcell7.f xcol.xcell8.t xcol.xcell8.f
-+ xcol.xcell9.t xcol.xcell9.f xcol.xcell10.t xcol.xcell10.f xcol.xcell11.t xcol.xcell11.f xcol.xcell12.t xcol.xcell12.f
-+ xcol.xcell13.t xcol.xcell13.f xcol.xcell14.t xcol.xcell14.f xcol.xcell15.t xcol.xcell15.f
+wrdata hold_read_force_f.txt $sweep_names
+foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter rff$row = 1e12
+end
+foreach rail bltp bltn blfp blfn
+  alter rh$rail = 1e12
+end
+
+* WRITE STATE
+alter rsource_read = 1e12
+alter rsource_write = 1
+alter rio_read = 1e12
+alter rio_write = 1
+alter vwe dc = $supply
+
+* WRITE COPY
+* A collapsed source or destination drifts for tens of ns at ss and 85 C, so the copy runs 100 ns.
+tran 1n 100n
+wrdata hold_write_copy.txt $copy_names
+let last = length(time) - 1
+let rail_tp = v(xcol.bltp)[last]
+let rail_tn = v(xcol.bltn)[last]
+let rail_fp = v(xcol.blfp)[last]
+let rail_fn = v(xcol.blfn)[last]
+alter vhbltp dc = $&rail_tp
+alter vhbltn dc = $&rail_tn
+alter vhblfp dc = $&rail_fp
+alter vhblfn dc = $&rail_fn
+foreach rail bltp bltn blfp blfn
+  alter rh$rail = 1m
+end
+foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter rft$row = 1
+end
+tran 20n 4.02u
+wrdata hold_write_force_t.txt $sweep_names
+foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter rft$row = 1e12
+  alter rff$row = 1
+end
+tran 20n 4.02u
+wrdata hold_write_force_f.txt $sweep_names
+foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter rff$row = 1e12
+end
+foreach rail bltp bltn blfp blfn
+  alter rh$rail = 1e12
+end
+
 .endc
 .end

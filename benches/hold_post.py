@@ -12,6 +12,7 @@ SPAN_SHARE = 0.98         # share of the supply that each sweep must reach
 SETTLE_TOLERANCE = 1e-3   # V, drift of the copy state over its last quarter
 GRID = 4000
 HELD = ["axs0", "io_axs", "idle", "xcol.bltp", "xcol.bltn", "xcol.blfp", "xcol.blfn"]   # levels the sweeps rely on
+STATES = ["read", "write"]   # read: row 0 into the IOcell; write: the IOcell into row 0
 
 
 class SweepError(Exception):
@@ -139,13 +140,17 @@ def sweep(path, forced, supply):
     return ramp
 
 
-def main():
-    run_dir = os.environ.get("SIGNOFF_DIR", ".")
-    copy_path = os.path.join(run_dir, "hold_copy.txt")
-    state = copy_state(copy_path)
-    supply = state["vdda"]
-    t_path = os.path.join(run_dir, "hold_force_t.txt")
-    f_path = os.path.join(run_dir, "hold_force_f.txt")
+def state_margin(run_dir, state):
+    """Smallest margin of the unselected cells in one copy state, with its row and the copy's levels."""
+    copy_path = os.path.join(run_dir, f"hold_{state}_copy.txt")
+    copy = copy_state(copy_path)
+    supply = copy["vdda"]
+    if state == "read":
+        split = column(copy, "xcol.xcell0.t", copy_path) - column(copy, "xcol.xcell0.f", copy_path)
+        if split < supply / 2:
+            raise SweepError(f"the read source lost its data (t - f {split * 1e3:.0f} mV)")
+    t_path = os.path.join(run_dir, f"hold_{state}_force_t.txt")
+    f_path = os.path.join(run_dir, f"hold_{state}_force_f.txt")
     t_ramp = sweep(t_path, "t", supply)
     f_ramp = sweep(f_path, "f", supply)
 
@@ -155,18 +160,26 @@ def main():
         margins[row] = min(lobes(t_ramp[f"{cell}.t"], column(t_ramp, f"{cell}.f", t_path),
                                  f_ramp[f"{cell}.f"], column(f_ramp, f"{cell}.t", f_path)))
     row, margin = smallest(margins)
+    return margin, row, copy, supply
 
-    level = {name: column(state, name, copy_path) for name in
-             ("axs0", "io_axs", "xcol.bltp", "xcol.bltn", "xcol.blfp", "xcol.blfn", "xcol.xcell0.t", "xcol.xcell0.f")}
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    results = {state: state_margin(run_dir, state) for state in STATES}
+    worst = min(STATES, key=lambda state: (results[state][0], STATES.index(state)))
+    margin, row, _, supply = results[worst]
     print(f"hold_margin_mv = {margin * 1e3:.2f}")
     print(f"hold_worst_row = {row}")
-    print(f"source_split_mv = {(level['xcol.xcell0.t'] - level['xcol.xcell0.f']) * 1e3:.2f}")
-    print(f"read_line_v = {level['axs0']:.4f}")
-    print(f"write_line_v = {level['io_axs']:.4f}")
-    print(f"rail_tp_drop_mv = {(supply - level['xcol.bltp']) * 1e3:.2f}")
-    print(f"rail_tn_rise_mv = {level['xcol.bltn'] * 1e3:.2f}")
-    print(f"rail_fp_drop_mv = {(supply - level['xcol.blfp']) * 1e3:.2f}")
-    print(f"rail_fn_rise_mv = {level['xcol.blfn'] * 1e3:.2f}")
+    print(f"hold_worst_copy = {STATES.index(worst)}")
+    for state in STATES:
+        state_margin_v, _, copy, _ = results[state]
+        print(f"hold_{state}_margin_mv = {state_margin_v * 1e3:.2f}")
+        print(f"{state}_source_line_v = {copy['axs0' if state == 'read' else 'io_axs']:.4f}")
+        print(f"{state}_destination_line_v = {copy['io_axs' if state == 'read' else 'axs0']:.4f}")
+        print(f"{state}_rail_tp_drop_mv = {(supply - copy['xcol.bltp']) * 1e3:.2f}")
+        print(f"{state}_rail_tn_rise_mv = {copy['xcol.bltn'] * 1e3:.2f}")
+        print(f"{state}_rail_fp_drop_mv = {(supply - copy['xcol.blfp']) * 1e3:.2f}")
+        print(f"{state}_rail_fn_rise_mv = {copy['xcol.blfn'] * 1e3:.2f}")
     return 0
 
 

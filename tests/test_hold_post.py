@@ -87,26 +87,31 @@ def write_columns(path, columns):
             handle.write(" ".join(f"{value:.6e}" for value in values) + "\n")
 
 
-def write_run(folder, weak_row=7, follow_slip=0.0):
+def write_run(folder, weak_row=7, follow_slip=0.0, weak_copy="write"):
     times = [index * 1e-9 for index in range(20)]
-    copy = {"time": times, "vdda": [VDD] * 20, "axs0": [1.5] * 20, "io_axs": [VDD] * 20, "idle": [0.0] * 20,
-            "xcol.bltp": [1.78] * 20, "xcol.bltn": [0.02] * 20, "xcol.blfp": [1.79] * 20, "xcol.blfn": [0.01] * 20,
-            "xcol.xcell0.t": [0.9] * 20, "xcol.xcell0.f": [0.9] * 20}
-    for row in range(16):
-        high, low = (VDD, 0.0) if row % 2 == 0 else (0.0, VDD)
-        copy[f"xcol.xcell{row}.t"] = [high] * 20 if row else copy["xcol.xcell0.t"]
-        copy[f"xcol.xcell{row}.f"] = [low] * 20 if row else copy["xcol.xcell0.f"]
-    write_columns(os.path.join(folder, "hold_copy.txt"), copy)
+    for state in hold_post.STATES:
+        copy = {"time": times, "vdda": [VDD] * 20, "axs0": [1.5] * 20, "io_axs": [VDD] * 20, "idle": [0.0] * 20,
+                "xcol.bltp": [1.78] * 20, "xcol.bltn": [0.02] * 20, "xcol.blfp": [1.79] * 20, "xcol.blfn": [0.01] * 20}
+        for row in range(16):
+            high, low = (VDD, 0.0) if row % 2 == 0 else (0.0, VDD)
+            copy[f"xcol.xcell{row}.t"] = [high] * 20
+            copy[f"xcol.xcell{row}.f"] = [low] * 20
+        if state == "read":
+            copy["xcol.xcell0.t"], copy["xcol.xcell0.f"] = [1.5] * 20, [0.3] * 20
+        else:
+            copy["xcol.xcell0.t"], copy["xcol.xcell0.f"] = [0.9] * 20, [0.9] * 20
+        write_columns(os.path.join(folder, f"hold_{state}_copy.txt"), copy)
 
-    levels = [0.0] * 5 + LEVELS[::10]
-    times = [index * 1e-9 for index in range(len(levels))]
-    for forced, following in (("t", "f"), ("f", "t")):
-        columns = {"time": times, "force": levels}
-        for row in hold_post.ROWS:
-            transfer = ramp(0.5, 1.3) if row == weak_row else ramp(0.6, 1.2)
-            columns[f"xcol.xcell{row}.{forced}"] = [level + (follow_slip if row == 3 else 0.0) for level in levels]
-            columns[f"xcol.xcell{row}.{following}"] = [transfer(level) for level in levels]
-        write_columns(os.path.join(folder, f"hold_force_{forced}.txt"), columns)
+        levels = [0.0] * 5 + LEVELS[::10]
+        times_ramp = [index * 1e-9 for index in range(len(levels))]
+        for forced, following in (("t", "f"), ("f", "t")):
+            columns = {"time": times_ramp, "force": levels}
+            for row in hold_post.ROWS:
+                weak = row == weak_row and state == weak_copy
+                transfer = ramp(0.5, 1.3) if weak else ramp(0.6, 1.2)
+                columns[f"xcol.xcell{row}.{forced}"] = [level + (follow_slip if row == 3 else 0.0) for level in levels]
+                columns[f"xcol.xcell{row}.{following}"] = [transfer(level) for level in levels]
+            write_columns(os.path.join(folder, f"hold_{state}_force_{forced}.txt"), columns)
 
 
 def run_script(folder):
@@ -115,15 +120,29 @@ def run_script(folder):
 
 
 @pytest.mark.parametrize("weak_row", [1, 8, 15])
-def test_run_reports_the_weakest_cell(tmp_path, weak_row):
+@pytest.mark.parametrize("weak_copy", ["read", "write"])
+def test_run_reports_the_weakest_cell(tmp_path, weak_row, weak_copy):
     # A transition from 0.5 to 1.3 V leaves a square of 0.5 V against 0.6 V for the others.
-    write_run(tmp_path, weak_row=weak_row)
+    write_run(tmp_path, weak_row=weak_row, weak_copy=weak_copy)
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["hold_margin_mv"]) == pytest.approx(500, abs=2)
     assert figures["hold_worst_row"] == str(weak_row)
-    assert float(figures["rail_tp_drop_mv"]) == pytest.approx(20, abs=0.01)
+    assert figures["hold_worst_copy"] == str(hold_post.STATES.index(weak_copy))
+    other = "read" if weak_copy == "write" else "write"
+    assert float(figures[f"hold_{other}_margin_mv"]) == pytest.approx(600, abs=2)
+    assert float(figures["read_rail_tp_drop_mv"]) == pytest.approx(20, abs=0.01)
+
+
+def test_read_source_that_lost_its_data_fails(tmp_path):
+    write_run(tmp_path)
+    copy = hold_post.load_columns(tmp_path / "hold_read_copy.txt")
+    copy["xcol.xcell0.t"], copy["xcol.xcell0.f"] = [0.9] * 20, [0.9] * 20
+    write_columns(tmp_path / "hold_read_copy.txt", copy)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "read source" in result.stderr
 
 
 def test_forced_node_that_does_not_follow_fails(tmp_path):
@@ -143,7 +162,7 @@ def test_missing_run_folder_fails(tmp_path):
 
 def test_missing_sweep_fails(tmp_path):
     write_run(tmp_path)
-    os.remove(tmp_path / "hold_force_f.txt")
+    os.remove(tmp_path / "hold_write_force_f.txt")
     assert run_script(tmp_path).returncode != 0
 
 
@@ -155,16 +174,16 @@ def test_garbled_sweep_fails(name):
 
 def test_garbled_copy_state_fails(tmp_path):
     write_run(tmp_path)
-    with open(tmp_path / "hold_copy.txt", "a") as handle:
+    with open(tmp_path / "hold_read_copy.txt", "a") as handle:
         handle.write("1e-8 1.8 oops\n")
     assert run_script(tmp_path).returncode != 0
 
 
 def test_copy_that_has_not_settled_fails(tmp_path):
     write_run(tmp_path)
-    copy = hold_post.load_columns(tmp_path / "hold_copy.txt")
+    copy = hold_post.load_columns(tmp_path / "hold_write_copy.txt")
     copy["xcol.bltn"] = [0.02 + 1e-3 * index for index in range(20)]
-    write_columns(tmp_path / "hold_copy.txt", copy)
+    write_columns(tmp_path / "hold_write_copy.txt", copy)
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "xcol.bltn" in result.stderr
@@ -172,10 +191,10 @@ def test_copy_that_has_not_settled_fails(tmp_path):
 
 def test_cell_that_lost_its_value_fails(tmp_path):
     write_run(tmp_path)
-    copy = hold_post.load_columns(tmp_path / "hold_copy.txt")
+    copy = hold_post.load_columns(tmp_path / "hold_read_copy.txt")
     copy["xcol.xcell4.t"] = [0.9] * 20
     copy["xcol.xcell4.f"] = [0.9] * 20
-    write_columns(tmp_path / "hold_copy.txt", copy)
+    write_columns(tmp_path / "hold_read_copy.txt", copy)
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "row 4" in result.stderr
