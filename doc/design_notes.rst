@@ -1,9 +1,225 @@
 Design notes
 ============
 
-These notes keep each design failure met while the first cut was built, with its
-cause and its fix, and the runs taken before the array was typed out. Every figure
-here is schematic, from ``signoff sim`` at the corner named.
+These notes keep each design failure met while the macro was built, with its
+cause and its fix, and the characterisation runs that set the sizes. Every figure
+here is schematic unless it says otherwise, and names the bench and corner that
+gave it.
+
+Cell, IOcell and rail loads
+---------------------------
+
+The cell and IOcell were resized so that every corner has a read window of at
+least three codes. Sizes now in use:
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - device
+     - W/L, um
+   * - portless_cell
+     - pull-ups XPT, XPF
+     - 1.26/0.25
+   * -
+     - pull-downs XNT, XNF
+     - 0.84/0.15
+   * -
+     - access XAX
+     - 0.42/0.8
+   * - iocell
+     - pull-ups, pull-downs
+     - 3.5/0.35
+   * -
+     - access XAX
+     - 2.0/0.4
+   * -
+     - load and write clamp XWF, XWT
+     - 2.0/0.15
+   * - column_driver
+     - P rail loads (gate at vss)
+     - 2.5/0.35
+   * -
+     - N rail loads (gate at vdda)
+     - 0.84/1.0
+   * -
+     - opposing path current device XOAE, XOBE
+     - 0.42/4
+
+What set them:
+
+- The collapse is the access device pulling the high node down against a pull-up
+  that is nearly off at sf, -40 C and 1.62 V, where this kit's pfet threshold is
+  close to 1.2 V. No ratio moves it much: a 4 um pull-up raised the loaded
+  collapse at sf, -40 C from 0.78 to 0.79 VDD. A pull-up load biased from an nfet
+  reference, meant to make the collapse track the access device, did not help
+  either, because the cell's own pull-up saturates first.
+- A 48 um pfet switch with its gate at 0 takes 1.2 to 1.7 ns to bring a 100 fF
+  line to 90% of 1.1 V at ss and sf, -40 C, and 0.35 to 0.40 ns for 1.2 V. Read
+  levels below about 0.72 VDD are therefore out of reach at the cold 1.62 V
+  corners, whatever the cell allows.
+- With a long access device in both cells (0.42/2.5) the IOcell never collapsed at
+  vw = VDD at tt, and every read kept the preset. The IOcell got a strong access
+  device of its own (2.0/0.4). As the source of a write it then collapsed at
+  the upper read codes, so the IOcell stays loaded from d and db through XWF and
+  XWT for the whole write copy. Its own collapse no longer limits the window.
+- The array cell holds to VDD at ff and fs, 85 C, so a write there is a dynamic
+  copy. With wp at 0.8 ns no write worked at ff or fs; with 2.0 ns every write
+  worked from the levels in the table below. Writes therefore get a longer wp
+  than reads; only reads carry an access-time limit.
+- The first IOcell sizes that matched well (4.0/0.25 pull-ups) collapsed too
+  slowly, and the preset they kept showed as a mean offset of 37 mV at ff and
+  88 mV at tt in the offset run. The offset run presets the IOcell against the
+  signal, so this memory counts against the read.
+- An opposing path whose current was set by a long pfet gave 25 to 260 mV of
+  phantom signal across the corners, smallest at the cold corners where the
+  IOcell's offset is largest. The current is now set by a 0.42/4 nfet, which
+  gives 75 mV at fs, 85 C to 112 mV at ff, 85 C (``op`` of one column at each
+  corner), against 6 sigma of 54 to 95 mV.
+
+One-cell and one-IOcell leakage
+   ``benches/cell_leak.sp`` and ``benches/iocell_leak.sp`` at ff, 1.98 V, 85 C
+   (``signoff sim benches/design.toml``): 0.044 nA for the cell and 0.14 nA for
+   the IOcell core, so the array's share is about 14 nA against the 400 nA
+   budget. Every pfet on VDDA is at L = 0.25 um or more.
+
+Read window and write level
+---------------------------
+
+``benches/window.py`` (``signoff sim benches/design.toml window``, and
+``benches/crossings.toml`` for the crossings) runs the column with its lines
+driven from bench sources through 200 ohm. Each read level is tried with two
+reads of each value, the IOcell preset against it, and one write of each value
+with the IOcell as source; the unselected cells must keep their data. Reads use
+wp of 0.8 ns and keep rp 0.8 ns longer; writes use wp of 2.0 ns. The IOcell's
+offset comes from 20 fixed-seed mismatch samples, each found by bisection of the
+rail signal that flips a preset IOcell. A level counts as the window's foot when
+the copy signal at the IOcell, when wp closes, is at least the offset's mean plus
+6 sigma. Levels are shares of VDD. Codes are counted at the read taps' nominal
+shares (0.700 to 0.900), and at the cold 1.62 V cases only from 0.72 up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - IOcell offset sigma, mean (mV)
+     - signal needed (mV)
+     - read window
+     - read codes inside
+     - lowest write level (top write code = 1.0)
+     - cell's static collapse
+   * - tt, 1.8 V, 25 C
+     - 9.0, -0.9
+     - 55
+     - 0.600 to 0.950
+     - 8
+     - 0.850
+     - none below VDD
+   * - ss, 1.62 V, -40 C
+     - 15.9, -2.0
+     - 97
+     - 0.750 to 0.950
+     - 6
+     - 0.900
+     - 0.914
+   * - ff, 1.98 V, 85 C
+     - 7.6, 0.1
+     - 45
+     - 0.650 to 0.950
+     - 8
+     - 0.925
+     - none
+   * - sf, 1.62 V, -40 C
+     - 15.4, -2.3
+     - 94
+     - 0.675 to 0.850
+     - 5
+     - 0.825
+     - 0.818
+   * - fs, 1.62 V, 85 C
+     - 8.9, 19.0
+     - 73
+     - 0.625 to 0.950
+     - 8
+     - 0.975
+     - none
+   * - ss, 1.62 V, 85 C
+     - 9.0, 0.9
+     - 55
+     - 0.600 to 0.950
+     - 8
+     - 0.925
+     - none
+   * - sf, 1.62 V, 85 C
+     - 9.6, -1.5
+     - 59
+     - 0.600 to 0.950
+     - 8
+     - 0.850
+     - none
+   * - fs, 1.62 V, -40 C
+     - 14.3, -1.9
+     - 88
+     - 0.725 to 0.950
+     - 7
+     - 0.925
+     - none
+   * - ff, 1.62 V, 85 C
+     - 8.5, -0.3
+     - 52
+     - 0.600 to 0.950
+     - 8
+     - 0.900
+     - none
+   * - ff, 1.98 V, -40 C
+     - 9.0, -1.1
+     - 55
+     - 0.600 to 0.950
+     - 8
+     - 0.825
+     - none
+   * - sf, 1.98 V, -40 C
+     - 10.3, -2.0
+     - 64
+     - 0.600 to 0.925
+     - 8
+     - 0.800
+     - 0.917
+   * - ss, 1.62 V, -40 C, res and cap low
+     - 15.9, -2.0
+     - 97
+     - 0.725 to 0.950
+     - 7
+     - 0.900
+     - 0.914
+   * - ff, 1.98 V, 85 C, res and cap high
+     - 7.6, 0.1
+     - 45
+     - 0.650 to 0.950
+     - 8
+     - 0.925
+     - none
+
+The sweep stops at 0.950, so a window that reaches it may go higher. sf at -40 C
+is the narrowest case, with its top set by the source losing its data above
+0.85. The read taps stay where they were, since every case holds at least five
+codes. The top write code, which joins vw to VDDP, is the only one that writes at
+every corner; fs, 85 C needs 0.975 of VDD with this write pulse.
+
+Hold
+----
+
+``benches/hold.sp`` now holds one column in a static read (row 0 into the IOcell)
+and a static write (the IOcell, loaded through its clamp, into row 0), each for
+100 ns, and sweeps the unselected cells' inverters with the rails held at the
+copy's values. The read code is stepped down from 7 until the source keeps its
+data through the static copy, which is at or above the highest code that the
+search can settle at. A static copy is harsher than a 2 ns one, and at ss, -40 C
+it already loses its source at code 5 (``signoff sim signoff/portless_sram.toml
+hold --samples 0``: code 4 kept, 526 mV margin; sf, -40 C: code 3 kept, 471 mV).
+
+First cut
+=========
 
 Runs before the array
 ---------------------
