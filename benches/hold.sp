@@ -131,7 +131,8 @@ set sweep_names = ( force xcol.bltp xcol.bltn xcol.blfp xcol.blfn xcol.xcell1.t 
 save $copy_names force
 
 * READ CODE
-* Highest code at which the source keeps its data through the copy. Plain
+* Highest code at which the source clearly keeps its data (t - f above 0.7 of
+* the supply) through the copy, whose plot is then kept for the read state. Plain
 * variables carry the results, because each transient starts a new plot.
 op
 let supply_now = v(vdda)
@@ -149,8 +150,8 @@ foreach step 7 6 5 4 3 2 1 0
     tran 1n 100n
     let last = length(time) - 1
     let split = v(xcol.xcell0.t)[last] - v(xcol.xcell0.f)[last]
-    let half = $supply / 2
-    if split gt half
+    let clear = 0.7 * $supply
+    if split gt clear
       set kept = 1
       set code = $step
     end
@@ -159,8 +160,7 @@ end
 echo "read_code = $code"
 
 * READ COPY
-* A collapsed source or destination drifts for tens of ns at ss and 85 C, so the copy runs 100 ns.
-tran 1n 100n
+* A collapsed source or destination drifts for tens of ns at ss and 85 C, so each copy runs 100 ns.
 wrdata hold_read_copy.txt $copy_names
 let last = length(time) - 1
 let rail_tp = v(xcol.bltp)[last]

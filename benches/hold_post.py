@@ -3,6 +3,7 @@
 
 import bisect
 import math
+import re
 import os
 import sys
 
@@ -41,6 +42,11 @@ def load_columns(path, minimum_rows=2):
             raise SweepError(f"{path} line {number} is not finite")
         for name, value in zip(names, values):
             columns[name].append(value)
+    for name in names:
+        # An extracted column names a cell's nodes xcol.xcell0_t, not xcol.xcell0.t.
+        inner = re.match(r"^(xcol\.x\w+?)_(t|f)$", name)
+        if inner:
+            columns.setdefault(f"{inner.group(1)}.{inner.group(2)}", columns[name])
     return columns
 
 

@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
-"""Type out cells/sram_column.spice: 16 portless cells, the IOcell and the column driver on shared rails."""
+"""Type out cells/sram_column.spice: 16 portless cells, the IOcell and the column driver on shared rails.
+
+The column is drawn (layout/sram_column.py), so its wiring comes from the extracted netlist
+and none is estimated here.
+"""
 
 import sys
 
 ROWS = 16
-
-# Estimated wire loads until the column is drawn. The column is assumed 62 um tall
-# (16 cells at 3.0 um, IOcell 8 um, driver 6 um) and 4.5 um wide, with rails at
-# about 0.2 fF/um and a row line at about 0.22 fF/um, including coupling.
-RAIL_MIM_SIDE_UM = 2.45     # 12 fF for a 62 um rail
-LINE_MIM_SIDE_UM = 0.7      # 1 fF for a 4.5 um line segment
 
 
 def column() -> str:
@@ -25,17 +23,6 @@ def column() -> str:
     lines.append("* FOOT")
     lines.append("Xio io_axs io_we d db q_en dout bltp bltn blfp blfn vdda vddp vss iocell")
     lines.append("Xdrv din oppose d db bltp bltn blfp blfn vdda vddp vss column_driver")
-    lines.append("")
-    lines.append("* RAIL WIRES, 62 um each")
-    for rail in ("bltp", "bltn", "blfp", "blfn"):
-        side = RAIL_MIM_SIDE_UM
-        lines.append(f"Xw{rail} {rail} vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}")
-    lines.append("")
-    lines.append("* LINE SEGMENTS, 4.5 um each")
-    for row in range(ROWS):
-        side = LINE_MIM_SIDE_UM
-        lines.append(f"Xwaxs{row} axs{row} vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}")
-    lines.append(f"Xwio io_axs vss sky130_fd_pr__cap_mim_m3_1 w={LINE_MIM_SIDE_UM} l={LINE_MIM_SIDE_UM}")
     lines.append(".ends sram_column")
     return "\n".join(lines) + "\n"
 

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -198,3 +199,17 @@ def test_cell_that_lost_its_value_fails(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "row 4" in result.stderr
+
+
+def test_extracted_node_names_are_read(tmp_path):
+    # An extracted column flattens xcol.xcell4.t to xcol.xcell4_t.
+    write_run(tmp_path, weak_row=4)
+    for path in tmp_path.iterdir():
+        text = path.read_text()
+        path.write_text(re.sub(r"(xcol\.x\w+?)\.(t|f)\b", r"\1_\2", text))
+    assert "xcell4_t" in (tmp_path / "hold_read_force_t.txt").read_text()
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert figures["hold_worst_row"] == "4"
+    assert float(figures["hold_margin_mv"]) == pytest.approx(500, abs=2)
