@@ -218,6 +218,71 @@ search can settle at. A static copy is harsher than a 2 ns one, and at ss, -40 C
 it already loses its source at code 5 (``signoff sim signoff/portless_sram.toml
 hold --samples 0``: code 4 kept, 526 mV margin; sf, -40 C: code 3 kept, 471 mV).
 
+Drawn column
+------------
+
+The column is drawn by ``layout/sram_column.py`` (``make layout``). It is 3.68 um
+wide and 89.8 um tall, 330.4 um2 in LVS. The array cell is 3.68 by 3.22 um and is
+placed 16 times with every second row mirrored, so two cells share each n-well
+band and each p line. The two halves' devices are mirrored. The cross-coupling
+cannot be, because t and f cross once: f crosses the gap in poly and li, and t
+above it on met1. The figures below are extracted (Magic, capacitance only) from
+``signoff run signoff/sram_column.toml``, which passed DRC (KLayout and Magic),
+LVS (121 devices, 25 ports) and pex (137.5 fF of wiring).
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted, fF
+   * - bltp, blfp
+     - 17.5 each, 8.9 of it to the same side's N rail
+   * - bltn, blfn
+     - 18.4 each
+   * - axs0 to axs15
+     - 1.2 each
+   * - io_axs, io_we, q_en
+     - 1.0, 1.2, 2.4
+   * - IOcell t, f
+     - 6.9, 6.7
+   * - array cell t, f (wiring)
+     - 1.06, 0.95
+
+The rails carry about 50% more than the 12 fF estimate that the schematic used.
+
+Failures met while drawing:
+
+- Magic poly.7 on XNT and XNF. The n drain narrowed to XAX's 0.42 um bar only
+  0.205 um past the gate, under the 0.25 um overhang. The gates moved out to leave
+  0.25 um of full-width drain and 0.075 um to XAX's poly.
+- Column width. t's met1 jumper ends 0.93 um from the centre, so the inner rails
+  start at 1.07 um, and the edge ptaps need 0.125 um of implant beyond them. The
+  column is 3.68 um, eight met2 tracks.
+- Magic nwell.4 and LU.2. Mirrored pairs make every n band its own well and every
+  p line its own stripe between wells. Each n line therefore has an ntap between
+  the two p drains, and each p line has ptaps under the outer rails, joined by li
+  to the vss strap.
+- Magic licon.9 and psdm.5a. A poly contact must be 0.235 um from p+ diffusion,
+  taps included. The latch's outer q_en and q_enb contacts were 0.19 um from the
+  ptap row, so the latch and buffer rows moved down 45 nm.
+- Periphery pitch. At 0.43 um poly pitch a gate contact does not fit beside a li
+  strap in the next source or drain. Such contacts moved into widened regions
+  (0.40 um) or onto the strips' outer sides, and the latch's complementary gates
+  cross once in poly.
+- First LVS. The buffer's p-source li was drawn above its contacts instead of over
+  them, so the two fingers of XBP2 did not merge and vddp lacked two sources. The
+  li now covers the contacts.
+- IOcell balance. t ran beside the vss strap for its whole met3 run, but f ran
+  beside vdda only down to the loads, so t carried 6.93 fF and f 5.60 fF. vdda now
+  continues beside f to the sense row, which gives 6.93 and 6.66 fF.
+
+Two asymmetries remain: the array cell's t carries 1.06 fF of wiring against f's
+0.95 fF because of the jumper, and each side's P and N rails couple by 8.9 fF.
+
+The hold bench probes cell nodes by their schematic names; signoff rewrites them
+to the extracted column's flat names (xcol.xcell0_t), so ``benches/hold_post.py``
+reads both forms.
+
 First cut
 =========
 
