@@ -1,0 +1,69 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import bench_times  # noqa: E402
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "bench_times.py")
+
+
+def make_run(folder, name, start, seconds):
+    os.makedirs(folder, exist_ok=True)
+    command = os.path.join(folder, name + ".log.cmd")
+    log = os.path.join(folder, name + ".log")
+    for path in (command, log):
+        with open(path, "w") as handle:
+            handle.write("x\n")
+    os.utime(command, (start, start))
+    os.utime(log, (start + seconds, start + seconds))
+
+
+def test_known_times_add_up_by_bench(tmp_path):
+    make_run(tmp_path / "spec" / "macro" / "tt", "run", 1000, 600)
+    make_run(tmp_path / "spec" / "macro" / "ss", "run", 1000, 1500)
+    make_run(tmp_path / "spec" / "hold" / "ss_sample_1", "run", 1000, 12)
+    make_run(tmp_path / "faults" / "stability" / "spec" / "generator" / "fs", "run", 1000, 90)
+    totals = bench_times.collect(str(tmp_path))
+    assert totals["macro"] == (2, pytest.approx(2100), pytest.approx(1500))
+    assert totals["hold"] == (1, pytest.approx(12), pytest.approx(12))
+    assert totals["faults/stability/generator"][1] == pytest.approx(90)
+
+
+def test_longest_run_in_either_order(tmp_path):
+    make_run(tmp_path / "spec" / "macro" / "a", "run", 0, 300)
+    make_run(tmp_path / "spec" / "macro" / "b", "run", 0, 100)
+    make_run(tmp_path / "spec" / "hold" / "a", "run", 0, 100)
+    make_run(tmp_path / "spec" / "hold" / "b", "run", 0, 300)
+    totals = bench_times.collect(str(tmp_path))
+    assert totals["macro"][2] == pytest.approx(300)
+    assert totals["hold"][2] == pytest.approx(300)
+
+
+def test_checks_outside_spec_keep_their_folder(tmp_path):
+    make_run(tmp_path / "drc", "magic_drc", 0, 30)
+    make_run(tmp_path / "cells" / "sram_column", "netgen", 0, 4)
+    totals = bench_times.collect(str(tmp_path))
+    assert set(totals) == {"drc", "cells/sram_column"}
+
+
+def test_a_log_older_than_its_command_fails(tmp_path):
+    make_run(tmp_path / "spec" / "macro" / "tt", "run", 1000, -5)
+    with pytest.raises(bench_times.TimesError):
+        bench_times.collect(str(tmp_path))
+
+
+def test_a_missing_log_fails(tmp_path):
+    make_run(tmp_path / "spec" / "macro" / "tt", "run", 1000, 5)
+    os.remove(tmp_path / "spec" / "macro" / "tt" / "run.log")
+    with pytest.raises(bench_times.TimesError):
+        bench_times.collect(str(tmp_path))
+
+
+def test_missing_or_empty_folder_fails(tmp_path):
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "absent")], capture_output=True, text=True)
+    assert result.returncode != 0
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
