@@ -218,6 +218,118 @@ search can settle at. A static copy is harsher than a 2 ns one, and at ss, -40 C
 it already loses its source at code 5 (``signoff sim signoff/portless_sram.toml
 hold --samples 0``: code 4 kept, 526 mV margin; sf, -40 C: code 3 kept, 471 mV).
 
+V_AXS generator
+---------------
+
+The read and write levels come from a single res_high_po string (600 kohm, 3 uA
+at 1.8 V) with one segment between neighbouring taps, each tap an exact fraction
+of vddp. Each level selects its tap through pfet switches onto one shift diode,
+matched to the follower's M1 unit, so the flipped-voltage follower's Vsg is
+cancelled at every code. The diode's 1 uA sink is returned to the same node by a
+matched pfet unit, so the string carries no net dc from the shift. Both followers
+hold out and x at 0 while en is low. Write code 7 joins vw to vddp through an
+8/0.25 pfet.
+
+Wake is driven by the generator itself. A kick capacitor from en sets the bias
+node above its final value, so it settles from above. A 7 to 10 ns one-shot turns
+on a booster on each follower and holds the level 30 to 50 mV below target, so
+the line approaches from below and never has to be pulled down.
+
+Failures met and fixes:
+
+- A shift device per tap loaded the string. The 1 uA bias sagged each tap by up
+  to 0.1 V and the tap capacitance slowed code steps. There is now one shift
+  diode per level, and its current is returned into the tap node.
+- Mirrors built from devices in different W bins were off by 2 to 3 times. All
+  mirrors now repeat one unit device.
+- A wide M1 (32 um) bootstrapped its own gate, so the level overshot and the
+  follower, which sinks only its bias, could not pull it back. M1 is now three
+  2/0.15 units, and the target is lowered during wake.
+- At low read codes at ff and fs, x rose above out and the loop lost gain. The
+  read M2 moved to L = 0.35. The write M2 (8/0.15) works in weak inversion to
+  reach the top buffered code.
+- The bias started too slowly from 0 at 1 uA. Kicks that were too small left
+  currents 100 times low at ss, and fast paths switched by the wake pulse
+  glitched the bias node downward. The bias is now over-kicked from en and the
+  current return is delayed by about 3 ns, so it can only under-supply in wake.
+- An nfet-only switch could not lift the booster gate above vddp - Vt, so the
+  booster stayed on at fs. It is now a transmission gate, and the booster source
+  has its own header gated by the pulse. The x clamp releases late, because the
+  header edge coupled x up through M2.
+- The reset wake to read code 0 overshot at ss. A 6 uA bleed that is on only
+  during the pulse, a 2 pF read decoupling capacitor (was 3 pF) and a smaller
+  write booster keep the boost charge inside the pulse.
+- Sleep leakage at ff, 1.98 V, 85 C was 0.91 uA from L = 0.15 pfets. With every
+  pfet on VDDP at L = 0.25 it is 42 nA.
+
+Results (schematic, ``signoff sim signoff/portless_sram.toml generator`` at the
+five corners, with each level driving two lines through the product's row driver,
+17 access gates and wire): phase margin 50.5 to 73.1 degrees over every buffered
+code at light and heavy load, dc loop gain at least 12.2 dB, wake 17.2 to 38.5 ns,
+15.8 uA at tt. The bench takes 109 to 136 CPU seconds a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - phase margin, deg
+     - wake, ns
+     - read step, ns
+     - write step, ns
+     - line rise, ns
+     - current, uA
+   * - tt, 1.8 V, 25 C
+     - 62.2
+     - 22.0
+     - 9.0
+     - 8.6
+     - 0.32
+     - 15.8
+   * - ss, 1.62 V, -40 C
+     - 50.5
+     - 38.5
+     - 20.9
+     - 10.0
+     - 1.51
+     - 9.8
+   * - ff, 1.98 V, 85 C
+     - 73.1
+     - 17.2
+     - 8.4
+     - 8.5
+     - 0.25
+     - 23.5
+   * - sf, 1.62 V, -40 C
+     - 62.0
+     - 30.4
+     - 11.2
+     - 10.2
+     - 2.50
+     - 11.2
+   * - fs, 1.62 V, 85 C
+     - 60.1
+     - 27.8
+     - 10.3
+     - 10.3
+     - 0.38
+     - 15.2
+
+Crossings (``benches/crossings_generator.toml``, run once): phase margin 50.5 to
+73.1 degrees and wake 17.2 to 38.5 ns in all eight cases (ss at -40 C with res
+and cap low and high, ff at 85 C with both, sf at 85 C, fs at -40 C, ff at
+1.62 V and 85 C, ss at 1.98 V and -40 C).
+
+Open points:
+
+- The read code step takes 21 ns at ss and 11 ns at sf, against a 10 ns target.
+  A 3 to 7 mV overshoot decays through the follower's bias sink.
+- At read codes 0 to 2 at ss and sf the line's rise is limited by the row
+  driver's read switch at about 1.1 V (up to 2.5 ns at sf, against 0.6 ns).
+- The 0.98 write tap keeps less than 1 dB of loop gain at sf, 1.62 V, under
+  heavy load.
+- The phase margin at ss (50.5 degrees) is under the 55 degree design target,
+  which trades against the read decoupling that the wake needs.
+
 Drawn column
 ------------
 
