@@ -34,9 +34,10 @@ LINE_X = 1475           # centre of the met3 runs carrying f (right) and t (left
 CELL_N = (840, 150)         # XNT, XNF
 CELL_P = (1260, 250)        # XPT, XPF
 CELL_AX = (420, 800)
-CORE = (3500, 350)          # IOcell XPT, XNT, XPF, XNF
-CORE_AX = (2000, 400)
-CLAMP = (2000, 150)         # XWF, XWT
+CORE_N = (3500, 150)        # IOcell XNT, XNF
+CORE_P = (3500, 250)        # IOcell XPT, XPF
+CORE_AX = (3000, 300)
+CLAMP = (3000, 150)         # XWF, XWT
 LOAD_N = (840, 1000)        # XLTN, XLFN
 LOAD_P = (2500, 350)        # XLTP, XLFP
 PULL_UP = (420, 250)        # XOAP, XOBP
@@ -251,7 +252,9 @@ def portless_cell(layout):
 # n-well, opposing paths, write clamps, din drivers, then the IOcell's sense, latch and buffer.
 
 CORE_TOP = -1835            # the core is drawn like the array cell and placed mirrored from here
+CORE_P_BAND = 260
 CORE_N_BAND = 4355
+IO_AXS_Y = CORE_P_BAND + CORE_AX[0] + 275   # XAX's gate contact, 0.19 past its diffusion
 
 
 def load_nfets(sheet):
@@ -279,11 +282,17 @@ def load_nfets(sheet):
 
 
 def iocell_core(sheet):
+    """XNT and XNF either side of XAX's bar, XPT and XPF in the n band, in the array cell's frame.
+
+    Each side's nfet and pfet share one poly line, which steps from the nfet's length to the
+    pfet's at a pad in the gap. XAX is narrower than the pull-downs, and its gate is contacted
+    between their drains.
+    """
     c = Frame(sheet, CORE_TOP, mirror=True)
-    p_band = 260
-    p_top = p_band + CORE[0]
+    p_band = CORE_P_BAND
+    p_top = p_band + CORE_N[0]
     bar_top = p_band + CORE_AX[0]
-    n_top = CORE_N_BAND + CORE[0]
+    n_top = CORE_N_BAND + CORE_P[0]
     inner = 540
 
     # DIFFUSION AND POLY
@@ -291,12 +300,14 @@ def iocell_core(sheet):
     c.both(DIFF, 275, p_band, 1175, p_top)
     c.both(DIFF, 255, CORE_N_BAND, 1175, n_top)
     c.box(POLY, -CORE_AX[1] // 2, p_band - 130, CORE_AX[1] // 2, bar_top + 130)
-    c.box(POLY, -165, bar_top + 130, 165, 2670)
-    c.both(POLY, inner, p_band - 130, inner + CORE[1], n_top + 130)
-    c.box(POLY, -890, 3900, 30, 4050)                       # f's branch across the gap
-    c.box(POLY, 30, 3870, 330, 4200)
-    c.box(NPC, -185, 2350, 185, 2720)
-    c.box(NPC, 10, 3850, 925, 4220)
+    c.box(POLY, -165, bar_top + 130, 165, IO_AXS_Y + 135)
+    c.both(POLY, inner, p_band - 130, inner + CORE_N[1], 3870)
+    c.both(POLY, inner, 3870, 905, 4200)                    # gate pads
+    c.both(POLY, inner, 4200, inner + CORE_P[1], n_top + 130)
+    c.box(POLY, -inner, 3900, 30, 4050)                     # f's branch across the gap
+    c.box(POLY, 0, 3900, 330, 4170)
+    # one npc for both poly contacts, which sit closer than its spacing
+    c.region(NPC, rect(-185, IO_AXS_Y - 185, 185, 4220) + rect(185, 3850, 925, 4220))
 
     # CONTACTS AND INTERCONNECT
     for x in (-1030, -400, 400, 1030):
@@ -304,10 +315,10 @@ def iocell_core(sheet):
         c.column(LICON, x, CORE_N_BAND, n_top)
     c.box(LI, -485, low - 80, -315, n_top - 55)             # t, drain to drain
     c.box(LI, 315, low - 80, 485, n_top - 55)
-    c.box(LI, 110, 3870, 485, 4200)
-    for x, y in ((0, 2535), (195, 4035), (740, 4035)):
+    c.box(LI, 45, 3870, 485, 4200)
+    for x, y in ((0, IO_AXS_Y), (165, 4035), (740, 4035)):
         c.square(LICON, x, y, 170)
-    c.box(LI, -85, 2370, 85, 2700)
+    c.box(LI, -85, IO_AXS_Y - 165, 85, IO_AXS_Y + 165)
     c.box(LI, 655, 3870, 825, 4200)
     c.both(LI, -1270, low - 80, -945, high + 80)            # sources out to the rails
     c.both(LI, -1640, n_top - (high - p_band) - 80, -945, n_top - (low - p_band) + 80)
@@ -320,10 +331,10 @@ def iocell_core(sheet):
     c.square(MCON, -400, 4035, 170)
     c.square(MCON, 740, 4035, 170)
     c.box(MET1, -515, 3890, 855, 4180)
-    c.square(MCON, 0, 2535, 170)
-    c.box(MET1, -160, 2390, 160, 2680)
-    c.square(VIA1, 0, 2535, 150)
-    c.box(MET2, -HALF_WIDTH, 2405, HALF_WIDTH, 2665)
+    c.square(MCON, 0, IO_AXS_Y, 170)
+    c.box(MET1, -160, IO_AXS_Y - 145, 160, IO_AXS_Y + 145)
+    c.square(VIA1, 0, IO_AXS_Y, 150)
+    c.box(MET2, -HALF_WIDTH, IO_AXS_Y - 130, HALF_WIDTH, IO_AXS_Y + 130)
 
     # f AND t DOWN TO THE SENSE ROW ON MET3
     c.both(MCON, 315, 6085, 485, 6255)
@@ -424,21 +435,21 @@ def write_clamps(sheet):
     c = Frame(sheet)
     top = -19770
     c.both(DIFF, 440, top - CLAMP[0], 1160, top)
-    c.both(POLY, 725, -22050, 725 + CLAMP[1], top + 130)
-    c.box(POLY, -875, -22050, 875, -21900)
-    c.box(POLY, -165, -22140, 165, -21810)
-    c.square(LICON, 0, -21975, 170)
-    c.box(NPC, -185, -22160, 185, -21790)
-    c.box(LI, -85, -22140, 85, -21810)
-    c.square(MCON, 0, -21975, 170)
-    c.box(MET1, -160, -22120, 160, -21830)
-    c.square(VIA1, 0, -21975, 150)
-    c.box(MET2, -HALF_WIDTH, -22105, HALF_WIDTH, -21845)
+    c.both(POLY, 725, -23050, 725 + CLAMP[1], top + 130)
+    c.box(POLY, -875, -23050, 875, -22900)
+    c.box(POLY, -165, -23140, 165, -22810)
+    c.square(LICON, 0, -22975, 170)
+    c.box(NPC, -185, -23160, 185, -22790)
+    c.box(LI, -85, -23140, 85, -22810)
+    c.square(MCON, 0, -22975, 170)
+    c.box(MET1, -160, -23120, 160, -22830)
+    c.square(VIA1, 0, -22975, 150)
+    c.box(MET2, -HALF_WIDTH, -23105, HALF_WIDTH, -22845)
     for x in (-1015, -580, 580, 1015):
         c.column(LICON, x, top - CLAMP[0], top)
 
     # f AND t FROM THEIR MET3 RUNS
-    c.both(LI, 930, -21785, 1100, -19755)
+    c.both(LI, 930, -22785, 1100, -19755)
     c.both(MCON, 930, -20085, 1100, -19915)
     c.both(MET1, 885, -20165, 1145, -19835)
     c.both(VIA1, 940, -20075, 1090, -19925)
@@ -448,33 +459,33 @@ def write_clamps(sheet):
     # d AND db: switch gate, clamp and driver
     c.both(LI, 220, -19870, 390, -18975)
     c.both(LI, 220, -19870, 665, -19700)
-    c.both(LI, 495, -22930, 665, -19700)
+    c.both(LI, 495, -23930, 665, -19700)
 
     # PTAP, vss
-    c.box(TAP, -205, -22650, 205, -22360)
-    c.square(LICON, 0, -22505, 170)
-    c.box(LI, -165, -22590, 165, -22420)
-    c.square(MCON, 0, -22505, 170)
-    c.box(MET1, -160, -22650, 160, -22360)
-    c.square(VIA1, 0, -22505, 150)
-    c.box(MET2, VSS_X[0], -22645, 160, -22365)
-    c.square(VIA2, (VSS_X[0] + VSS_X[1]) // 2, -22505, 200)
+    c.box(TAP, -205, -23650, 205, -23360)
+    c.square(LICON, 0, -23505, 170)
+    c.box(LI, -165, -23590, 165, -23420)
+    c.square(MCON, 0, -23505, 170)
+    c.box(MET1, -160, -23650, 160, -23360)
+    c.square(VIA1, 0, -23505, 150)
+    c.box(MET2, VSS_X[0], -23645, 160, -23365)
+    c.square(VIA2, (VSS_X[0] + VSS_X[1]) // 2, -23505, 200)
 
 
 # PERIPHERY ROWS: an n strip and a p strip on shared gates, with contacts in the gap between
-DRIVER_N = -24600
-DRIVER_P = -25195           # gap contacts sit 0.19 from ndiff and 0.235 from pdiff
-DRIVER_TAP = -27290         # vddp ntap row shared with the sense row
-SENSE_P = -28125
-SENSE_N = -29220
-PTAP_Y = -30055
-LATCH_N = -31170
-LATCH_P = -32250
-NTAP_Y = -33410
-BUFFER_P = -35325
-BUFFER_N = -36460
-BOTTOM_TAP_Y = -37625
-BOTTOM = -37900
+DRIVER_N = -25600
+DRIVER_P = -26195           # gap contacts sit 0.19 from ndiff and 0.235 from pdiff
+DRIVER_TAP = -28290         # vddp ntap row shared with the sense row
+SENSE_P = -29125
+SENSE_N = -30220
+PTAP_Y = -31055
+LATCH_N = -32170
+LATCH_P = -33250
+NTAP_Y = -34410
+BUFFER_P = -36325
+BUFFER_N = -37460
+BOTTOM_TAP_Y = -38625
+BOTTOM = -38900
 LOW = -45                   # the latch and buffer rows move down so their outer gate contacts clear the ptap by 0.235
 
 
@@ -491,53 +502,53 @@ def din_drivers(sheet):
     # GATES: d and dinb joined across the gap, din contacted above its short nfet
     for x0, x1 in (g5, g4, g3, g2):
         c.box(POLY, x0, p_far - 130, x1, n_far + 130)
-    c.box(POLY, g1[0], p_far - 130, g1[1], -23350)
-    c.box(POLY, g3[0], -24950, g2[1], -24800)
-    c.box(POLY, 20, -25010, 350, -24740)
-    c.box(POLY, g5[0], -24950, g4[1], -24800)
-    c.box(POLY, -1295, -25010, -965, -24740)
-    c.box(POLY, 850, -23620, 1180, -23350)
-    for x, y in ((185, -24875), (-1130, -24875), (1015, -23485)):
+    c.box(POLY, g1[0], p_far - 130, g1[1], -24350)
+    c.box(POLY, g3[0], -25950, g2[1], -25800)
+    c.box(POLY, 20, -26010, 350, -25740)
+    c.box(POLY, g5[0], -25950, g4[1], -25800)
+    c.box(POLY, -1295, -26010, -965, -25740)
+    c.box(POLY, 850, -24620, 1180, -24350)
+    for x, y in ((185, -25875), (-1130, -25875), (1015, -24485)):
         c.square(LICON, x, y, 170)
-    c.box(NPC, -1320, -25060, 365, -24690)
-    c.box(NPC, 830, -23670, 1200, -23300)
+    c.box(NPC, -1320, -26060, 365, -25690)
+    c.box(NPC, 830, -24670, 1200, -24300)
 
     # dinb: drain of XI1 to the gates of XI2
-    c.box(LI, dinb_col - 85, -26880, dinb_col + 85, DRIVER_N + 650)
-    c.box(LI, 20, -24960, dinb_col + 85, -24790)
+    c.box(LI, dinb_col - 85, -27880, dinb_col + 85, DRIVER_N + 650)
+    c.box(LI, 20, -25960, dinb_col + 85, -25790)
 
     # d: drains of XI2 up to the clamp, and over the gap on met1 to the gates of XI3
-    c.box(LI, 100, -22930, 665, -22760)
-    c.box(LI, d_col - 85, -24620, d_col + 85, -22760)
-    c.box(LI, d_col - 85, -26880, d_col + 85, -25190)
-    c.box(LI, -1300, -24960, -965, -24790)
-    for y in (-24455, -25355):
+    c.box(LI, 100, -23930, 665, -23760)
+    c.box(LI, d_col - 85, -25620, d_col + 85, -23760)
+    c.box(LI, d_col - 85, -27880, d_col + 85, -26190)
+    c.box(LI, -1300, -25960, -965, -25790)
+    for y in (-25455, -26355):
         c.square(MCON, d_col, y, 170)
-    c.square(MCON, -1130, -24875, 170)
-    c.box(MET1, d_col - 115, -25500, d_col + 115, -24310)
-    c.box(MET1, -1245, -25020, d_col + 115, -24730)
+    c.square(MCON, -1130, -25875, 170)
+    c.box(MET1, d_col - 115, -26500, d_col + 115, -25310)
+    c.box(MET1, -1245, -26020, d_col + 115, -25730)
 
     # db: drains of XI3 straight up to the clamp
-    c.box(LI, -760, -22930, -495, -22760)
-    c.box(LI, db_col - 85, -26880, db_col + 85, -22760)
+    c.box(LI, -760, -23930, -495, -23760)
+    c.box(LI, db_col - 85, -27880, db_col + 85, -23760)
 
     # SUPPLIES: n sources up to a vss bar on met1, p sources down to the ntap row
     for x in supply:
         c.box(LI, x - 85, DRIVER_N - 20, x + 85, DRIVER_N + 1330)
         c.square(MCON, x, DRIVER_N + 1165, 170)
     for x in (p_sd[0], p_sd[2], p_sd[4]):
-        c.box(LI, x - 85, DRIVER_TAP, x + 85, -25190)
-    c.box(MET1, -1280, -23580, 730, -23290)
-    c.square(VIA1, -800, -23435, 150)
-    c.box(MET2, -985, -23580, -615, -23290)
-    c.square(VIA2, -800, -23435, 200)
+        c.box(LI, x - 85, DRIVER_TAP, x + 85, -26190)
+    c.box(MET1, -1280, -24580, 730, -24290)
+    c.square(VIA1, -800, -24435, 150)
+    c.box(MET2, -985, -24580, -615, -24290)
+    c.square(VIA2, -800, -24435, 200)
 
     # din PIN on met2
-    c.box(LI, 930, -23650, 1100, -23320)
-    c.square(MCON, 1015, -23485, 170)
-    c.box(MET1, 885, -23655, 1145, -23315)
-    c.square(VIA1, 1015, -23485, 150)
-    c.box(MET2, 615, -23630, 1175, -23340)
+    c.box(LI, 930, -24650, 1100, -24320)
+    c.square(MCON, 1015, -24485, 170)
+    c.box(MET1, 885, -24655, 1145, -24315)
+    c.square(VIA1, 1015, -24485, 150)
+    c.box(MET2, 615, -24630, 1175, -24340)
 
     # NTAP ROW, vddp
     c.box(TAP, -1350, DRIVER_TAP - 145, 1350, DRIVER_TAP + 145)
@@ -560,13 +571,13 @@ def sense_row(sheet):
     p_y, n_y = SENSE_P + 145, SENSE_N - 145
     for x0, x1 in gates:
         c.box(POLY, x0, SENSE_N - LOGIC - 130, x1, SENSE_P + LOGIC + 130)
-    c.box(POLY, -560, -28610, -290, -28280)                 # q_en, offset from the q_enb strap
-    c.box(POLY, 290, -28610, 560, -28280)                   # f, offset from the fb strap
-    c.box(POLY, -135, -29090, 135, -28760)                  # t
-    contacts = ((-425, -28445), (425, -28445), (0, -28925))
+    c.box(POLY, -560, -29610, -290, -29280)                 # q_en, offset from the q_enb strap
+    c.box(POLY, 290, -29610, 560, -29280)                   # f, offset from the fb strap
+    c.box(POLY, -135, -30090, 135, -29760)                  # t
+    contacts = ((-425, -29445), (425, -29445), (0, -29925))
     for x, y in contacts:
         c.square(LICON, x, y, 170)
-    c.box(NPC, -610, -29110, 610, -28260)
+    c.box(NPC, -610, -30110, 610, -29260)
 
     # q_enb AND fb STRAPS, SUPPLIES OUT TO THE TAP ROWS
     c.box(LI, sd[0] - 85, n_y - 165, sd[0] + 85, p_y + 165)
@@ -579,27 +590,27 @@ def sense_row(sheet):
         c.square(MCON, x, y, 170)
 
     # f AND t IN FROM MET3, q_en DOWN TO ITS LINE
-    c.box(MET1, 295, -28615, 555, -28275)
-    c.square(VIA1, 425, -28445, 150)
-    c.box(MET2, 265, -28585, 1660, -28305)
-    c.square(VIA2, LINE_X, -28445, 200)
-    c.box(MET1, -1605, -29095, 130, -28755)
-    c.square(VIA1, -LINE_X, -28925, 150)
-    c.box(MET2, -1660, -29065, -1290, -28785)
-    c.square(VIA2, -LINE_X, -28925, 200)
-    c.box(MET1, -555, -28615, -295, -28275)
-    c.square(VIA1, -425, -28445, 150)
-    c.box(MET2, -585, -28585, -115, -28305)
-    c.box(MET2, -285, -30650, -115, -28305)
+    c.box(MET1, 295, -29615, 555, -29275)
+    c.square(VIA1, 425, -29445, 150)
+    c.box(MET2, 265, -29585, 1660, -29305)
+    c.square(VIA2, LINE_X, -29445, 200)
+    c.box(MET1, -1605, -30095, 130, -29755)
+    c.square(VIA1, -LINE_X, -29925, 150)
+    c.box(MET2, -1660, -30065, -1290, -29785)
+    c.square(VIA2, -LINE_X, -29925, 200)
+    c.box(MET1, -555, -29615, -295, -29275)
+    c.square(VIA1, -425, -29445, 150)
+    c.box(MET2, -585, -29585, -115, -29305)
+    c.box(MET2, -285, -31650, -115, -29305)
 
     # q_enb DOWN TO THE KEEPER, fb OUT TO THE RIGHT LANE
     c.square(MCON, sd[0], n_y, 170)
     c.box(MET1, sd[0] - 145, n_y - 115, sd[0] + 145, n_y + 115)
-    c.box(MET1, sd[0] - 115, -30665, sd[0] + 115, n_y)
-    c.box(MET1, sd[0] - 115, -30665, 365, -30375)
+    c.box(MET1, sd[0] - 115, -31665, sd[0] + 115, n_y)
+    c.box(MET1, sd[0] - 115, -31665, 365, -31375)
     c.square(MCON, sd[3], n_y, 170)
     c.box(MET1, sd[3] - 115, n_y - 145, 1415, n_y + 145)
-    c.box(MET1, 1185, -31215, 1415, n_y + 145)
+    c.box(MET1, 1185, -32215, 1415, n_y + 145)
 
     # PTAP ROW, vss, and the q_en line under it
     tap_row(c, PTAP_Y)
@@ -608,7 +619,7 @@ def sense_row(sheet):
     c.square(VIA1, -1190, PTAP_Y, 150)
     c.box(MET2, -1350, PTAP_Y - 140, -615, PTAP_Y + 140)
     c.square(VIA2, -800, PTAP_Y, 200)
-    c.box(MET2, -HALF_WIDTH, -30650, HALF_WIDTH, -30390)
+    c.box(MET2, -HALF_WIDTH, -31650, HALF_WIDTH, -31390)
 
 
 def latch_row(sheet):
@@ -624,29 +635,29 @@ def latch_row(sheet):
     # GATES: mb and m straight; c1p and c2n joined for q_enb, c1n and c2p contacted outside for q_en
     c.box(POLY, c4[0], p_far, c4[1], n_far)
     c.box(POLY, c3[0], p_far, c3[1], n_far)
-    c.box(POLY, c1[0], p_far, c1[1], -31635)
-    c.box(POLY, c2[0], -31785, c1[1], -31635)
-    c.box(POLY, c2[0], -31785, c2[1], -30310)
-    c.box(POLY, c1[0], LATCH_N - 130, c1[1], -30310)
-    c.box(POLY, c2[0], -32825, c2[1], LATCH_P + 130)
-    c.box(POLY, 115, -30640, 385, -30310)
-    c.box(POLY, 595, -30640, 865, -30310)
-    c.box(POLY, 115, -33155, 385, -32825)
-    c.box(POLY, -315, -31610, -45, -31280)                  # mb
-    c.box(POLY, -740, -32095, -470, -31765)                 # m, offset from the mb strap
-    outside = ((250, -30475), (730, -30475), (250, -32990))
-    for x, y in outside + ((-180, -31445), (-605, -31930)):
+    c.box(POLY, c1[0], p_far, c1[1], -32635)
+    c.box(POLY, c2[0], -32785, c1[1], -32635)
+    c.box(POLY, c2[0], -32785, c2[1], -31310)
+    c.box(POLY, c1[0], LATCH_N - 130, c1[1], -31310)
+    c.box(POLY, c2[0], -33825, c2[1], LATCH_P + 130)
+    c.box(POLY, 115, -31640, 385, -31310)
+    c.box(POLY, 595, -31640, 865, -31310)
+    c.box(POLY, 115, -34155, 385, -33825)
+    c.box(POLY, -315, -32610, -45, -32280)                  # mb
+    c.box(POLY, -740, -33095, -470, -32765)                 # m, offset from the mb strap
+    outside = ((250, -31475), (730, -31475), (250, -33990))
+    for x, y in outside + ((-180, -32445), (-605, -32930)):
         c.square(LICON, x, y, 170)
-    c.box(NPC, 65, -30660, 915, -30290)
-    c.box(NPC, -790, -32115, 5, -31260)
-    c.box(NPC, 65, -33175, 435, -32805)
+    c.box(NPC, 65, -31660, 915, -31290)
+    c.box(NPC, -790, -33115, 5, -32260)
+    c.box(NPC, 65, -34175, 435, -33805)
 
     # STRAPS AND RUNS: fb, m and mb across the gap, then m and mb to their gates
     for x in (sd[0], sd[3], sd[4]):
         c.box(LI, x - 85, p_y - 165, x + 85, n_y + 165)
-    c.box(LI, sd[0] - 85, -31530, -15, -31360)
-    c.box(LI, -690, -32095, -520, -31765)
-    c.box(LI, -690, -32015, sd[3] + 85, -31845)
+    c.box(LI, sd[0] - 85, -32530, -15, -32360)
+    c.box(LI, -690, -33095, -520, -32765)
+    c.box(LI, -690, -33015, sd[3] + 85, -32845)
     c.box(LI, sd[1] - 165, n_y - 85, sd[1] + 165, PTAP_Y)
     c.box(LI, sd[1] - 165, NTAP_Y, sd[1] + 165, p_y + 85)
     for x, y in outside:
@@ -654,17 +665,17 @@ def latch_row(sheet):
         c.square(MCON, x, y, 170)
 
     # q_en UP TO ITS LINE FROM BOTH OUTER CONTACTS, fb IN FROM THE RIGHT LANE
-    c.box(MET1, 600, -30645, 860, -30305)
-    c.square(VIA1, 730, -30475, 150)
-    c.box(MET1, 120, -33150, 380, -32830)
-    c.square(VIA1, 250, -32990, 150)
-    c.box(MET2, 90, -33120, 410, -30345)
+    c.box(MET1, 600, -31645, 860, -31305)
+    c.square(VIA1, 730, -31475, 150)
+    c.box(MET1, 120, -34150, 380, -33830)
+    c.square(VIA1, 250, -33990, 150)
+    c.box(MET2, 90, -34120, 410, -31345)
     c.square(MCON, sd[4], n_y, 170)
     c.box(MET1, sd[4] - 115, n_y - 145, 1415, n_y + 145)
 
     # mb DOWN TO THE BUFFER
     c.square(MCON, sd[0], p_y, 170)
-    c.box(MET1, sd[0] - 115, -35760, sd[0] + 115, p_y + 145)
+    c.box(MET1, sd[0] - 115, -36760, sd[0] + 115, p_y + 145)
 
     # NTAP ROW, vddp
     tap_row(c, NTAP_Y)
@@ -685,30 +696,30 @@ def buffer_row(sheet):
     c.box(POLY, c1[0], BUFFER_N - BUFFER_1[1] - 130, c1[1], BUFFER_P + BUFFER_1[0] + 130)
     for x0, x1 in (c2, c3):
         c.box(POLY, x0, BUFFER_N - BUFFER_2[1] - 130, x1, BUFFER_P + BUFFER_2[0] + 130)
-    c.box(POLY, -750, -35810, -480, -35480)                 # mb, offset from the ob strap
-    c.box(POLY, -455, -36260, c3[1], -36110)                # ob gates joined below
-    c.box(POLY, -455, -36350, -125, -36020)
-    c.square(LICON, -615, -35645, 170)
-    c.square(LICON, -290, -36185, 170)
-    c.box(NPC, -800, -36370, -105, -35460)
+    c.box(POLY, -750, -36810, -480, -36480)                 # mb, offset from the ob strap
+    c.box(POLY, -455, -37260, c3[1], -37110)                # ob gates joined below
+    c.box(POLY, -455, -37350, -125, -37020)
+    c.square(LICON, -615, -36645, 170)
+    c.square(LICON, -290, -37185, 170)
+    c.box(NPC, -800, -37370, -105, -36460)
 
     # ob STRAP AND RUN, dout STRAP, SUPPLIES
-    c.box(LI, sd[0] - 85, -36875, sd[0] + 85, -34240)
-    c.box(LI, sd[0] - 85, -36270, -125, -36100)
-    c.box(LI, sd[2] - 85, -37170, sd[2] + 85, -33900)
+    c.box(LI, sd[0] - 85, -37875, sd[0] + 85, -35240)
+    c.box(LI, sd[0] - 85, -37270, -125, -37100)
+    c.box(LI, sd[2] - 85, -38170, sd[2] + 85, -34900)
     for x in (sd[1], sd[3]):
-        c.box(LI, x - 165, -35170, x + 165, NTAP_Y)
+        c.box(LI, x - 165, -36170, x + 165, NTAP_Y)
     for x in (n_sd[1], n_sd[3]):
-        c.box(LI, x - 165, BOTTOM_TAP_Y, x + 165, -36580)
-    c.box(LI, -700, -35810, -530, -35480)
-    c.square(MCON, -615, -35645, 170)
-    c.box(MET1, -1060, -35760, -470, -35530)
+        c.box(LI, x - 165, BOTTOM_TAP_Y, x + 165, -37580)
+    c.box(LI, -700, -36810, -530, -36480)
+    c.square(MCON, -615, -36645, 170)
+    c.box(MET1, -1060, -36760, -470, -36530)
 
     # dout PIN on met2
-    c.square(MCON, sd[2], -35915, 170)
-    c.box(MET1, sd[2] - 130, -36090, sd[2] + 130, -35740)
-    c.square(VIA1, sd[2], -35915, 150)
-    c.box(MET2, sd[2] - 185, -36055, sd[2] + 185, -35775)
+    c.square(MCON, sd[2], -36915, 170)
+    c.box(MET1, sd[2] - 130, -37090, sd[2] + 130, -36740)
+    c.square(VIA1, sd[2], -36915, 150)
+    c.box(MET2, sd[2] - 185, -37055, sd[2] + 185, -36775)
 
     # BOTTOM PTAP ROW, vss
     tap_row(c, BOTTOM_TAP_Y)
@@ -727,8 +738,8 @@ def foot_wells(c):
         (NSDM, -330, 0, 1305), (NSDM, core_well, -330, HALF_WIDTH),
         (NWELL, well_bottom, core_well, HALF_WIDTH),
         (PSDM, -9835, core_well, HALF_WIDTH), (NSDM, -10375, -9835, HALF_WIDTH), (PSDM, well_bottom, -10375, HALF_WIDTH),
-        (NSDM, -22235, well_bottom, HALF_WIDTH), (PSDM, -22775, -22235, 330),
-        (NSDM, DRIVER_P + 180, -22775, HALF_WIDTH),
+        (NSDM, -23235, well_bottom, HALF_WIDTH), (PSDM, -23775, -23235, 330),
+        (NSDM, DRIVER_P + 180, -23775, HALF_WIDTH),
         (NWELL, SENSE_P - 180, DRIVER_P + 180, HALF_WIDTH),
         (PSDM, DRIVER_TAP + 270, DRIVER_P + 180, HALF_WIDTH), (NSDM, DRIVER_TAP - 270, DRIVER_TAP + 270, HALF_WIDTH),
         (PSDM, SENSE_P - 180, DRIVER_TAP - 270, HALF_WIDTH),
@@ -744,8 +755,8 @@ def foot_wells(c):
     for layer, y0, y1, half in bands:
         c.box(layer, -half, y0, half, y1)
     # the clamp row's ptap is narrow, so implant either side of it stays n
-    c.box(NSDM, -HALF_WIDTH, -22775, -330, -22235)
-    c.box(NSDM, 330, -22775, HALF_WIDTH, -22235)
+    c.box(NSDM, -HALF_WIDTH, -23775, -330, -23235)
+    c.box(NSDM, 330, -23775, HALF_WIDTH, -23235)
 
 
 def column(layout):
@@ -774,9 +785,9 @@ def column(layout):
     height = ROWS * CELL_HEIGHT + 300
     c.box(MET3, VSS_X[0], BOTTOM + LOW, VSS_X[1], height)
     # vdda runs on beside f as far as vss runs beside t, so the IOcell's two nodes see equal wiring
-    c.box(MET3, VDDA_X[0], -28615, VDDA_X[1], height)
-    c.box(MET3, LINE_X - 165, -28615, LINE_X + 165, CORE_TOP - 6000)
-    c.box(MET3, -LINE_X - 165, -29095, -LINE_X + 165, CORE_TOP - 6000)
+    c.box(MET3, VDDA_X[0], -29615, VDDA_X[1], height)
+    c.box(MET3, LINE_X - 165, -29615, LINE_X + 165, CORE_TOP - 6000)
+    c.box(MET3, -LINE_X - 165, -30095, -LINE_X + 165, CORE_TOP - 6000)
     c.box(MET3, -165, NTAP_Y - 200 + LOW, 165, DRIVER_TAP + 300)
 
     # PORTS
@@ -784,12 +795,12 @@ def column(layout):
         pair = row // 2 * 2 * CELL_HEIGHT
         y = pair + 955 if row % 2 == 0 else pair + 2 * CELL_HEIGHT - 955
         top.label(MET2, f"axs{row}", -HALF_WIDTH + 100, y)
-    top.label(MET2, "io_axs", -HALF_WIDTH + 100, CORE_TOP - 2535)
-    top.label(MET2, "io_we", -HALF_WIDTH + 100, -21975)
-    top.label(MET2, "q_en", -HALF_WIDTH + 100, -30520)
+    top.label(MET2, "io_axs", -HALF_WIDTH + 100, CORE_TOP - IO_AXS_Y)
+    top.label(MET2, "io_we", -HALF_WIDTH + 100, -22975)
+    top.label(MET2, "q_en", -HALF_WIDTH + 100, -31520)
     top.label(MET3, "oppose", 0, -16785)
-    top.label(MET2, "din", 790, -23485)
-    top.label(MET2, "dout", 150, -35915 + LOW)
+    top.label(MET2, "din", 790, -24485)
+    top.label(MET2, "dout", 150, -36915 + LOW)
     top.label(MET3, "vdda", (VDDA_X[0] + VDDA_X[1]) // 2, ROWS * CELL_HEIGHT + 200)
     top.label(MET3, "vss", (VSS_X[0] + VSS_X[1]) // 2, ROWS * CELL_HEIGHT + 200)
     top.label(MET3, "vddp", 0, NTAP_Y + LOW)
