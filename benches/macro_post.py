@@ -2,7 +2,9 @@
 """Bit errors, read access and search length from an access bench's data-out trace.
 
 Usage: macro_post.py SCHEDULE [--access PASS] [--search]
-Errors are summed for each pass of the schedule and printed under its name."""
+Errors are summed for each pass of the schedule and printed under its name.
+The trace holds the simulator's own time points, and every edge is timed between
+the two points that bracket it."""
 
 import bisect
 import csv
@@ -12,6 +14,7 @@ import sys
 
 BITS = 16
 SAMPLE_AT = 0.9           # share of the period after the edge where dout is read
+EDGE_STEP = 0.15e-9       # widest interval across a timed edge
 
 
 class TraceError(Exception):
@@ -82,8 +85,11 @@ def value_at(trace, name, time):
     return values[index - 1] + (values[index] - values[index - 1]) * (time - t0) / (t1 - t0)
 
 
-def crossing(trace, name, start, stop, level, rising):
-    """First time in (start, stop] where name crosses level in the given direction."""
+def crossing(trace, name, start, stop, level, rising, resolved=False):
+    """First time in (start, stop] where name crosses level in the given direction.
+
+    With resolved, an edge whose bracketing points lie further apart than
+    EDGE_STEP is an error: such a trace was resampled, not simulated there."""
     times, values = trace["time"], trace[name]
     index = max(bisect.bisect_left(times, start), 1)
     while index < len(times) and times[index] <= stop:
@@ -91,6 +97,8 @@ def crossing(trace, name, start, stop, level, rising):
         if times[index - 1] >= start or index == 1:
             if rising and before < level <= after or not rising and before > level >= after:
                 t0, t1 = times[index - 1], times[index]
+                if resolved and t1 - t0 > EDGE_STEP:
+                    raise TraceError(f"{name} crosses {level:.3f} V between points {(t1 - t0) * 1e9:.3f} ns apart at {t0:.4e} s")
                 return t0 + (level - before) * (t1 - t0) / (after - before)
         index += 1
     return None
@@ -130,7 +138,7 @@ def worst_access(trace, accesses, period, vdd, passes):
         edge = access["edge"]
         if previous is None:
             previous = read_word(trace, edge, vdd)
-        clock = crossing(trace, "clk", edge - period / 4, edge + period / 4, vdd / 2, True)
+        clock = crossing(trace, "clk", edge - period / 4, edge + period / 4, vdd / 2, True, resolved=True)
         if clock is None:
             raise TraceError(f"no rising clock edge near {edge:.3e} s")
         for bit in traced_bits(trace):
@@ -138,7 +146,7 @@ def worst_access(trace, accesses, period, vdd, passes):
             if old == new:
                 continue
             checked += 1
-            moved = crossing(trace, f"dout{bit}", clock, edge + SAMPLE_AT * period, vdd / 2, bool(new))
+            moved = crossing(trace, f"dout{bit}", clock, edge + SAMPLE_AT * period, vdd / 2, bool(new), resolved=True)
             delay = period if moved is None else moved - clock
             worst = max(worst, delay)
         previous = read_word(trace, edge + SAMPLE_AT * period, vdd)

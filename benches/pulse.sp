@@ -15,16 +15,19 @@ Vsl sleep 0 0
 * we_q: read, read, write, read, write ...
 Vwe we0 0 PWL(0 0 45.3n 0 45.45n {vdd} 65.3n {vdd} 65.45n 0 85.3n 0 85.45n {vdd} 105.3n {vdd} 105.45n 0)
 Rwe we0 we_q 1k
+Vwen wen0 0 PWL(0 {vdd} 45.3n {vdd} 45.45n 0 65.3n 0 65.45n {vdd} 85.3n {vdd} 85.45n 0 105.3n 0 105.45n {vdd})
+Rwen wen0 we_n 1k
 Vpre rpre 0 0
-Xpg clk rst_n sleep we_q rpre vr vw en rp wp src_row io_we rio_we q_en vdd 0 pulse_generator
-Crp rp 0 400f
-Cwp wp 0 400f
-Cqe q_en 0 40f
-Cio io_we 0 40f
+Xpg clk rst_n sleep we_q we_n rpre vr vw en row_on io_on src_row io_we rio_we q_en vdd 0 pulse_generator
+* loads: four group gates and wire, one driver, seventeen latch enables and IOcell loads
+XCrow row_on 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCio io_on 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCqe q_en 0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+XCwe io_we 0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 .control
 set num_threads=1
 tran 10p 130n
-wrdata pg.txt v(clk) v(rp) v(wp) v(q_en) v(io_we) v(xpg.df) v(xpg.dt) v(xpg.line_s) v(xpg.line_d) v(xpg.ok) v(xpg.go)
-meas tran rp_width TRIG v(rp) VAL=0.9 RISE=1 TD=25n TARG v(rp) VAL=0.9 FALL=1 TD=25n
+wrdata pg.txt v(clk) v(xpg.rp) v(xpg.wp) v(row_on) v(io_on) v(q_en) v(io_we) v(xpg.df) v(xpg.dt) v(xpg.line_s) v(xpg.line_d) v(xpg.ok) v(xpg.go)
+meas tran rp_width TRIG v(xpg.rp) VAL=0.9 RISE=1 TD=25n TARG v(xpg.rp) VAL=0.9 FALL=1 TD=25n
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt pulse_generator clk rst_n sleep we_q replica_preset vr vw en rp wp src_row io_we replica_io_we q_en vddp vss
+.subckt pulse_generator clk rst_n sleep we_q we_n replica_preset vr vw en row_on io_on src_row io_we replica_io_we q_en vddp vss
 
 * ENABLE, en = rst_n and not sleep
 Xsl sleep sleep_n vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
@@ -7,27 +7,30 @@ Xen2 en_n en vddp vss pg_inv wp=1.68 wn=0.84 l=0.15
 
 * HOLD-OFF, two rising edges after en
 Xck1 clk ckb vddp vss pg_inv wp=1.68 wn=0.84 l=0.15
-Xck2 ckb ck vddp vss pg_inv wp=3.36 wn=1.68 l=0.15
+Xck2 ckb ck vddp vss pg_inv wp=2.52 wn=1.26 l=0.15
 Xh1 vddp ck ckb en h1 vddp vss pg_dffr
 Xh2 h1 ck ckb en ok vddp vss pg_dffr
 
 * CLOCK DELAYS, read start after decode, write start after the IOcell load
+* ck_read must follow we_n, or a write after a read opens a read pulse.
 Xd1 ck c1 vddp vss pg_inv wp=0.42 wn=0.42 l=0.25
 Xd2 c1 c2 vddp vss pg_inv wp=0.42 wn=0.42 l=0.25
 Xd3 c2 c3 vddp vss pg_inv wp=0.42 wn=0.42 l=0.25
-Xd4 c3 ck_read vddp vss pg_inv wp=0.84 wn=0.42 l=0.25
-Xd5 ck_read c5 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
+Xd4 c3 ck_read vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
+* The write chain starts in writes alone, so that reads do not toggle it.
+Xd5 ck_read we_q c5 vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.6
 Xd6 c5 c6 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
 Xd7 c6 c7 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
 Xd8 c7 ck_load vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
 Xd9 ck_load c9 vddp vss pg_inv wp=0.42 wn=0.42 l=0.5
 Xd10 c9 ck_write vddp vss pg_inv wp=0.42 wn=0.42 l=0.5
 
-* IOCELL LOAD, from ck_read to ck_load in a write; rows are the source in a read
-Xw1 we_q we_n vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
+* IOCELL LOAD AND CLAMP, from ck_read to the end of a write; rows are the source in a read
+* io_we stays high through the write's copy, which starts at ck_write, so that
+* the IOcell cannot collapse as the source.
 Xw2 we_n we_b vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
 Xw3 we_b src_row vddp vss pg_inv wp=3.36 wn=1.68 l=0.15
-Xl1 ok we_q ck_read c9 load_n vddp vss pg_nand4
+Xl1 ok we_q ck_read load_n vddp vss pg_nand3
 Xl2 load_n io_we vddp vss pg_inv wp=6 wn=3 l=0.15
 
 * START, clk-gated so that the falling edge ends every access
@@ -36,62 +39,62 @@ Xs2 we_q ck_write sw_n vddp vss pg_nand2 wp=0.84 wn=0.84 l=0.15
 Xs3 sr_n sw_n start vddp vss pg_nand2 wp=0.84 wn=0.84 l=0.15
 Xs4 ok ck start go_n vddp vss pg_nand3
 Xs5 go_n go vddp vss pg_inv wp=1.68 wn=0.84 l=0.15
-Xs6 go g1 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
-Xs7 g1 go_w vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
+Xs6 go g1 vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
+Xs7 g1 go_w vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
 
-* TIMING REPLICA LINES
-Xrs vddp vddp vss rp wp vr vw line_s vddp vss row_driver
-Xrd vddp vss vddp rp wp vr vw line_d vddp vss row_driver
-Xcls line_s vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-Xcld line_d vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+* TIMING REPLICA LINES, a quarter of a line each at a quarter of the driver
+* Three idle cells with every rail at vss stand in for the rest of the row line's
+* access gates, and three gates of the IOcell's access size for the IOcell line's.
+Xrs rp vddp vss vr vw line_s vddp vss row_driver scale=0.25
+Xrd wp vss vddp vr vw line_d vddp vss row_driver scale=0.25
+Xls1 line_s vss vss vss vss vss vss portless_cell
+Xls2 line_s vss vss vss vss vss vss portless_cell
+Xls3 line_s vss vss vss vss vss vss portless_cell
+Xwls line_s vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+Xwld line_d vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 
-* TIMING REPLICA SOURCE, held at t = 1
-XSPT st sf rtp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38     $ array cell device
-XSNT st sf rtn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2268 as=0.2268 pd=2.22 ps=2.22      $ array cell device
-XSPF sf st rfp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38     $ array cell device
-XSNF sf st rfn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2268 as=0.2268 pd=2.22 ps=2.22      $ array cell device
-XSAX st line_s sf vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1134 as=0.1134 pd=1.38 ps=1.38   $ array cell device
-XSHF sf preset vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54      $ as the IOcell load device
-XSHT st vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54         $ dummy, balances XSHF
+* TIMING REPLICA SOURCE, an array cell held at t = 1
+* Its F-side pull-up has no supply, so t = 1 is its only state. In that state
+* the device is off in every cell, so the read current is an array cell's.
+Xsrc line_s rtp rtn vss rfn vddp vss portless_cell
 
 * TIMING REPLICA DESTINATION, preset to f = 0 while clk is low
-XDPT dt df rtp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38     $ array cell device
-XDNT dt df rtn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2268 as=0.2268 pd=2.22 ps=2.22      $ array cell device
-XDPF df dt rfp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38     $ array cell device
-XDNF df dt rfn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2268 as=0.2268 pd=2.22 ps=2.22      $ array cell device
-XDAX dt line_d df vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1134 as=0.1134 pd=1.38 ps=1.38   $ array cell device
-XDHF df preset vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54      $ as the IOcell load device
-XDHT dt vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54         $ dummy, balances XDHF
+* The collapse and regeneration detectors need both nodes, which the iocell
+* cell does not bring out, so its core and load devices are repeated here.
+XDPT dt df rtp vddp sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58     $ IOcell core device
+XDNT dt df rtn vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58      $ IOcell core device
+XDPF df dt rfp vddp sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58     $ IOcell core device
+XDNF df dt rfn vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58      $ IOcell core device
+XDAX dt line_d df vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ IOcell core device
+XDHF df preset vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ as the IOcell load device
+XDHT dt vss vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58       $ dummy, balances XDHF
+XDS1 vss line_d vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ IOcell access gate, quarter line
+XDS2 vss line_d vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ IOcell access gate, quarter line
+XDS3 vss line_d vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ IOcell access gate, quarter line
 Xpr0 ck_read ck_read_n vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
 Xpr1 ck_read_n en clk_low_n vddp vss pg_nand2n
 Xpr2 clk_low_n preset vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
 
-* TIMING REPLICA RAILS, loaded like a column
+* TIMING REPLICA RAILS, a column driver's loads
 * The wire caps include about 4 fF a rail for the junctions of fifteen idle cells.
-XLTP rtp vss vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1134 as=0.1134 pd=1.38 ps=1.38  $ as the column load
-XLFP rfp vss vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1134 as=0.1134 pd=1.38 ps=1.38  $ as the column load
-XLTN rtn vddp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1134 as=0.1134 pd=1.38 ps=1.38   $ as the column load
-XLFN rfn vddp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1134 as=0.1134 pd=1.38 ps=1.38   $ as the column load
+Xrail vss vss rail_d rail_db rtp rtn rfp rfn vddp vddp vss column_driver
 Xwtp rtp vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
 Xwtn rtn vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
 Xwfp rfp vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
 Xwfn rfn vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
 
-* COPY DETECTORS, collapse seen as dt falling, regeneration as either node rising
-* Regeneration in either direction ends rp, so a replica copy that falls back to
-* its preset still closes the pulses and opens the output latches.
-XCP col dt vddp vddp sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54      $ strong, trip near 1.0 V
-XCN col dt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1134 as=0.1134 pd=1.38 ps=1.38      $ weak, trip near 1.0 V
-XGP reg_n df vddp vddp sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54    $ strong, trip near 1.2 V
-XGN reg_n df vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1134 as=0.1134 pd=1.38 ps=1.38    $ weak, trip near 1.2 V
-XMP1 vddp df vddp vddp sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54   $ dummy gate, balances XCP
-XMN1 vss df vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1134 as=0.1134 pd=1.38 ps=1.38     $ dummy gate, balances XCN
-XBP back_n dt vddp vddp sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54   $ twin of XGP on the other node
-XBN back_n dt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1134 as=0.1134 pd=1.38 ps=1.38   $ twin of XGN on the other node
-Xcn col col_n1 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
-Xcd col_n1 col_d vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
+* COPY DETECTORS, one equal inverter on each node
+* Collapse is dt falling below the trip, regeneration is df rising above it or
+* dt rising back. Regeneration in either direction ends rp, so a replica copy
+* that falls back to its preset still closes the pulses and opens the latches.
+XCP col dt vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ strong against XCN, trip near 0.55 vddp
+XCN col dt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ weak, long
+XGP reg_n df vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twin of XCP, same load on both nodes
+XGN reg_n df vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ twin of XCN
+Xcn col col_n1 vddp vss pg_inv wp=0.42 wn=0.42 l=0.15
+Xcd col_n1 col_d vddp vss pg_inv wp=0.42 wn=0.42 l=0.15
 Xce col_d col_n vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
-Xrg1 reg_n back_n either vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.15
+Xrg1 reg_n col either vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.15
 Xrg2 either col_q ck_read reg_set_n vddp vss pg_nand3
 
 * SEEN LATCHES, set by the detectors, cleared while the delayed clock is low
@@ -102,21 +105,37 @@ Xc2 ck_read col_q col_q_n vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.15
 Xg1 reg_set_n reg_q_n reg_q vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.15
 Xg2 ck_read reg_q reg_q_n vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.15
 
-* PULSES into 17 row drivers
-Xp1 go reg_q_n rp_n vddp vss pg_nand2 wp=2 wn=2 l=0.15
-Xp2 rp_n rp_m vddp vss pg_inv wp=2 wn=1 l=0.15
-Xp3 rp_m rp_b vddp vss pg_inv wp=8 wn=4 l=0.15
-Xp4 rp_b rp vddp vss pg_inv wp=32 wn=16 l=0.15
-Xq1 go_w col_q_n go wp_n vddp vss pg_nand3
-Xq2 wp_n wp_m vddp vss pg_inv wp=2 wn=1 l=0.15
-Xq3 wp_m wp_b vddp vss pg_inv wp=8 wn=4 l=0.15
-Xq4 wp_b wp vddp vss pg_inv wp=32 wn=16 l=0.15
+* WRITE HOLD
+* An array cell as the destination collapses more slowly than the IOcell that
+* the replica copies, so in a write wp stays open five slow gates longer.
+Xcw1 col_q we_q cw1 vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.6
+Xcw2 cw1 cw2 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
+Xcw3 cw2 cw3 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
+Xcw4 cw3 cw4 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
+Xcw5 cw4 col_late_n vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
+Xcs1 we_n col_q read_stop_n vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.15
+Xcs2 read_stop_n col_late_n stop vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.15
+Xcs3 stop stop_n vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
+
+* PULSES, rp for the source line and wp for the destination line
+Xp1 go reg_q_n rp_n vddp vss pg_nand2 wp=0.84 wn=0.84 l=0.15
+Xp2 rp_n rp vddp vss pg_inv wp=1.68 wn=0.84 l=0.15
+Xq1 go_w stop_n go wp_n vddp vss pg_nand3
+Xq2 wp_n wp vddp vss pg_inv wp=1.68 wn=0.84 l=0.15
+
+* ROW AND IOCELL ENABLES
+* A read takes the source pulse to the rows and the destination pulse to the
+* IOcell line, a write the reverse. row_on goes on to the decoder's group gates.
+Xm1 rp we_n rs_n vddp vss pg_nand2 wp=0.84 wn=0.84 l=0.15
+Xm2 wp we_q ws_n vddp vss pg_nand2 wp=0.84 wn=0.84 l=0.15
+Xm3 rs_n ws_n row_on vddp vss pg_nand2 wp=3 wn=2 l=0.15
+Xm4 wp we_n is_n vddp vss pg_nand2 wp=0.84 wn=0.84 l=0.15
+Xm5 rp we_q iw_n vddp vss pg_nand2 wp=0.84 wn=0.84 l=0.15
+Xm6 is_n iw_n io_on vddp vss pg_nand2 wp=1.68 wn=1.26 l=0.15
 
 * OUTPUT LATCH ENABLE, from regeneration to the falling edge in a read
 Xo1 we_n reg_q ok qe_n vddp vss pg_nand3
-Xo2 qe_n qe_m vddp vss pg_inv wp=2 wn=1 l=0.15
-Xo3 qe_m qe_b vddp vss pg_inv wp=2 wn=1 l=0.15
-Xo4 qe_b q_en vddp vss pg_inv wp=8 wn=4 l=0.15
+Xo2 qe_n q_en vddp vss pg_inv wp=6 wn=3 l=0.15
 
 * REPLICA COLUMN LOAD, the write load, or the search's preset once the delayed clock is low
 Xrp1 replica_preset ck_read_n rpre_n vddp vss pg_nand2 wp=0.84 wn=0.84 l=0.15
@@ -149,17 +168,6 @@ XNA y a x1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 
 XNB x1 b x2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNC x2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends pg_nand3
-
-.subckt pg_nand4 a b c d y vddp vss
-XPA y a vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPB y b vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPC y c vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPD y d vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNA y a x1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XNB x1 b x2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XNC x2 c x3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XND x3 d vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-.ends pg_nand4
 
 .subckt pg_tg a y on on_n vddp vss
 XN y on a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,27 +1,22 @@
-.subckt row_driver sel src dst rp wp vr vw line vddp vss
+.subckt row_driver on src dst vr vw line vddp vss scale=1
+* The timing replica uses scale = 0.25 on a quarter of a line, so that its
+* lines rise as the array's do.
 
-* READ SWITCH GATE, low while sel, src and rp are high
-XRP1 gate_read rp vddp vddp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ turns the switch off fast when rp falls
-XRP2 gate_read src vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ static input
-XRP3 gate_read sel vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ static input
-XRN1 gate_read rp gr1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58       $ 3-stack into the 48 um switch gate
-XRN2 gr1 src gr2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ 3-stack into the 48 um switch gate
-XRN3 gr2 sel vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ 3-stack into the 48 um switch gate
-
-* WRITE SWITCH GATE, low while sel, dst and wp are high
-XWP1 gate_write wp vddp vddp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ turns the switch off fast when wp falls
-XWP2 gate_write dst vddp vddp sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ static input
-XWP3 gate_write sel vddp vddp sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ static input
-XWN1 gate_write wp gw1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58        $ 3-stack into the 16 um switch gate
-XWN2 gw1 dst gw2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ 3-stack into the 16 um switch gate
-XWN3 gw2 sel vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ 3-stack into the 16 um switch gate
+* SWITCH GATES, low while on and the line's role are high
+XRP1 gate_read on vddp vddp sky130_fd_pr__pfet_01v8 w={max(2*scale,0.42)} l=0.15 ad={0.29*max(2*scale,0.42)} as={0.29*max(2*scale,0.42)} pd={2*max(2*scale,0.42)+0.58} ps={2*max(2*scale,0.42)+0.58} $ turns the switch off as on falls
+XRP2 gate_read src vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static role input
+XRN1 gate_read on gr1 vss sky130_fd_pr__nfet_01v8 w={max(3*scale,0.42)} l=0.15 ad={0.29*max(3*scale,0.42)} as={0.29*max(3*scale,0.42)} pd={2*max(3*scale,0.42)+0.58} ps={2*max(3*scale,0.42)+0.58} $ 2-stack, switch gate down in about 60 ps
+XRN2 gr1 src vss vss sky130_fd_pr__nfet_01v8 w={max(3*scale,0.42)} l=0.15 ad={0.29*max(3*scale,0.42)} as={0.29*max(3*scale,0.42)} pd={2*max(3*scale,0.42)+0.58} ps={2*max(3*scale,0.42)+0.58} $ 2-stack, switch gate down in about 60 ps
+XWP1 gate_write on vddp vddp sky130_fd_pr__pfet_01v8 w={max(2*scale,0.42)} l=0.15 ad={0.29*max(2*scale,0.42)} as={0.29*max(2*scale,0.42)} pd={2*max(2*scale,0.42)+0.58} ps={2*max(2*scale,0.42)+0.58} $ ends wp fast, which releases the destination
+XWP2 gate_write dst vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static role input
+XWN1 gate_write on gw1 vss sky130_fd_pr__nfet_01v8 w={max(1*scale,0.42)} l=0.15 ad={0.29*max(1*scale,0.42)} as={0.29*max(1*scale,0.42)} pd={2*max(1*scale,0.42)+0.58} ps={2*max(1*scale,0.42)+0.58} $ half the read gate's
+XWN2 gw1 dst vss vss sky130_fd_pr__nfet_01v8 w={max(1*scale,0.42)} l=0.15 ad={0.29*max(1*scale,0.42)} as={0.29*max(1*scale,0.42)} pd={2*max(1*scale,0.42)+0.58} ps={2*max(1*scale,0.42)+0.58} $ half the read gate's
 
 * LINE
-* Only pfets pass the levels. The pull-down conducts only while both switch
-* gates are high, and its nfets turn off before a falling gate opens a switch
-* at the read level.
-XSWR line gate_read vr vddp sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=65.8 ps=65.8      $ read level, little overdrive at ss
-XSWW line gate_write vw vddp sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=23.66 ps=23.66     $ write level, more overdrive
-XHR line gate_read hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 2-stack, line to 0 in about 0.3 ns
-XHW hold gate_write vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 2-stack, line to 0 in about 0.3 ns
+* Only pfets pass the levels, so each switch and the pull-down form an inverter
+* from its level, and the pull-down conducts only while both switches are off.
+XSWR line gate_read vr vddp sky130_fd_pr__pfet_01v8 w={24*scale} l=0.15 ad={0.29*24*scale} as={0.29*24*scale} pd={2*24*scale+0.58} ps={2*24*scale+0.58} $ line to 90% in 0.14 ns at tt, 0.9 ns at ss with vr at 0.72 vdd
+XSWW line gate_write vw vddp sky130_fd_pr__pfet_01v8 w={12*scale} l=0.15 ad={0.29*12*scale} as={0.29*12*scale} pd={2*12*scale+0.58} ps={2*12*scale+0.58} $ vw has twice the overdrive of vr
+XHR line gate_read hold vss sky130_fd_pr__nfet_01v8 w={max(4*scale,0.42)} l=0.15 ad={0.29*max(4*scale,0.42)} as={0.29*max(4*scale,0.42)} pd={2*max(4*scale,0.42)+0.58} ps={2*max(4*scale,0.42)+0.58} $ 2-stack, line to 0 in about 0.2 ns
+XHW hold gate_write vss vss sky130_fd_pr__nfet_01v8 w={max(4*scale,0.42)} l=0.15 ad={0.29*max(4*scale,0.42)} as={0.29*max(4*scale,0.42)} pd={2*max(4*scale,0.42)+0.58} ps={2*max(4*scale,0.42)+0.58} $ 2-stack, line to 0 in about 0.2 ns
 .ends row_driver

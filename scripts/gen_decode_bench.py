@@ -1,5 +1,15 @@
 #!/usr/bin/env python3
 """Type out benches/decode.sp, the row decoder and driver bench."""
+def access_gate(cell='portless_cell'):
+    with open('cells/%s.spice' % cell) as handle:
+        for line in handle:
+            if line.startswith('XAX '):
+                fields = dict(word.split('=') for word in line.split('$')[0].split() if '=' in word)
+                return float(fields['w']), float(fields['l'])
+    raise SystemExit('cells/%s.spice has no XAX' % cell)
+
+AXS_W, AXS_L = access_gate()
+IO_W, IO_L = access_gate('iocell')
 T = 20.0     # ns
 T0 = 2.0     # first rising edge
 order = [(7 * c) % 16 for c in range(16)]
@@ -59,43 +69,44 @@ for n in names:
     L.append(pwl(vals[n], n))
     L.append('R%s %s_src %s 1k' % (n, n, n))
 L.append('')
-L.append('* PULSES')
-L.append('* rp and wp reach the drivers through an inverter pair, as from the pulse generator.')
+L.append('* ENABLES')
+L.append('* row_on and io_on reach the decoder and the IOcell driver through an inverter pair,')
+L.append('* as from the pulse generator; a read takes the source pulse to the rows.')
 rp_on, rp_off, wp_on, wp_off = 1.2, 5.2, 1.8, 3.8
-def pulse_src(name, on, off):
+def pulse_src(name, windows):
     pts = ['0 0']
     for c in range(N):
         t = T0 + c * T
+        on, off = windows[c]
         pts.append('%gn 0 %gn {vdd} %gn {vdd} %gn 0' % (t + on, t + on + 0.15, t + off, t + off + 0.15))
     return 'V%s %s_src 0 pwl(%s)' % (name, name, ' '.join(pts))
-for name, on, off in (('rp', rp_on, rp_off), ('wp', wp_on, wp_off)):
-    L.append(pulse_src(name, on, off))
+row_windows = [(rp_on, rp_off) if w == 0 else (wp_on, wp_off) for _, w in eff]
+io_windows = [(wp_on, wp_off) if w == 0 else (rp_on, rp_off) for _, w in eff]
+for name, windows in (('row_on', row_windows), ('io_on', io_windows)):
+    L.append(pulse_src(name, windows))
     L.append('R%s %s_src %s_in 1k' % (name, name, name))
-    L.append('X%sB1P %s_mid %s_in vddp vddp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58' % (name.upper(), name, name))
-    L.append('X%sB1N %s_mid %s_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58' % (name.upper(), name, name))
-    L.append('X%sB2P %s %s_mid vddp vddp sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=32 ps=32' % (name.upper(), name, name))
-    L.append('X%sB2N %s %s_mid 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=16 ps=16' % (name.upper(), name, name))
+    L.append('X%sB1P %s_mid %s_in vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58' % (name.upper(), name, name))
+    L.append('X%sB1N %s_mid %s_in 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58' % (name.upper(), name, name))
+    L.append('X%sB2P %s %s_mid vddp vddp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58' % (name.upper(), name, name))
+    L.append('X%sB2N %s %s_mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58' % (name.upper(), name, name))
 L.append('')
 L.append('* ROLES FROM WE_Q')
 L.append('* A read makes the rows sources and the IOcell line the destination, a write the reverse.')
 L.append('XRLP1 src_row we_q vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58')
 L.append('XRLN1 src_row we_q 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58')
-L.append('XRLP2 dst_row src_row vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58')
-L.append('XRLN2 dst_row src_row 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58')
 L.append('')
 L.append('* DECODER')
-L.append('Xdec clk addr0 addr1 addr2 addr3 we busy trim_addr0 trim_addr1 trim_addr2 trim_addr3 trim_we')
-L.append('+ ' + ' '.join('sel%d' % i for i in range(16)) + ' we_q vddp 0 row_decoder')
-L.append('* select wire, about 5 fF a row')
-for i in range(16):
-    L.append('XCS%d sel%d 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5' % (i, i))
+L.append('Xdec clk addr0 addr1 addr2 addr3 we busy trim_addr0 trim_addr1 trim_addr2 trim_addr3 trim_we row_on')
+L.append('+ ' + ' '.join('on%d' % i for i in range(16)) + ' we_q we_n vddp 0 row_decoder')
 L.append('')
-L.append('* ROW DRIVERS AND LINE LOADS')
+L.append('* ROW DRIVERS AND LINE LOADS, 17 access gates and 17 wire segments each')
 for i in range(16):
-    L.append('Xrow%d sel%d src_row dst_row rp wp vr vw line%d vddp 0 row_driver' % (i, i, i))
-    L.append('XCL%d line%d 0 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75' % (i, i))
-L.append('Xio vddp dst_row src_row rp wp vr vw io_line vddp 0 row_driver')
-L.append('XCLIO io_line 0 sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75')
+    L.append('Xrow%d on%d src_row we_q vr vw line%d vddp 0 row_driver' % (i, i, i))
+    L.append('XCL%d line%d 0 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9' % (i, i))
+    L.append('XGL%d 0 line%d 0 0 sky130_fd_pr__nfet_01v8 w=%g l=%g ad=0 as=0 pd=0 ps=0' % (i, i, 17 * AXS_W, AXS_L))
+L.append('Xio io_on we_q src_row vr vw io_line vddp 0 row_driver')
+L.append('XCLIO io_line 0 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9')
+L.append('XGLIO 0 io_line 0 0 sky130_fd_pr__nfet_01v8 w=%g l=%g ad=0 as=0 pd=0 ps=0' % (17 * IO_W, IO_L))
 L.append('')
 
 # measures
@@ -106,22 +117,29 @@ for c in range(N):
     row, w = eff[c]
     prev = eff[c - 1][0] if c > 0 else None
     td = '%gn' % (tc - 0.5)
-    if prev is not None and prev != row:
-        M.append('.meas tran dr%d trig v(clk) val={vdd/2} rise=1 td=%s targ v(sel%d) val={vdd/2} rise=1 td=%s' % (c, td, row, td))
-        M.append('.meas tran df%d trig v(clk) val={vdd/2} rise=1 td=%s targ v(sel%d) val={vdd/2} fall=1 td=%s' % (c, td, prev, td))
-        dec += ['dr%d' % c, 'df%d' % c]
+    if prev is not None and prev & 3 != row & 3:
+        M.append('.meas tran dl%d trig v(clk) val={vdd/2} rise=1 td=%s targ v(xdec.prel%d_n) val={vdd/2} fall=1 td=%s' % (c, td, row & 3, td))
+        dec.append('dl%d' % c)
+    if prev is not None and prev >> 2 != row >> 2:
+        M.append('.meas tran dh%d trig v(clk) val={vdd/2} rise=1 td=%s targ v(xdec.preh%d) val={vdd/2} rise=1 td=%s' % (c, td, row >> 2, td))
+        dec.append('dh%d' % c)
+    if prev is not None and eff[c - 1][1] != w:
+        M.append('.meas tran dw%d trig v(clk) val={vdd/2} rise=1 td=%s targ v(we_n) val={vdd/2} %s=1 td=%s' % (c, td, 'fall' if w else 'rise', td))
+        dec.append('dw%d' % c)
     srcl = 'line%d' % row if w == 0 else 'io_line'
     dstl = 'io_line' if w == 0 else 'line%d' % row
-    M.append('.meas tran rr%d trig v(rp) val={vdd/2} rise=1 td=%s targ v(%s) val={0.9*vrl} rise=1 td=%s' % (c, td, srcl, td))
-    M.append('.meas tran rw%d trig v(wp) val={vdd/2} rise=1 td=%s targ v(%s) val={0.9*vwl} rise=1 td=%s' % (c, td, dstl, td))
-    M.append('.meas tran fr%d trig v(rp) val={vdd/2} fall=1 td=%s targ v(%s) val={0.1*vrl} fall=1 td=%s' % (c, td, srcl, td))
-    M.append('.meas tran fw%d trig v(wp) val={vdd/2} fall=1 td=%s targ v(%s) val={0.1*vwl} fall=1 td=%s' % (c, td, dstl, td))
+    src_on = 'row_on' if w == 0 else 'io_on'
+    dst_on = 'io_on' if w == 0 else 'row_on'
+    M.append('.meas tran rr%d trig v(%s) val={vdd/2} rise=1 td=%s targ v(%s) val={0.9*vrl} rise=1 td=%s' % (c, src_on, td, srcl, td))
+    M.append('.meas tran rw%d trig v(%s) val={vdd/2} rise=1 td=%s targ v(%s) val={0.9*vwl} rise=1 td=%s' % (c, dst_on, td, dstl, td))
+    M.append('.meas tran fr%d trig v(%s) val={vdd/2} fall=1 td=%s targ v(%s) val={0.1*vrl} fall=1 td=%s' % (c, src_on, td, srcl, td))
+    M.append('.meas tran fw%d trig v(%s) val={vdd/2} fall=1 td=%s targ v(%s) val={0.1*vwl} fall=1 td=%s' % (c, dst_on, td, dstl, td))
     rise += ['rr%d' % c, 'rw%d' % c]
     fall += ['fr%d' % c, 'fw%d' % c]
     # select levels mid-cycle, line peaks over the cycle
-    ts = tc + 6.0
+    ts = tc + (rp_on + rp_off) / 2 if w == 0 else tc + (wp_on + wp_off) / 2
     for i in range(16):
-        M.append('.meas tran s%d_%d find v(sel%d) at=%gn' % (c, i, i, ts))
+        M.append('.meas tran s%d_%d find v(on%d) at=%gn' % (c, i, i, ts))
         chk.append(('sel', c, i, 1 if i == row else 0))
     for i, ln in [(i, 'line%d' % i) for i in range(16)] + [(16, 'io_line')]:
         M.append('.meas tran m%d_%d max v(%s) from=%gn to=%gn' % (c, i, ln, tc, tc + T - 0.5))
@@ -137,7 +155,7 @@ L.append('')
 C = []
 C.append('.control')
 C.append('set num_threads=1')
-save = ['clk', 'vddp', 'rp', 'wp', 'vr', 'vw', 'we_q', 'src_row', 'io_line'] + ['sel%d' % i for i in range(16)] + ['line%d' % i for i in range(16)]
+save = ['clk', 'vddp', 'row_on', 'io_on', 'vr', 'vw', 'we_q', 'we_n', 'src_row', 'io_line'] + ['on%d' % i for i in range(16)] + ['line%d' % i for i in range(16)] + ['xdec.prel%d_n' % k for k in range(4)] + ['xdec.preh%d' % k for k in range(4)]
 drv = ['xrow%d' % i for i in range(16)] + ['xio']
 for d in drv:
     save += ['%s.gate_read' % d, '%s.gate_write' % d, '%s.hold' % d]
@@ -199,7 +217,7 @@ C.append('')
 C.append('* SWITCH OVERLAP')
 C.append('* Joined counts drivers whose two switch gates were both below vddp - 0.3 V at once.')
 C.append('* Crowbar is the longest total time, over all cycles, that a switch gate sits 0.6 V below')
-C.append('* its level while the hold gate is above 0.4 V.')
+C.append('* its level while both pull-down gates are above 0.5 V.')
 C.append('let joined = 0')
 C.append('let crowbar = 0')
 for d in drv:
@@ -207,7 +225,7 @@ for d in drv:
     C.append('if vecmax(both) > 0')
     C.append('  let joined = joined + 1')
     C.append('end')
-    C.append('let over = (v(%s.hold) gt 0.4) and ((v(%s.gate_read) lt v(vr) - 0.6) or (v(%s.gate_write) lt v(vw) - 0.6))' % (d, d, d))
+    C.append('let over = (v(%s.gate_read) gt 0.5) and (v(%s.gate_write) gt 0.5) and ((v(%s.gate_read) lt v(vr) - 0.6) or (v(%s.gate_write) lt v(vw) - 0.6))' % (d, d, d, d))
     C.append('meas tran ov_%s integ over from=1n to=%gn' % (d, tstop))
     C.append('if ov_%s > crowbar' % d); C.append('  let crowbar = ov_%s' % d); C.append('end')
 C.append('')
@@ -226,4 +244,3 @@ C.append('echo "line_kick_mv = $&kick_mv"')
 C.append('.endc')
 C.append('.end')
 open('benches/decode.sp', 'w').write('\n'.join(L + C) + '\n')
-print(N, tstop, eff)

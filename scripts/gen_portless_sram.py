@@ -23,16 +23,16 @@ def top() -> str:
         "+ vdda vddp vss",
         "",
         "* CONTROL",
-        "Xdec clk addr0 addr1 addr2 addr3 we busy trim_addr0 trim_addr1 trim_addr2 trim_addr3 trim_we",
-        f"+ {words('sel', ROWS)} we_q vddp vss row_decoder",
-        "Xpg clk rst_n sleep we_q replica_preset vr vw en rp wp src_row io_we replica_io_we q_en vddp vss pulse_generator",
+        "Xdec clk addr0 addr1 addr2 addr3 we busy trim_addr0 trim_addr1 trim_addr2 trim_addr3 trim_we row_on",
+        f"+ {words('on', ROWS)} we_q we_n vddp vss row_decoder",
+        "Xpg clk rst_n sleep we_q we_n replica_preset vr vw en row_on io_on src_row io_we replica_io_we q_en vddp vss pulse_generator",
         "Xgen en code_read0 code_read1 code_read2 code_write0 code_write1 code_write2 vr vw vddp vss vaxs_generator",
         "",
-        "* ROW DRIVERS",
+        "* ROW DRIVERS, each enabled by the decoder alone while its row is selected",
     ]
     for row in range(ROWS):
-        out.append(f"Xrow{row} sel{row} src_row we_q rp wp vr vw axs{row} vddp vss row_driver")
-    out.append("Xrowio vddp we_q src_row rp wp vr vw io_axs vddp vss row_driver")
+        out.append(f"Xrow{row} on{row} src_row we_q vr vw axs{row} vddp vss row_driver")
+    out.append("Xrowio io_on we_q src_row vr vw io_axs vddp vss row_driver")
     out.append("")
     out.append("* DATA COLUMNS")
     for bit in range(BITS):

@@ -40,15 +40,14 @@ class Net:
         s.n(name + 'N', y, gn, x, wn, why=why)
         s.p(name + 'P', y, gp, x, wp, why=why)
 
-# ---------------- row_driver ----------------
 def row_decoder():
     t = Net()
     L = t.lines
     ports = ['clk', 'addr0', 'addr1', 'addr2', 'addr3', 'we', 'busy',
              'trim_addr0', 'trim_addr1', 'trim_addr2', 'trim_addr3', 'trim_we'] + \
-            ['sel%d' % i for i in range(16)] + ['we_q', 'vddp', 'vss']
-    L.append('.subckt row_decoder ' + ' '.join(ports[:12]))
-    L.append('+ ' + ' '.join(ports[12:]))
+            ['row_on'] + ['on%d' % i for i in range(16)] + ['we_q', 'we_n', 'vddp', 'vss']
+    L.append('.subckt row_decoder ' + ' '.join(ports[:13]))
+    L.append('+ ' + ' '.join(ports[13:]))
     t.blank(); t.c('SEARCH MULTIPLEXER SELECT')
     t.inv('BSYN', 'busy', 'busy_n', 0.42, 0.84, 'five mux inputs')
     t.inv('BSYP', 'busy_n', 'busy_p', 0.42, 0.84, 'five mux inputs')
@@ -72,28 +71,44 @@ def row_decoder():
         t.inv('F%sMK' % B, b + '_mn', b + '_mk', 0.42, 0.42, 'keeper, weak', l=0.3)
         t.tg('F%sMF' % B, b + '_mk', b + '_m', 'ck_p', 'ck_n', 0.42, 0.42, 'keeper gate')
         t.tg('F%sS' % B, b + '_mn', b + '_s', 'ck_p', 'ck_n', 0.84, 0.84, 'slave input, on the clock path')
-        t.inv('F%sSI' % B, b + '_s', b + '_q', 1.5, 3.0, 'two predecoders')
+        t.inv('F%sSI' % B, b + '_s', b + '_q', 1.5, 3.0, 'keeper only' if b == 'w' else 'two predecoders')
         t.inv('F%sSK' % B, b + '_q', b + '_sk', 0.42, 0.42, 'keeper, weak', l=0.3)
         t.tg('F%sSF' % B, b + '_sk', b + '_s', 'ck_n', 'ck_p', 0.42, 0.42, 'keeper gate')
         t.tg('F%sR' % B, b + '_mb', b + '_r', 'ck_p', 'ck_n', 0.84, 0.84, 'slave input, on the clock path')
-        t.inv('F%sRI' % B, b + '_r', b + '_qn', 1.5, 3.0, 'two predecoders')
-        t.inv('F%sRK' % B, b + '_qn', b + '_rk', 0.42, 0.42, 'keeper, weak', l=0.3)
+        qn = 'we_n' if b == 'w' else b + '_qn'
+        t.inv('F%sRI' % B, b + '_r', qn, 1.5, 3.0, 'pulse generator inputs' if b == 'w' else 'two predecoders')
+        t.inv('F%sRK' % B, qn, b + '_rk', 0.42, 0.42, 'keeper, weak', l=0.3)
         t.tg('F%sRF' % B, b + '_rk', b + '_r', 'ck_n', 'ck_p', 0.42, 0.42, 'keeper gate')
 
-    t.blank(); t.c('WE OUTPUT')
-    t.inv('WEQ', 'w_qn', 'we_q', 0.84, 1.68, 'pulse generator input')
+    t.blank(); t.c('WE OUTPUTS')
+    t.c('we_n leaves straight from the flip-flop, ahead of the read start.')
+    t.inv('WEQ', 'we_n', 'we_q', 0.84, 1.68, 'pulse generator input')
 
-    t.blank(); t.c('PREDECODE')
-    for grp, (lo, hi) in (('L', ('a0', 'a1')), ('H', ('a2', 'a3'))):
-        for k in range(4):
-            x = lo + ('_q' if k & 1 else '_qn')
-            y = hi + ('_q' if k & 2 else '_qn')
-            t.nand2('P%s%d' % (grp, k), x, y, 'pre%s%d_n' % (grp.lower(), k), 2.0, 2.0, 'four final gates')
+    t.blank(); t.c('PREDECODE, low pair active low, high pair active high')
+    for k in range(4):
+        x = 'a0' + ('_q' if k & 1 else '_qn')
+        y = 'a1' + ('_q' if k & 2 else '_qn')
+        t.nand2('PL%d' % k, x, y, 'prel%d_n' % k, 1.0, 1.0, 'four final gates')
+    for k in range(4):
+        x = 'a2' + ('_qn' if k & 1 else '_q')
+        y = 'a3' + ('_qn' if k & 2 else '_q')
+        t.nor2('PH%d' % k, x, y, 'preh%d' % k, 0.42, 1.68, 'one group gate')
 
-    t.blank(); t.c('ROW SELECT')
+    t.blank(); t.c('GROUP ENABLES')
+    t.c('row_on reaches four group gates, and each group gate four final gates, so')
+    t.c('only the selected row driver sees the pulse.')
+    for k in range(4):
+        t.nand2('G%d' % k, 'row_on', 'preh%d' % k, 'grp%d_n' % k, 2.0, 1.0, 'four final gates and wire')
+
+    t.blank(); t.c('ENABLE WIRES, about 70 um for row_on and 20 um for each group')
+    L.append('Xwrow_on row_on vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2')
+    for k in range(4):
+        L.append('Xwgrp%d grp%d_n vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1' % (k, k))
+
+    t.blank(); t.c('ROW ENABLES')
     for i in range(16):
-        t.nor2('S%d' % i, 'prel%d_n' % (i & 3), 'preh%d_n' % (i >> 2), 'sel%d' % i, 0.84, 3.0,
-               'row driver and wire')
+        t.nor2('S%d' % i, 'grp%d_n' % (i >> 2), 'prel%d_n' % (i & 3), 'on%d' % i, 0.5, 2.0,
+               'two driver gates and wire')
     L.append('.ends row_decoder')
     return '\n'.join(L) + '\n'
 

@@ -124,3 +124,49 @@ def test_only_traced_bits_count():
 def test_main_needs_a_schedule():
     with pytest.raises(macro_post.TraceError):
         macro_post.main([])
+
+
+def run_main(capsys, monkeypatch, schedule, *options):
+    monkeypatch.setenv("SIGNOFF_DIR", str(schedule.parent))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert macro_post.main([str(schedule), *options]) == 0
+    return dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+
+
+def case_folder(tmp_path, trace_name):
+    with open(os.path.join(CASES, trace_name)) as source:
+        (tmp_path / "out.txt").write_text(source.read())
+    with open(os.path.join(CASES, "macro_schedule_one_read.csv")) as source:
+        (tmp_path / "schedule.csv").write_text(source.read())
+    return tmp_path / "schedule.csv"
+
+
+def test_access_between_simulator_points(tmp_path, capsys, monkeypatch):
+    # clk crosses 0.9 V at 25.135 ns, dout0 rises through it at 27.420 ns and dout1
+    # falls through it at 26.980 ns, each between two unevenly spaced points
+    schedule = case_folder(tmp_path, "macro_trace_between_points.txt")
+    figures = run_main(capsys, monkeypatch, schedule, "--access", "checkerboard")
+    assert float(figures["read_access_ns"]) == pytest.approx(2.285, abs=0.001)
+    assert figures["bits_timed"] == "2"
+    assert figures["checkerboard"] == "0"
+
+
+def test_resampled_trace_fails():
+    # the same trace on a 0.5 ns print grid leaves the edges unresolved
+    data = macro_post.load_trace(os.path.join(CASES, "macro_trace_between_points.txt"))
+    grid = [index * 0.5e-9 for index in range(int(data["time"][-1] / 0.5e-9) + 1)]
+    resampled = {"time": grid}
+    for name in data:
+        if name != "time":
+            resampled[name] = [macro_post.value_at(data, name, time) for time in grid]
+    accesses, _ = macro_post.load_schedule(os.path.join(CASES, "macro_schedule_one_read.csv"))
+    with pytest.raises(macro_post.TraceError):
+        macro_post.worst_access(resampled, accesses, PERIOD, VDD, {"checkerboard"})
+
+
+def test_access_is_timed_from_the_rising_clock():
+    # the clock only falls near the edge, so there is nothing to time from
+    data = trace([25e-9], {0: [(28e-9, VDD)]})
+    data["clk"] = [VDD - value for value in data["clk"]]
+    with pytest.raises(macro_post.TraceError):
+        macro_post.worst_access(data, reads([0x0001]), PERIOD, VDD, {"checkerboard"})
