@@ -18,7 +18,7 @@ Rwe we0 we_q 1k
 Vwen wen0 0 PWL(0 {vdd} 45.3n {vdd} 45.45n 0 65.3n 0 65.45n {vdd} 85.3n {vdd} 85.45n 0 105.3n 0 105.45n {vdd})
 Rwen wen0 we_n 1k
 Vpre rpre 0 0
-Xpg clk rst_n sleep we_q we_n rpre vr vw en row_on io_on src_row io_we rio_we q_en vdd 0 pulse_generator
+Xpg clk rst_n sleep 0 we_q we_n rpre vr vw en row_on io_on src_row io_we rio_we ropp q_en vdd 0 pulse_generator
 * loads: four group gates and wire, one driver, seventeen latch enables and IOcell loads
 XCrow row_on 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XCio io_on 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2

@@ -1,4 +1,4 @@
-.subckt pulse_generator clk rst_n sleep we_q we_n replica_preset vr vw en row_on io_on src_row io_we replica_io_we q_en vddp vss
+.subckt pulse_generator clk rst_n sleep busy we_q we_n replica_preset vr vw en row_on io_on src_row io_we replica_io_we replica_oppose q_en vddp vss
 
 * ENABLE, en = rst_n and not sleep
 Xsl sleep sleep_n vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
@@ -132,6 +132,12 @@ Xm3 rs_n ws_n row_on vddp vss pg_nand2 wp=3 wn=2 l=0.15
 Xm4 wp we_n is_n vddp vss pg_nand2 wp=0.84 wn=0.84 l=0.15
 Xm5 rp we_q iw_n vddp vss pg_nand2 wp=0.84 wn=0.84 l=0.15
 Xm6 is_n iw_n io_on vddp vss pg_nand2 wp=1.68 wn=1.26 l=0.15
+
+* REPLICA OPPOSING PATHS, while the search runs and the source conducts
+* The phantom source stops with rp. Left on after the real source has stopped, it
+* would pull a slowly regenerating replica IOcell back at ss, -40 C.
+Xv1 rp busy op_n vddp vss pg_nand2 wp=0.84 wn=0.84 l=0.15
+Xv2 op_n replica_oppose vddp vss pg_inv wp=1.68 wn=0.84 l=0.15
 
 * OUTPUT LATCH ENABLE, from regeneration to the falling edge in a read
 Xo1 we_n reg_q ok qe_n vddp vss pg_nand3

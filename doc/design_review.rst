@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reading it against the specification,
 with hand estimates from the kit's model cards. The table keeps each finding as we
 restate it, the fix that the design carries, and the run that covers it. A second
-reading of the plan added cases 11 to 13.
+reading of the plan added cases 11 to 13. Cases 14 to 22 come from a reading of the
+first cut as built, with short ngspice checks on the kit's models, and case 23 from
+the corner work that followed.
 
 .. list-table::
    :header-rows: 1
@@ -90,9 +92,10 @@ reading of the plan added cases 11 to 13.
        copy signal of a few millivolts, which leaves the data columns near 1 sigma.
      - likely misses critical_column_mismatch
      - The stiff setting is replaced by an opposing path in the column driver: while
-       the search runs, a long pfet draws about 4.5 uA from the rail that works
-       against the value being copied, so the replica copy must beat about 55 mV
-       plus its own offset. The target of 90 mV is not reached yet.
+       the search runs and the source conducts, a 0.42/4 nfet sets a current from
+       the rail that works against the value being copied, 75 to 112 mV of phantom
+       signal over the corners, so the replica copy must beat that plus its own
+       offset.
      - critical_column_mismatch; doc/design_notes.rst
    * - 12
      - A read that upsets its source passes every bench that reads each row once.
@@ -107,3 +110,79 @@ reading of the plan added cases 11 to 13.
      - trim_search takes sleep, holds through it and the two wake cycles, and
        repeats the interrupted code from its first write.
      - tests/trim_search_tb.sv (760 sleep cases); the logic bench is not built
+   * - 14
+     - The pull-up's saturation current sets the collapse: 0.74 VDD at ss, -40 C,
+       below the lowest read tap, and above the supply at fs, 85 C.
+     - blocks the specification
+     - The n/p skew stays in the collapse whatever the ratio (sweeps of pull-ups up
+       to 4 um and of nfet-referenced rail loads confirmed it). The cell was resized
+       for a read window of at least five codes in every case, the IOcell is
+       clamped by its load devices through a write, and writes get a longer wp, so
+       the hot corners write dynamically.
+     - function at every corner; the read-window and write-level table in
+       doc/design_notes.rst (``benches/window.py`` at the corners and crossings)
+   * - 15
+     - Short-channel pfets break the standby leakage row (13 nA for 0.42/0.15 at ff,
+       1.98 V, 85 C).
+     - blocks the specification
+     - Every pfet on VDDA is at L = 0.25 um or more. One-cell and one-IOcell runs at
+       ff, 1.98 V, 85 C gave 0.044 and 0.48 nA before the column was retyped.
+     - standby_leakage; ``benches/cell_leak.sp``, ``benches/iocell_leak.sp``
+   * - 16
+     - The window forgot the IOcell as the source of a write, whose own collapse can
+       sit below the guard code.
+     - likely misses the function rows
+     - The IOcell stays loaded from d and db through XWF and XWT for the whole write,
+       so it cannot collapse as the source; the window bench writes both values
+       with the IOcell as source at every read level.
+     - read-window table; hold bench's write state; function at every corner
+   * - 17
+     - The generator cannot wake in 40 ns and its bench is loaded too lightly.
+     - blocks the specification
+     - Wake path of its own (over-kicked bias, booster for a one-shot, bleed); the
+       bench loads each level with the product's row drivers and lines of 17 access
+       gates and wire.
+     - vaxs_startup and vaxs_stability at every corner; crossings in
+       ``benches/crossings_generator.toml``
+   * - 18
+     - The periphery's energy is four times its budget line; rp and wp reach every
+       row driver.
+     - likely misses read_energy
+     - The pulses reach the selected row driver alone through the decoder's group
+       gates; the macro bench prints the VDDA and VDDP parts, and
+       ``benches/access_breakdown.sp`` takes one read apart by block.
+     - read_energy with its parts; the energy table in doc/design_notes.rst
+   * - 19
+     - Read access is timed on a 0.5 ns grid.
+     - costs margin
+     - The trace keeps the simulator's own points; ``benches/macro_post.py`` refuses
+       an edge whose bracketing points are more than 0.15 ns apart.
+     - read_access; tests/test_macro_post.py (edges between grid points)
+   * - 20
+     - The hold bench holds its copy where the source itself collapses.
+     - costs margin
+     - The read code is stepped down from 7 until the source clearly keeps its data
+       in a 100 ns static copy, and the bench holds both a read and a write with the
+       IOcell as source.
+     - hold_margin
+   * - 21
+     - The search that acts in the benches has a simulation-only hook.
+     - likely misses the logic rows' meaning
+     - Not repaired yet: the plusarg that keeps the search idle for the pass before
+       it is still in rtl/trim_search.sv. It goes with the logic bench and the flow.
+     - listed in signoff/pending with the logic rows
+   * - 22
+     - CI outgrows its time limit on a smaller machine.
+     - costs margin now, blocks landing on 2 cores
+     - Device bypass and defined start states in the access benches; .ci/run prints
+       its wall time and each bench's CPU minutes.
+     - the times printed by .ci/run
+   * - 23
+     - A phantom source that stays on after the real source stops pulls a slowly
+       regenerating replica IOcell back at ss, -40 C, so the search fails at every
+       code there.
+     - blocks the specification
+     - The opposing path is enabled by busy and rp together, from the pulse
+       generator; the IOcell got short pull-downs for regeneration at the cold
+       corners.
+     - function and trim_cycles at ss and sf

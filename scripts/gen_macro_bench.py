@@ -188,14 +188,14 @@ def critical_instance():
         ".include cells/portless_sram.spice",
         "Xdec clk addr0 addr1 addr2 addr3 we busy trim_addr0 trim_addr1 trim_addr2 trim_addr3 trim_we row_on",
         f"+ {enables} we_q we_n vddp 0 row_decoder",
-        "Xpg clk rst_n sleep we_q we_n replica_preset vr vw en row_on io_on src_row io_we replica_io_we q_en vddp 0 pulse_generator",
+        "Xpg clk rst_n sleep busy we_q we_n replica_preset vr vw en row_on io_on src_row io_we replica_io_we replica_oppose q_en vddp 0 pulse_generator",
         "Xgen en code_read0 code_read1 code_read2 code_write0 code_write1 code_write2 vr vw vddp 0 vaxs_generator",
     ]
     for row in range(ROWS):
         lines.append(f"Xrow{row} on{row} src_row we_q vr vw axs{row} vddp 0 row_driver")
     lines.append("Xrowio io_on we_q src_row vr vw io_axs vddp 0 row_driver")
     lines += ["", "* COLUMNS", f"Xcol{FAR_COLUMN} {axs} io_axs io_we q_en 0 din{FAR_COLUMN} dout{FAR_COLUMN} vdda vddp 0 sram_column",
-              f"Xreplica {axs} io_axs replica_io_we q_en busy replica_din replica_q vddp vddp 0 sram_column",
+              f"Xreplica {axs} io_axs replica_io_we q_en replica_oppose replica_din replica_q vddp vddp 0 sram_column",
               "", "* THE OTHER FIFTEEN COLUMNS, one access gate and one line segment each"]
     io_width, io_length = access_gate("iocell")
     for line, (gate_width, gate_length) in [(f"axs{row}", (width, length)) for row in range(ROWS)] + [("io_axs", (io_width, io_length))]:
@@ -428,7 +428,7 @@ def breakdown_deck(plan):
         ".include cells/portless_sram.spice",
         "Xdec clk addr0 addr1 addr2 addr3 we 0 0 0 0 0 0 row_on",
         f"+ {enables} we_q we_n vdd_dec 0 row_decoder",
-        "Xpg clk rst_n sleep we_q we_n 0 vr vw en row_on io_on src_row io_we replica_io_we q_en vdd_pg 0 pulse_generator",
+        "Xpg clk rst_n sleep 0 we_q we_n 0 vr vw en row_on io_on src_row io_we replica_io_we replica_oppose q_en vdd_pg 0 pulse_generator",
         "Xgen en cr0 cr1 cr2 code_write0 code_write1 code_write2 vr vw vdd_gen 0 vaxs_generator",
     ]
     for row in range(ROWS):

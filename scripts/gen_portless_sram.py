@@ -25,7 +25,7 @@ def top() -> str:
         "* CONTROL",
         "Xdec clk addr0 addr1 addr2 addr3 we busy trim_addr0 trim_addr1 trim_addr2 trim_addr3 trim_we row_on",
         f"+ {words('on', ROWS)} we_q we_n vddp vss row_decoder",
-        "Xpg clk rst_n sleep we_q we_n replica_preset vr vw en row_on io_on src_row io_we replica_io_we q_en vddp vss pulse_generator",
+        "Xpg clk rst_n sleep busy we_q we_n replica_preset vr vw en row_on io_on src_row io_we replica_io_we replica_oppose q_en vddp vss pulse_generator",
         "Xgen en code_read0 code_read1 code_read2 code_write0 code_write1 code_write2 vr vw vddp vss vaxs_generator",
         "",
         "* ROW DRIVERS, each enabled by the decoder alone while its row is selected",
@@ -38,8 +38,8 @@ def top() -> str:
     for bit in range(BITS):
         out.append(f"Xcol{bit} {axs} io_axs io_we q_en vss din{bit} dout{bit} vdda vddp vss sram_column")
     out.append("")
-    out.append("* REPLICA COLUMN, opposed while the search runs")
-    out.append(f"Xreplica {axs} io_axs replica_io_we q_en busy replica_din replica_q vddp vddp vss sram_column")
+    out.append("* REPLICA COLUMN, opposed while the search runs and the source conducts")
+    out.append(f"Xreplica {axs} io_axs replica_io_we q_en replica_oppose replica_din replica_q vddp vddp vss sram_column")
     out.append("")
     out.append("* START-UP SEARCH, the RTL acting through d_cosim")
     out.append("Atrim_in [clk rst_n sleep replica_q] [clk_d rst_n_d sleep_d replica_q_d] trim_to_logic")
