@@ -28,14 +28,17 @@ least three codes. Sizes now in use:
      - access XAX
      - 0.42/0.8
    * - iocell
-     - pull-ups, pull-downs
-     - 3.5/0.35
+     - pull-ups XPT, XPF
+     - 3.5/0.25
+   * -
+     - pull-downs XNT, XNF
+     - 3.5/0.15
    * -
      - access XAX
-     - 2.0/0.4
+     - 3.0/0.3
    * -
      - load and write clamp XWF, XWT
-     - 2.0/0.15
+     - 3.0/0.15
    * - column_driver
      - P rail loads (gate at vss)
      - 2.5/0.35
@@ -71,6 +74,15 @@ What set them:
   slowly, and the preset they kept showed as a mean offset of 37 mV at ff and
   88 mV at tt in the offset run. The offset run presets the IOcell against the
   signal, so this memory counts against the read.
+- An IOcell of 3.5/0.35 devices with a 2.0/0.4 access device matched best
+  (8 to 16 mV of offset sigma) but regenerated slowly at ss, -40 C (see the
+  periphery section), so its pull-downs went to 3.5/0.15 and its access device
+  to 3.0/0.3. Regeneration of 80 mV at ss, -40 C went from 2.7 to 1.0 ns (IOcell
+  alone, ideal rails), at the cost of a few millivolts of sigma at the cold
+  corners and a smaller copy signal at ff and fs, 85 C, because the stronger
+  IOcell loads the rails more while it collapses. A 3.5/0.25 pull-down with a
+  2.5/0.3 access device was tried in between and kept a 41 mV preset memory at
+  fs, 85 C.
 - An opposing path whose current was set by a long pfet gave 25 to 260 mV of
   phantom signal across the corners, smallest at the cold corners where the
   IOcell's offset is largest. The current is now set by a 0.42/4 nfet, which
@@ -109,102 +121,106 @@ shares (0.700 to 0.900), and at the cold 1.62 V cases only from 0.72 up.
      - lowest write level (top write code = 1.0)
      - cell's static collapse
    * - tt, 1.8 V, 25 C
-     - 9.0, -0.9
-     - 55
-     - 0.600 to 0.950
+     - 11.5, -0.6
+     - 70
+     - 0.675 to 0.950
      - 8
      - 0.850
      - none below VDD
    * - ss, 1.62 V, -40 C
-     - 15.9, -2.0
-     - 97
+     - 18.2, -2.2
+     - 111
      - 0.750 to 0.950
      - 6
      - 0.900
      - 0.914
    * - ff, 1.98 V, 85 C
-     - 7.6, 0.1
-     - 45
-     - 0.650 to 0.950
-     - 8
-     - 0.925
+     - 10.5, 0.5
+     - 64
+     - 0.775 to 0.950
+     - 5
+     - 0.900
      - none
    * - sf, 1.62 V, -40 C
-     - 15.4, -2.3
-     - 94
-     - 0.675 to 0.850
-     - 5
+     - 18.0, -2.7
+     - 111
+     - 0.700 to 0.925
+     - 7
      - 0.825
      - 0.818
    * - fs, 1.62 V, 85 C
-     - 8.9, 19.0
-     - 73
-     - 0.625 to 0.950
-     - 8
-     - 0.975
+     - 10.6, 11.0
+     - 75
+     - 0.800 to 0.950
+     - 4
+     - 0.950
      - none
    * - ss, 1.62 V, 85 C
-     - 9.0, 0.9
-     - 55
-     - 0.600 to 0.950
-     - 8
-     - 0.925
-     - none
-   * - sf, 1.62 V, 85 C
-     - 9.6, -1.5
-     - 59
-     - 0.600 to 0.950
-     - 8
-     - 0.850
-     - none
-   * - fs, 1.62 V, -40 C
-     - 14.3, -1.9
-     - 88
-     - 0.725 to 0.950
-     - 7
-     - 0.925
-     - none
-   * - ff, 1.62 V, 85 C
-     - 8.5, -0.3
-     - 52
-     - 0.600 to 0.950
+     - 11.4, -0.2
+     - 69
+     - 0.700 to 0.950
      - 8
      - 0.900
      - none
-   * - ff, 1.98 V, -40 C
-     - 9.0, -1.1
-     - 55
-     - 0.600 to 0.950
+   * - sf, 1.62 V, 85 C
+     - 12.0, -1.3
+     - 73
+     - 0.675 to 0.950
      - 8
      - 0.825
      - none
-   * - sf, 1.98 V, -40 C
-     - 10.3, -2.0
-     - 64
-     - 0.600 to 0.925
+   * - fs, 1.62 V, -40 C
+     - 15.6, -1.5
+     - 95
+     - 0.750 to 0.950
+     - 6
+     - 0.950
+     - none
+   * - ff, 1.62 V, 85 C
+     - 10.8, -0.1
+     - 65
+     - 0.725 to 0.950
+     - 7
+     - 0.875
+     - none
+   * - ff, 1.98 V, -40 C
+     - 11.2, -0.5
+     - 68
+     - 0.650 to 0.950
      - 8
      - 0.800
      - 0.917
+   * - sf, 1.98 V, -40 C
+     - 12.9, -2.0
+     - 79
+     - 0.625 to 0.925
+     - 8
+     - 0.800
+     - 0.894
    * - ss, 1.62 V, -40 C, res and cap low
-     - 15.9, -2.0
-     - 97
-     - 0.725 to 0.950
-     - 7
+     - 18.2, -2.2
+     - 111
+     - 0.750 to 0.950
+     - 6
      - 0.900
      - 0.914
    * - ff, 1.98 V, 85 C, res and cap high
-     - 7.6, 0.1
-     - 45
-     - 0.650 to 0.950
-     - 8
-     - 0.925
+     - 10.5, 0.5
+     - 64
+     - 0.775 to 0.950
+     - 5
+     - 0.900
      - none
 
-The sweep stops at 0.950, so a window that reaches it may go higher. sf at -40 C
-is the narrowest case, with its top set by the source losing its data above
-0.85. The read taps stay where they were, since every case holds at least five
-codes. The top write code, which joins vw to VDDP, is the only one that writes at
-every corner; fs, 85 C needs 0.975 of VDD with this write pulse.
+The sweep stops at 0.950, so a window that reaches it may go higher. At sf,
+-40 C the copies still pass up to 0.925, but the signal falls to 60 mV at 0.850
+as the source starts to give way. fs, 85 C is the narrowest case, because the
+strong IOcell takes signal from the rails while it collapses. The read taps stay
+where they were, since every case holds at least four codes. The top write code,
+which joins vw to VDDP, is the only one that writes at every corner; fs, 85 C
+needs 0.95 of VDD with this write pulse. The figures are from the IOcell now in
+use (``signoff sim benches/design.toml window`` and ``benches/crossings.toml``,
+schematic).
 
 Hold
 ----
@@ -329,6 +345,188 @@ Open points:
   heavy load.
 - The phase margin at ss (50.5 degrees) is under the 55 degree design target,
   which trades against the read decoupling that the wake needs.
+
+Periphery and access path
+-------------------------
+
+Figures in this section come from ``signoff sim`` at the corner named, with the
+resized cell and IOcell. Macro figures are on the extracted column, the design
+benches (``decode``, ``pulse``, ``access_breakdown``) on the schematic.
+
+Pulses reaching every row driver
+   The first cut drove rp and wp into all 17 row drivers and both replica
+   drivers, 10 um of gate on rp and 6 um on wp in each. The pulse generator now
+   forms one enable for the rows (``row_on``, the source pulse in a read and the
+   destination pulse in a write) and one for the IOcell line (``io_on``).
+   ``row_on`` reaches four group gates in the decoder, gated by the upper address
+   pair, and each group gate reaches the four final gates of its rows, so only
+   the selected row driver sees an edge. The row driver is one enable and two
+   static role inputs, with a two-input NAND on each switch gate (12 devices).
+   The switch gates now cost 0.16 pJ a read at tt (``access_breakdown``).
+
+Read switch at the slow corner
+   On a line of 17 access gates and wire the read switch reaches 90% of vr in
+   0.14 ns at tt but 0.9 ns at ss, 1.62 V, -40 C with vr at 0.72 vdd, because
+   it has only a few hundred millivolts of overdrive there. Its width is 24 um.
+   The ``decode`` bench gives 0.47 ns from ``row_on`` to 90% of the row line at
+   tt (0.16 ns of it in the group and final gates) and 2.0 ns at ss with vr at
+   0.68 vdd. The line budget at ss is missed; a shorter access device in the
+   cell shortens it.
+
+Read pulse opening in a write
+   With the read start moved from 0.9 ns to about 0.35 ns after the clock, the
+   ss run showed rp open for 0.45 ns in every write that followed a read. The
+   read start is gated by we_n, and ck_read rose before we_n had fallen. The
+   decoder now sends we_n straight from its flip-flop, two gates ahead of we_q,
+   and ck_read keeps four inverters: we_n settles 0.15 ns before ck_read at tt
+   and 0.25 ns before it at ss.
+
+Timing replica slower than the IOcells
+   With the first detectors (1.5 um pfets and long nfets on both nodes, and a
+   dummy) the replica destination carried about 6 fF more per node than an
+   IOcell and collapsed about 0.5 ns after the IOcells it times. It now has one
+   equal detector per node, and a fall back to the preset is seen on the
+   collapse detector itself. The replica source is the ``portless_cell``
+   subcircuit with its F-side pull-up on vss, so t = 1 is its only state, and
+   the replica rails are the ``column_driver`` subcircuit. The destination is
+   still a copy of the IOcell core, because the detectors need its t and f
+   nodes and ``iocell`` does not bring them out, so it must follow any change
+   to the IOcell core by hand. Each replica line is a quarter of a line (three
+   idle access gates and a quarter of the wire) driven by a row driver at a
+   quarter of its width.
+
+Writes failing at fs, 85 C
+   With the resized IOcell, writes of 1 failed at fs, 1.62 V, 85 C at read code
+   1, for two reasons. The IOcell as the source sagged to about 0.76 V on its
+   high node once io_we closed, and wp closed when the replica, which copies into
+   an IOcell, had collapsed, while the array cell as the destination collapses
+   more slowly. io_we now stays high from the load to the end of the write, and
+   in a write wp stays open until five more gates (L = 0.6 um) after the
+   replica's collapse. The write copy then lasts 2.6 ns at fs, 85 C against the
+   2 ns that the read-window bench assumes, and the fixed-code access loop reads
+   both values back there.
+
+Metastable cells at the operating point
+   Without initial conditions the access benches' operating point left many
+   cells and IOcells at their metastable point, 0.717 V on both nodes at tt.
+   The transient then resolves them from rounding error, which need not be the
+   same on another host, and a metastable replica cell loads the replica rails
+   while the search runs. Every cell, IOcell and the replica destination now
+   starts from ``.ic`` values. Two runs of the same deck on one host matched
+   bit for bit, and the seeded mismatch draw and the d_cosim coroutine are
+   deterministic, so no other source of change between runs was found. ``.ic``
+   does not accept ``{vdd}`` at 1.98 V, so a high node starts at 1.2 V.
+
+Output edges stepped over
+   Without ``linearize`` the trace holds the simulator's own points, but with
+   trtol at 7 a dout edge was crossed in one step of up to 0.5 ns, and the
+   regeneration moved by up to 0.5 ns against a run at trtol 2 (read access
+   2.9 to 4.7 ns over the trimmed reads at tt, against 3.5 to 3.7 ns at trtol
+   3). The access decks now run at trtol 4, which stays within 0.2 ns of trtol
+   2, and ``benches/macro_post.py`` refuses an edge whose bracketing points are
+   more than 0.15 ns apart, so a resampled trace cannot pass.
+
+Macro run time
+   With the sign-off's start-up file the netlist is expanded in about 18 s, so
+   the transient takes the time. A 150 ns window at tt had 690 time points at
+   7.7 Newton iterations each. Device bypass halved the load time (85 s to 45 s
+   for that window). A maximum step of 2 ns cut the points by 16% but added
+   iterations and time, and a larger abstol or vntol changed nothing. On the
+   schematic column at trtol 7 one macro run took 16.9 CPU minutes at tt. At
+   trtol 4 on the extracted column it takes 27.2 at tt and 35.7 at ss, 1.62 V,
+   -40 C, where the search fails and every replica copy regenerates late, so
+   the 25 minutes aimed at is missed.
+
+Energy
+   ``access_breakdown`` takes one read apart by the supply of each block, at a
+   fixed read code (1 at tt, 0 at ss), with every dout bit changing. The idle
+   generator current comes from three cycles with the clock held low.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - block
+        - pJ at tt
+        - pJ at ss, 1.62 V, -40 C
+      * - generator bias
+        - 0.60
+        - 0.36
+      * - line charge from vr and vw
+        - 0.54
+        - 0.43
+      * - decoder
+        - 0.37
+        - 0.28
+      * - pulse generator and timing replica
+        - 1.31
+        - 1.05
+      * - row driver switch gates
+        - 0.17
+        - 0.12
+      * - copies, data columns (VDDA)
+        - 2.57
+        - 3.01
+      * - copies, replica column
+        - 0.17
+        - 0.19
+      * - IOcell sense, latch and dout into 20 fF
+        - 1.23
+        - 0.96
+      * - total
+        - 6.96
+        - 6.42
+
+   Within the pulse generator (``benches/pulse.sp`` at tt, one supply a group of
+   gates) the replica copy and its rails take 0.30 pJ, the pulse and enable
+   gates 0.30, q_en into 17 latches 0.21, the detectors and seen latches 0.18,
+   the clock buffer and hold-off 0.10 and the start gates 0.10. The write delay
+   chain now starts in writes alone. The periphery's own part (decoder, pulse
+   generator and switch gates, 1.85 pJ at tt) is still over its 0.7 pJ share.
+
+Read in time
+   From the clock edge, in ``access_breakdown`` (schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - event
+        - ns at tt
+        - ns at ss, 1.62 V, -40 C
+      * - wp opens
+        - 0.68
+        - 1.08
+      * - source line at 90% of vr
+        - 1.08
+        - 2.16
+      * - wp closes, replica collapsed
+        - 1.77
+        - 3.00
+      * - rp closes, replica regenerated
+        - 2.77
+        - 8.48
+      * - q_en opens
+        - 2.73
+        - 8.41
+      * - dout crosses half the supply
+        - 2.99
+        - 8.85
+
+   At tt the line and the collapse are each about 0.4 ns over their budget and
+   the regeneration 0.5 ns over. At ss the regeneration takes 5.5 ns.
+
+Search failing at ss, -40 C
+   With the IOcell of 3.5/0.35 um devices, the search failed at every code at ss,
+   1.62 V, -40 C, while the data columns read correctly at code 7. There the
+   collapsed IOcell sits near 0.6 V, where both its nfets and pfets are close to
+   threshold (the two thresholds add up to more than the supply), and 80 mV of
+   rail signal took 2.7 ns to resolve. The opposing path stayed on after the
+   replica's source had stopped, and pulled the slowly regenerating replica IOcell
+   back. The opposing path is now enabled by busy and rp together
+   (``replica_oppose`` from the pulse generator), and the IOcell's pull-downs are
+   3.5/0.15 with a 3.0/0.3 access device, which resolves 80 mV in about 1.0 ns
+   there. With the opposing path held on, the window bench at ss left the IOcell
+   undecided 8 ns after the copy; gated with rp, every copy from 0.757 of the
+   supply upwards resolved.
 
 Drawn column
 ------------
