@@ -29,5 +29,48 @@ set num_threads=1
 tran 10p 130n
 wrdata pg.txt v(clk) v(xpg.rp) v(xpg.wp) v(row_on) v(io_on) v(q_en) v(io_we) v(xpg.df) v(xpg.dt) v(xpg.line_s) v(xpg.line_d) v(xpg.ok) v(xpg.go)
 meas tran rp_width TRIG v(xpg.rp) VAL=0.9 RISE=1 TD=25n TARG v(xpg.rp) VAL=0.9 FALL=1 TD=25n
+* The read at 65 ns and the write at 85 ns, from the clock edge. A measure that
+* finds no edge leaves its preset of 99 ns, which fails the check below.
+let half = v(vdd)[0] / 2
+let r_wp_open = 99e-9
+let r_wp_close = 99e-9
+let r_rp_close = 99e-9
+let r_q_en = 99e-9
+let w_wp_close = 99e-9
+let w_rp_close = 99e-9
+meas tran r_wp_open TRIG v(clk) VAL=$&half RISE=1 TD=64n TARG v(xpg.wp) VAL=$&half RISE=1 TD=64n
+meas tran r_wp_close TRIG v(clk) VAL=$&half RISE=1 TD=64n TARG v(xpg.wp) VAL=$&half FALL=1 TD=64n
+meas tran r_rp_close TRIG v(clk) VAL=$&half RISE=1 TD=64n TARG v(xpg.rp) VAL=$&half FALL=1 TD=64n
+meas tran r_q_en TRIG v(clk) VAL=$&half RISE=1 TD=64n TARG v(q_en) VAL=$&half RISE=1 TD=64n
+meas tran w_wp_close TRIG v(clk) VAL=$&half RISE=1 TD=84n TARG v(xpg.wp) VAL=$&half FALL=1 TD=84n
+meas tran w_rp_close TRIG v(clk) VAL=$&half RISE=1 TD=84n TARG v(xpg.rp) VAL=$&half FALL=1 TD=84n
+* Each pulse must close before the clock falls, 10 ns after it rose; in a read
+* wp closes before rp (the source pulse encloses the destination pulse) and q_en
+* opens, and in a write too wp closes before rp.
+let pulse_errors = 0
+if r_rp_close > 9.5e-9
+  let pulse_errors = pulse_errors + 1
+end
+if r_wp_close > r_rp_close
+  let pulse_errors = pulse_errors + 1
+end
+if r_q_en > 9.5e-9
+  let pulse_errors = pulse_errors + 1
+end
+if w_rp_close > 9.5e-9
+  let pulse_errors = pulse_errors + 1
+end
+if w_wp_close > w_rp_close
+  let pulse_errors = pulse_errors + 1
+end
+let read_wp_ns = (r_wp_close - r_wp_open) * 1e9
+let read_rp_close_ns = r_rp_close * 1e9
+let read_q_en_ns = r_q_en * 1e9
+let write_wp_close_ns = w_wp_close * 1e9
+echo "read_wp_ns = $&read_wp_ns"
+echo "read_rp_close_ns = $&read_rp_close_ns"
+echo "read_q_en_ns = $&read_q_en_ns"
+echo "write_wp_close_ns = $&write_wp_close_ns"
+echo "pulse_errors = $&pulse_errors"
 .endc
 .end

@@ -91,9 +91,9 @@ What set them:
 
 One-cell and one-IOcell leakage
    ``benches/cell_leak.sp`` and ``benches/iocell_leak.sp`` at ff, 1.98 V, 85 C
-   (``signoff sim benches/design.toml``): 0.044 nA for the cell and 0.14 nA for
-   the IOcell core, so the array's share is about 14 nA against the 400 nA
-   budget. Every pfet on VDDA is at L = 0.25 um or more.
+   (``signoff sim benches/design.toml``): 0.044 nA for the cell and 0.48 nA for
+   the IOcell with its output stages, so the array's share is about 20 nA
+   (256 cells and 17 IOcells) against the 400 nA budget. Every pfet on VDDA is at L = 0.25 um or more.
 
 Read window and write level
 ---------------------------
@@ -439,8 +439,10 @@ Macro run time
 
 Energy
    ``access_breakdown`` takes one read apart by the supply of each block, at a
-   fixed read code (1 at tt, 0 at ss), with every dout bit changing. The idle
-   generator current comes from three cycles with the clock held low.
+   fixed read code (1), with every dout bit changing, on the schematic column.
+   The idle generator current comes from three cycles with the clock held low.
+   Figures from ``signoff sim benches/design.toml access_breakdown`` with the
+   read timer below.
 
    .. list-table::
       :header-rows: 1
@@ -450,41 +452,48 @@ Energy
         - pJ at ss, 1.62 V, -40 C
       * - generator bias
         - 0.60
-        - 0.36
+        - 0.37
       * - line charge from vr and vw
-        - 0.54
-        - 0.43
+        - 0.59
+        - 0.47
       * - decoder
         - 0.37
         - 0.28
       * - pulse generator and timing replica
         - 1.31
-        - 1.05
+        - 1.03
       * - row driver switch gates
         - 0.17
         - 0.12
       * - copies, data columns (VDDA)
-        - 2.57
-        - 3.01
+        - 2.00
+        - 2.07
       * - copies, replica column
-        - 0.17
-        - 0.19
+        - 0.14
+        - 0.13
       * - IOcell sense, latch and dout into 20 fF
-        - 1.23
-        - 0.96
+        - 1.20
+        - 0.97
       * - total
-        - 6.96
-        - 6.42
+        - 6.37
+        - 5.44
 
    Within the pulse generator (``benches/pulse.sp`` at tt, one supply a group of
-   gates) the replica copy and its rails take 0.30 pJ, the pulse and enable
-   gates 0.30, q_en into 17 latches 0.21, the detectors and seen latches 0.18,
-   the clock buffer and hold-off 0.10 and the start gates 0.10. The write delay
-   chain now starts in writes alone. The periphery's own part (decoder, pulse
-   generator and switch gates, 1.85 pJ at tt) is still over its 0.7 pJ share.
+   gates, before the read timer) the replica copy and its rails take 0.30 pJ, the
+   pulse and enable gates 0.30, q_en into 17 latches 0.21, the detectors and seen
+   latches 0.18, the clock buffer and hold-off 0.10 and the start gates 0.10. The
+   write delay chain starts in writes alone. The periphery's own part (decoder,
+   pulse generator and switch gates, 1.85 pJ at tt) is still over its 0.7 pJ
+   share, and dout's part is twice its 0.6 pJ share: dout into 20 fF is 0.52 pJ
+   when every bit changes. A run of the same deck at tt with the IOcells' sense
+   inverters on a supply of their own gave them 0.15 pJ, although their input
+   sits at the collapsed level (about 0.75 V) from the collapse to the
+   regeneration; the other 0.53 pJ is the output latch and the buffer's two
+   stages in 16 columns, so a clocked sense inverter would save little.
 
 Read in time
-   From the clock edge, in ``access_breakdown`` (schematic):
+   From the clock edge, in ``access_breakdown`` (schematic column), with the
+   read timer:
 
    .. list-table::
       :header-rows: 1
@@ -493,26 +502,42 @@ Read in time
         - ns at tt
         - ns at ss, 1.62 V, -40 C
       * - wp opens
-        - 0.68
-        - 1.08
+        - 0.71
+        - 1.14
       * - source line at 90% of vr
         - 1.08
-        - 2.16
-      * - wp closes, replica collapsed
-        - 1.77
-        - 3.00
+        - 1.93
+      * - wp closes, timer or replica collapsed
+        - 1.25
+        - 1.94
       * - rp closes, replica regenerated
-        - 2.77
-        - 8.48
+        - 2.15
+        - 5.05
       * - q_en opens
-        - 2.73
-        - 8.41
+        - 2.11
+        - 4.96
       * - dout crosses half the supply
-        - 2.99
-        - 8.85
+        - 2.37
+        - 5.36
 
-   At tt the line and the collapse are each about 0.4 ns over their budget and
-   the regeneration 0.5 ns over. At ss the regeneration takes 5.5 ns.
+   At ss the IOcells collapse within 0.6 ns of wp opening and then take about
+   2 ns to regenerate from 0.55 V, where the sum of the two thresholds is close
+   to the supply; the replica, one cell's current on rails of its own, is the
+   last to regenerate.
+
+Collapse seen late at ss, -40 C
+   Before the read timer, a read at ss, 1.62 V, -40 C gave dout 6.83 ns after
+   the clock in ``access_breakdown`` and 7.19 ns in the macro, against 6 ns. wp
+   stayed open 2.2 ns, although the IOcells had collapsed 0.55 ns after it
+   opened: the replica's collapse detector is an inverter whose input then sits
+   at 0.66 V, where its pfet is barely on, so the collapse was seen 1.5 ns late
+   and every regeneration started that much later. Two slow gates (L = 0.6 um)
+   from the read start now close a read's wp whichever comes first, the timer or
+   the detector; a write keeps the detector and its five-gate hold. wp is then
+   open 0.52 ns at tt (``pulse`` bench) and 0.81 ns at ss, close to the 0.8 ns
+   that the read-window bench assumes, and dout comes 5.36 ns after the clock at
+   ss and 2.37 ns at tt. Four slow gates gave 6.13 ns at ss, and two gates of
+   L = 0.8 um 5.7 ns.
 
 Search failing at ss, -40 C
    With the IOcell of 3.5/0.35 um devices, the search failed at every code at ss,
