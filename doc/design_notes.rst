@@ -433,9 +433,15 @@ Macro run time
    for that window). A maximum step of 2 ns cut the points by 16% but added
    iterations and time, and a larger abstol or vntol changed nothing. On the
    schematic column at trtol 7 one macro run took 16.9 CPU minutes at tt. At
-   trtol 4 on the extracted column it takes 27.2 at tt and 35.7 at ss, 1.62 V,
-   -40 C, where the search fails and every replica copy regenerates late, so
-   the 25 minutes aimed at is missed.
+   trtol 4 on the extracted column it took 27.2 at tt and 35.7 at ss, 1.62 V,
+   -40 C, so the 25 minutes aimed at is missed. With the read timer the search
+   runs longer where it settles higher: in the last ``signoff run
+   signoff/portless_sram.toml`` on 8 cores, with other runs sharing them, the
+   macro took 30 to 50 CPU minutes a corner (sf, 1.62 V, -40 C the longest, 25
+   search cycles to code 5), and the configuration 359 CPU minutes in all
+   (``scripts/bench_times.py``). The macro's time-out is 90 minutes, about
+   twice its slowest corner. On a 2-core machine the sign-off would need about
+   three hours, over CI's two-hour limit; this stays open.
 
 Energy
    ``access_breakdown`` takes one read apart by the supply of each block, at a
@@ -491,6 +497,30 @@ Energy
    regeneration; the other 0.53 pJ is the output latch and the buffer's two
    stages in 16 columns, so a clocked sense inverter would save little.
 
+Read energy, three attempts
+   read_energy (at most 4 pJ at tt) is still missed. Each attempt is a macro run
+   at tt, 1.8 V, 25 C:
+
+   1. First cut, rp and wp into all 19 row drivers, 48 um read switches:
+      8.4 pJ (schematic column).
+   2. Pulses reach only the selected row driver through the decoder's group
+      gates, read switch 24 um: 7.68 pJ (extracted column, the clean-clone
+      ``.ci/run`` before the read timer).
+   3. Phantom source only while rp is open, and the read timer, which halves
+      the destination pulse: 7.19 pJ, 2.22 from VDDA and 4.97 from VDDP
+      (extracted column, ``signoff sim signoff/portless_sram.toml macro
+      --corner tt_1v80_25c``).
+
+   Against the plan's lines the breakdown above is over in three places: the
+   periphery (decoder, pulse generator and switch gates, 1.85 pJ against 0.7),
+   the copies (2.1 pJ against 1.6, about 69 fC a data column against 60) and
+   dout (1.2 pJ against 0.6). The
+   sense inverter is only 0.15 pJ of the last. Closing the gap needs a pulse
+   generator with far fewer toggling gates and a smaller IOcell core, which
+   trades against the offset (15 mV sigma) and the regeneration at ss,
+   -40 C that the read window and read access need. The row stays in
+   ``signoff/pending`` with 7.19 pJ.
+
 Read in time
    From the clock edge, in ``access_breakdown`` (schematic column), with the
    read timer:
@@ -539,6 +569,26 @@ Collapse seen late at ss, -40 C
    ss and 2.37 ns at tt. Four slow gates gave 6.13 ns at ss, and two gates of
    L = 0.8 um 5.7 ns.
 
+The read timer's cost at fs, 85 C
+   The timer halves the destination pulse everywhere (macro: 1.34 to 0.71 ns
+   at fs, 1.62 V, 85 C, and 1.99 to 0.81 ns at ss, -40 C), and the search now
+   settles one or two codes higher (fs 1 to 2, ss 1 to 3, sf at 5). At fs,
+   85 C the IOcell as destination reaches no full collapse: with io_axs at
+   vw it stalls 130 to 170 mV short of it, the fast short pull-down holding
+   its low node. In the column bench of ``signoff/sram_column.toml``, whose
+   stand-in for the other fifteen IOcells on io_axs (one 45/0.3 um gate with
+   its channel at vss) makes the line rise about 0.2 ns later than sixteen
+   real columns do in ``access_breakdown``, the 0.6 ns pulse left the replica
+   IOcell 260 mV from collapse when it closed, every replica copy fell back to
+   its preset, and the search ended at code 7 with trim_fail (the data column
+   still wrote and read back all 64 values there at code 7). In the macro the
+   search settled at code 2 there, and the timing replica's own copy at fs
+   falls back to its preset too (its regeneration still closes the pulses).
+   A longer timer gives the collapse more time but costs the read access at
+   ss (two gates of L = 0.8 um: 5.7 ns in ``access_breakdown`` against 5.36,
+   which puts the macro over 6 ns). This stays open: the collapse at fs and
+   the regeneration at ss, -40 C both need the IOcell resized together.
+
 Search failing at ss, -40 C
    With the IOcell of 3.5/0.35 um devices, the search failed at every code at ss,
    1.62 V, -40 C, while the data columns read correctly at code 7. There the
@@ -553,17 +603,89 @@ Search failing at ss, -40 C
    undecided 8 ns after the copy; gated with rp, every copy from 0.757 of the
    supply upwards resolved.
 
+Crossings
+---------
+
+Each block's shortest bench ran once at the crossings of the ranges (``make
+crossings``: ``benches/crossings.toml`` and ``benches/crossings_generator.toml``,
+schematic, outside CI). The column's read windows at the crossings are in the
+read-window table above; every case there holds at least four read codes and
+writes both values at the top write code. The generator's eight cases gave 50.5
+to 73.1 degrees of phase margin and 17.2 to 38.5 ns of wake, each within its
+row. The decoder bench reads every row's select and line, and the pulse bench
+times a read and a write on bench levels (vr at 0.68 of the supply) with the read
+timer in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - decode: errors, line rise / fall (ns)
+     - pulse: read wp open (ns), q_en after the clock (ns)
+     - pulse: write rp closes after the clock (ns)
+     - pulse order errors
+   * - ss, 1.62 V, 85 C, res and cap high
+     - 0, 0.68 / 0.70
+     - 0.81, 3.21
+     - 7.72
+     - 0
+   * - ff, 1.62 V, 85 C, low
+     - 0, 0.48 / 0.51
+     - 0.54, 2.15
+     - 5.27
+     - 0
+   * - sf, 1.62 V, 85 C, high
+     - 0, 0.64 / 0.60
+     - 0.65, 2.71
+     - 6.59
+     - 0
+   * - fs, 1.62 V, -40 C, low
+     - 0, 0.80 / 0.55
+     - 0.63, 3.68
+     - 7.00
+     - 0
+   * - ss, 1.62 V, -40 C, low
+     - 0, 2.98 / 0.67
+     - 0.81, 6.15
+     - 10.40
+     - 1
+   * - ff, 1.98 V, 85 C, high
+     - 0, 0.38 / 0.42
+     - 0.39, 1.57
+     - 3.77
+     - 0
+   * - ff, 1.98 V, -40 C
+     - 0, 0.36 / 0.35
+     - 0.36, 1.51
+     - 3.44
+     - 0
+   * - sf, 1.98 V, -40 C
+     - 0, 0.59 / 0.42
+     - 0.43, 1.85
+     - 4.26
+     - 0
+
+The one order error is the write at ss, 1.62 V, -40 C: wp closes 7.09 ns after
+the clock (the write's five-gate hold after the replica's collapse) and the
+replica, on bench levels at 0.68 of the supply, has not regenerated when the
+clock falls, so rp is ended by the clock's falling edge at 10.4 ns rather than
+by the replica. The write's destination has the whole half cycle with its source
+on, and the macro writes and reads back at ss, 1.62 V, -40 C; the case is kept in
+the bench as a listed miss. The decoder's 2.98 ns line rise at the same case is
+the read switch with vr at 0.68 of the supply; in the macro the read code is
+higher there.
+
 Drawn column
 ------------
 
 The column is drawn by ``layout/sram_column.py`` (``make layout``). It is 3.68 um
-wide and 89.8 um tall, 330.4 um2 in LVS. The array cell is 3.68 by 3.22 um and is
+wide and 90.8 um tall, 334.13 um2 in LVS. The array cell is 3.68 by 3.22 um and is
 placed 16 times with every second row mirrored, so two cells share each n-well
 band and each p line. The two halves' devices are mirrored. The cross-coupling
 cannot be, because t and f cross once: f crosses the gap in poly and li, and t
 above it on met1. The figures below are extracted (Magic, capacitance only) from
 ``signoff run signoff/sram_column.toml``, which passed DRC (KLayout and Magic),
-LVS (121 devices, 25 ports) and pex (137.5 fF of wiring).
+LVS (121 devices, 25 ports) and pex (138 fF of wiring).
 
 .. list-table::
    :header-rows: 1
@@ -579,7 +701,7 @@ LVS (121 devices, 25 ports) and pex (137.5 fF of wiring).
    * - io_axs, io_we, q_en
      - 1.0, 1.2, 2.4
    * - IOcell t, f
-     - 6.9, 6.7
+     - 7.05, 6.76
    * - array cell t, f (wiring)
      - 1.06, 0.95
 

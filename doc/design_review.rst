@@ -186,3 +186,17 @@ the corner work that followed.
        generator; the IOcell got short pull-downs for regeneration at the cold
        corners.
      - function and trim_cycles at ss and sf
+   * - 24
+     - At ss, 1.62 V, -40 C the replica's collapse detector sees the collapsed node
+       at 0.66 V, where its pfet is barely on, so wp stays open 1.5 ns after the
+       IOcells have collapsed and read access is 7.2 ns.
+     - blocks read_access
+     - Two slow gates from the read start close a read's wp, whichever comes first,
+       the timer or the detector; writes keep the detector and its hold. wp is open
+       0.52 ns at tt and 0.81 ns at ss, near the 0.8 ns of the read-window bench.
+       Not repaired in full: at fs, 85 C the shorter pulse leaves the IOcell short
+       of collapse, and the column bench's search ends with trim_fail there (the
+       macro's settles at code 2); see doc/design_notes.rst.
+     - read_access at every corner; the pulse bench's order checks at the
+       crossings; ``access_breakdown`` at tt and ss; trim_code in the column
+       bench of ``signoff/sram_column.toml``

@@ -40,46 +40,58 @@ typed out by the scripts in `scripts/`, which are committed beside them.
 | portless_cell | cells/portless_cell.spice | 5T cell, stored bit on node t |
 | iocell | cells/iocell.spice | portless core on the rails, load devices from d/db, output latch and 20 fF buffer |
 | column_driver | cells/column_driver.spice | four rail loads, the opposing paths used by the search, din drivers |
-| sram_column | cells/sram_column.spice | 16 cells, IOcell and driver with estimated wire loads |
+| sram_column | cells/sram_column.spice, layout/sram_column.py | 16 cells, IOcell and driver; drawn, and simulated extracted in the macro |
 | row_decoder | cells/row_decoder.spice | input registers, search multiplexer, 4-to-16 decode |
 | row_driver | cells/row_driver.spice | one line at 0, vr or vw through pfet switches |
 | vaxs_generator | cells/vaxs_generator.spice | res_high_po string, two 3-bit tap selects, two followers, clamps |
-| pulse_generator | cells/pulse_generator.spice | enable, hold-off, nested rp and wp from a timing replica, q_en |
+| pulse_generator | cells/pulse_generator.spice | enable, hold-off, nested rp and wp from a timing replica and a read timer, row and IOcell enables, q_en |
 | trim_search | rtl/trim_search.sv | the start-up read-level search |
 | portless_sram | cells/portless_sram.spice | top level, included by the decks |
 
 ## Results
 
-All figures are schematic. The macro figures come from a first `signoff run` of
-`signoff/portless_sram.toml` read with `benches/macro_post.py`, and agree with the
-`.ci/run` on a clean clone that followed; the critical-column, generator and energy
-figures are from that `.ci/run`, the hold figures from the hold bench run with
-`signoff sim`, and the leakage figure from the leakage bench run with `signoff sim`. Rows that are not met
+Macro figures are from `signoff run signoff/portless_sram.toml` with the drawn
+column extracted in every column's place, the replica's too, and the periphery
+(decoder, row drivers, pulse generator, generator) as schematic. The tt macro of
+that run was stopped by the machine running out of memory, so its figures come
+from `signoff sim signoff/portless_sram.toml macro --corner tt_1v80_25c` on the
+same commit. Hold, leakage, retention and generator figures are schematic, from
+the same `signoff run`. The column figures are from `signoff run
+signoff/sram_column.toml` (extracted column, schematic periphery). Rows not met
 stand in `signoff/pending`.
 
 | row | limit | tt, 1.8 V, 25 C | ff, 1.98 V, 85 C | fs, 1.62 V, 85 C | ss, 1.62 V, -40 C | sf, 1.62 V, -40 C |
 |---|---|---|---|---|---|---|
-| bit errors, checkerboard and inverse, read twice | 0 | 0 | 0 | 0 | 512 | 496 |
-| bit errors before the search (code 0) | printed | 24 | 0 | 0 | 128 | 128 |
-| settled read code | | 1 | 5 | 4 | 7, trim_fail | 7, trim_fail |
-| search length, cycles | 40 | 9 | 25 | 21 | 37 | 37 |
-| read access, ns | 6.0 | 7.63 | 4.08 | 6.90 | no read | no read |
-| energy per read, pJ | 4.0 at tt | 8.4 | | | | |
-| array standby leakage, nA (leakage bench), and errors after sleep | 500 at ff | | 7.1, 0 errors | | | |
-| critical column, 10 mismatch samples | 0 | 2 errors in 2 samples | | | | |
-| hold margin, mV (hold bench, both temperatures; fs and sf with 2 samples, together 556 at worst) | 100 | 672, no mismatch | 627 | 556 | 585 | 556 |
-| follower phase margin, deg (generator bench) | 45 | 71 | 80 | no crossing: write code 6 out of regulation | 61 | 73 |
-| generator wake, ns (generator bench) | 40 | 65 | 91 | 76 | 102 | 101 |
+| bit errors, checkerboard and inverse, each row read twice (macro) | 0 | 0 | 0 | 0 | 0 | 0 |
+| bit errors before the search, at code 0 (macro, printed) | | 0 | 0 | 0 | 0 | 0 |
+| read code the search settled at (macro) | | 1 | 1 | 2 | 3 | 5 |
+| search length, cycles (macro) | 40 | 9 | 9 | 13 | 17 | 25 |
+| read access, ns, worst of 1008 timed bits (macro) | 6.0 | 2.51 | 1.77 | 3.32 | 5.83 | 4.51 |
+| energy per read, pJ (macro; VDDA + VDDP) | 4.0 at tt | 7.19 (2.22 + 4.97), missed | 10.30 | 5.75 | 6.41 | 6.23 |
+| critical column, 10 mismatch samples: bit errors; read access, ns | 0 | 0 in every sample; 2.35 to 2.39 | | | | |
+| array standby leakage, nA, and errors after sleep (leakage bench) | 500 at ff | | 17.5, 0 errors | | | |
+| retention at vdd_retention, bits (stretch) | 0 | 0 | | | | |
+| hold margin, mV, worst of both temperatures and 10 samples | 100 | | 518 | 485 | 445 | 432 |
+| follower phase margin, deg (generator bench) | 45 | 62.2 | 73.1 | 60.1 | 50.5 | 62.0 |
+| generator wake, ns (generator bench) | 40 | 22.0 | 17.2 | 27.8 | 38.5 | 30.4 |
+| drawn column: bit errors, both values in all 16 cells, read twice | 0 | 0 | 0 | 0 | 0 | 0 |
+| drawn column: read code; read access, ns | | 1; 2.37 | 1; 1.69 | 7 with trim_fail; 3.14 | 2; 5.74 | 4; 4.33 |
 
-The cell at -40 C collapses below the lowest read tap, which is why the cold
-corners fail; moving the taps and the cell's collapse threshold is the next step.
+The drawn column is 3.68 by 90.8 um, 334.13 um2 in LVS, with zero DRC errors
+and an LVS match (121 devices, 25 ports). The column bench's search fails at
+fs, 85 C: its replica IOcell does not collapse within the 0.6 ns read pulse
+there (doc/design_notes.rst, "The read timer's cost at fs, 85 C"). The energy
+row is missed after three recorded attempts. The macro's configuration took
+359 CPU minutes in that run (`scripts/bench_times.py`), about an hour on 8
+cores; on 2 cores CI would pass its two-hour limit.
 
 ## Sign-off
 
 The project's sign-off is the `signoff` command, a tool the project needs on PATH
 along with ngspice, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Its
-configuration is `signoff/portless_sram.toml`, which includes the specification's
-locked limits in `signoff/portless_sram.limits.toml`. Only a last line of
+configurations are `signoff/portless_sram.toml` (the macro, kind models) and
+`signoff/sram_column.toml` (the drawn column, kind analog), which include the
+specification's locked limits in `signoff/*.limits.toml`. Only a last line of
 `SIGNOFF PASS` is signed off. Every row that is not met yet, and every part not
 built yet, stands in `signoff/pending` with its best figure and its reason.
 
@@ -92,6 +104,10 @@ Each of these does all of its own set-up on a fresh machine:
 - `bash .ci/run` passes the tests: the Python and RTL tests, then `signoff run` on
   every configuration in `signoff/`, then the open items. This is what CI runs.
 
-While designing, `make sim BENCH=hold CORNER=ss_1v62_m40c` runs one bench at one
+While designing, `make layout` draws the column into `build/gds/` (the macro
+simulates it extracted), `make sim BENCH=hold CORNER=ss_1v62_m40c` runs one bench at one
 corner, `make test` runs the unit tests, and `make generate` retypes the generated
-netlists. The design benches outside the sign-off are in `benches/design.toml`.
+netlists. The design benches outside the sign-off are in `benches/design.toml`;
+`make crossings` runs each block's shortest bench at the crossings of the
+ranges (results in `doc/design_notes.rst`), and `make layout-png` redraws
+`doc/sram_column.png` from the drawn column.
