@@ -50,14 +50,15 @@ typed out by the scripts in `scripts/`, which are committed beside them.
 
 ## Results
 
-Macro figures are from `signoff run signoff/portless_sram.toml` with the drawn
-column extracted in every column's place, the replica's too, and the periphery
-(decoder, row drivers, pulse generator, generator) as schematic. The tt macro of
-that run was stopped by the machine running out of memory, so its figures come
-from `signoff sim signoff/portless_sram.toml macro --corner tt_1v80_25c` on the
-same commit. Hold, leakage, retention and generator figures are schematic, from
-the same `signoff run`. The column figures are from `signoff run
-signoff/sram_column.toml` (extracted column, schematic periphery). Rows not met
+Every figure below is from one `.ci/run` on a clean clone of commit 18df4d6,
+which ran `signoff run` on both configurations. The macro has the drawn
+column extracted in every column's place, the replica's too, with the periphery
+(decoder, row drivers, pulse generator, generator) as schematic; the sign-off
+therefore calls its rows met on the schematic. Hold, leakage, retention and
+generator figures are schematic. The column figures are from
+`signoff/sram_column.toml` (extracted column, schematic periphery); the column's
+read code is from its bench's log.
+An earlier `signoff run` on the same circuits gave the same figures. Rows not met
 stand in `signoff/pending`.
 
 | row | limit | tt, 1.8 V, 25 C | ff, 1.98 V, 85 C | fs, 1.62 V, 85 C | ss, 1.62 V, -40 C | sf, 1.62 V, -40 C |
@@ -82,8 +83,8 @@ and an LVS match (121 devices, 25 ports). The column bench's search fails at
 fs, 85 C: its replica IOcell does not collapse within the 0.6 ns read pulse
 there (doc/design_notes.rst, "The read timer's cost at fs, 85 C"). The energy
 row is missed after three recorded attempts. The macro's configuration took
-359 CPU minutes in that run (`scripts/bench_times.py`), about an hour on 8
-cores; on 2 cores CI would pass its two-hour limit.
+339 CPU minutes and 54 minutes on 8 cores in that run (`scripts/bench_times.py`);
+on 2 cores CI would pass its two-hour limit.
 
 ## Sign-off
 
