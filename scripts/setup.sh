@@ -8,7 +8,7 @@ if command -v apt-get >/dev/null 2>&1 && [ "$(id -u)" = 0 ]; then
 fi
 python3 -m pip install -q --disable-pip-version-check pytest
 
-for tool in signoff ngspice iverilog vvp; do
+for tool in signoff ngspice iverilog vvp yosys openroad klayout; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 make cosim
