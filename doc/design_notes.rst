@@ -740,6 +740,86 @@ The hold bench probes cell nodes by their schematic names; signoff rewrites them
 to the extracted column's flat names (xcol.xcell0_t), so ``benches/hold_post.py``
 reads both forms.
 
+Search logic through the flow
+-----------------------------
+
+``trim_search`` goes through the kit's stock ORFS flow on sky130hd by
+``flow/run.sh``, with ``flow/config.mk`` and ``flow/trim_search.sdc``. Yosys
+reads the SystemVerilog through ``read_slang`` with ``SYNTHESIS`` defined, so
+the simulation hook in the RTL is left out. The flow repairs both Liberty
+corners at once (``CORNERS = slow fast``), and every run starts from an empty
+``build/flow``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Clock
+     - 50 MHz on ``clk``, both edges in use
+   * - Slow Liberty
+     - ss, 1.60 V, 100 C
+   * - Fast Liberty
+     - ff, 1.95 V, -40 C
+   * - On-chip derate
+     - 5% (late 1.05, early 0.95) on every path
+   * - Port delays
+     - 4 ns in and out, buf_2 drive, 20 fF load
+   * - Die
+     - 80 by 80 um, hold and setup margins of 0.1 ns
+
+We chose the two Liberty views as the kit's nearest to the outer ends of the
+specification's supply and temperature ranges. The kit has no view at 1.62 V or
+1.98 V, so the slow view sits 20 mV below the range and the fast one 30 mV
+inside it.
+
+After routing, ``benches/flow.py`` loads the routed database and its extracted
+SPEF into OpenROAD's timer once for each corner, with one Liberty view and the
+same SDC, and takes the worst of setup and hold slack. The command bench
+``flow`` in ``signoff/portless_sram.toml`` runs it, and ``make flow`` runs it
+outside sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Setup slack (ns)
+     - 3.47
+     - 4.94
+   * - Hold slack (ns)
+     - 0.85
+     - 0.11
+   * - Route violations
+     - 0
+     -
+
+The worst setup path runs from the falling-edge ``preset_set`` register to the
+``replica_preset`` output, which has half a period less the output delay. The
+worst hold path at the fast corner runs from ``current`` to ``read0_pass``, and
+it holds only by the repair margin. Without the derate the slow corner's setup and
+hold slack are 3.58 and 0.91 ns. The detailed router's passes left 61, 37, 29 and
+then 0 violations. The whole bench takes about two
+minutes on one thread.
+
+The reset testbench ``tests/trim_search_reset_tb.sv`` (``make test-reset``,
+bench ``logic``) asserts reset with the clock running and the replica column
+unknown, then applies a warm reset part-way through a search, a sleep and a
+full search. Every output bit is sampled at both clock edges and a quarter
+cycle after each, from the first assertion of reset. It printed
+``reset_unknowns = 0``, and it printed 3 when ``code_read`` was left out of the
+reset in a scratch copy of the RTL. The ``logic`` bench prints no ``failures``
+yet, so the logic bench row stays open until the bench around the model exists.
+
+Failures met on the way:
+
+- Figure names. signoff matches a command's lines by the figure's own name, so
+  a line ``flow.route_violations = 0`` was not read. The bench prints
+  ``route_violations = 0`` and signoff adds the bench's name.
+- The flow's own ``make lvs`` fails as installed and is not used. LVS of the
+  logic is not part of these rows.
+
 First cut
 =========
 
