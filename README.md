@@ -112,3 +112,6 @@ netlists. The design benches outside the sign-off are in `benches/design.toml`;
 `make crossings` runs each block's shortest bench at the crossings of the
 ranges (results in `doc/design_notes.rst`), and `make layout-png` redraws
 `doc/sram_column.png` from the drawn column.
+`make flow` takes `trim_search` through the kit's ORFS flow into `build/flow/`
+and prints its route violations and slack at the slow and fast Liberty corners,
+and `make test-reset` runs the reset testbench in Icarus.
