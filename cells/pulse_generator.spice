@@ -120,7 +120,7 @@ Xcs2 read_stop_n col_late_n time_n stop vddp vss pg_nand3
 * At ss, -40 C the collapsed replica sits near 0.66 V, where the detector's pfet
 * has almost no drive, and the collapse is seen 1.5 ns late. Two slow gates
 * after wp opens close a read's wp whatever the detector says: wp is then open
-* about 0.75 ns at ss, and the IOcells collapse within 0.55 ns of its opening.
+* about 0.8 ns at ss, and the IOcells collapse within 0.55 ns of its opening.
 Xt1 go_w tm1 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
 Xt2 tm1 tm2 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
 Xt3 we_n tm2 time_n vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.15

@@ -570,24 +570,37 @@ Collapse seen late at ss, -40 C
    L = 0.8 um 5.7 ns.
 
 The read timer's cost at fs, 85 C
-   The timer halves the destination pulse everywhere (macro: 1.34 to 0.71 ns
-   at fs, 1.62 V, 85 C, and 1.99 to 0.81 ns at ss, -40 C), and the search now
-   settles one or two codes higher (fs 1 to 2, ss 1 to 3, sf at 5). At fs,
-   85 C the IOcell as destination reaches no full collapse: with io_axs at
-   vw it stalls 130 to 170 mV short of it, the fast short pull-down holding
-   its low node. In the column bench of ``signoff/sram_column.toml``, whose
-   stand-in for the other fifteen IOcells on io_axs (one 45/0.3 um gate with
-   its channel at vss) makes the line rise about 0.2 ns later than sixteen
-   real columns do in ``access_breakdown``, the 0.6 ns pulse left the replica
-   IOcell 260 mV from collapse when it closed, every replica copy fell back to
-   its preset, and the search ended at code 7 with trim_fail (the data column
-   still wrote and read back all 64 values there at code 7). In the macro the
-   search settled at code 2 there, and the timing replica's own copy at fs
-   falls back to its preset too (its regeneration still closes the pulses).
-   A longer timer gives the collapse more time but costs the read access at
-   ss (two gates of L = 0.8 um: 5.7 ns in ``access_breakdown`` against 5.36,
-   which puts the macro over 6 ns). This stays open: the collapse at fs and
-   the regeneration at ss, -40 C both need the IOcell resized together.
+   The timer halves the destination pulse (macro bench on the extracted
+   column, ``signoff sim`` before the timer against the ``.ci/run`` after it:
+   1.34 to 0.71 ns at fs, 1.62 V, 85 C, and 1.99 to 0.81 ns at ss, -40 C), and
+   the search now settles one or two codes higher (fs 1 to 2, ss 1 to 3, sf at
+   5). At fs, 85 C the IOcell as destination reaches no full collapse: in a
+   traced copy of the column bench's deck (extracted column, schematic
+   periphery) it stalls 130 to 170 mV short of it with io_axs at vw, the fast
+   short pull-down holding its low node. That bench's stand-in for the other
+   fifteen IOcells on io_axs (one 45/0.3 um gate with its channel at vss)
+   makes the line rise about 0.2 ns later than sixteen real columns do in a
+   traced copy of ``access_breakdown`` (schematic). There the 0.6 ns pulse
+   left the replica IOcell 260 mV from collapse when it closed, every replica
+   copy fell back to its preset, and the search ended at code 7 with trim_fail
+   (the data column still wrote and read back all 64 values at code 7, in
+   ``signoff run signoff/sram_column.toml``). In the macro the search settled
+   at code 2 there. In the traced ``access_breakdown`` at fs the timing
+   replica's own copy falls back to its preset too, and its regeneration still
+   closes the pulses. A longer timer gives the collapse more time but costs
+   read access at ss: two gates of L = 0.8 um gave 5.7 ns in
+   ``access_breakdown`` against 5.36, and the macro's worst bit comes about
+   0.47 ns after this bench's, so the macro would pass 6 ns (an estimate, not
+   run). This stays open: the collapse at fs and the regeneration at ss,
+   -40 C both need the IOcell resized together.
+
+Mismatch run refused for printing only a count
+   With the read timer the critical column gave 0 bit errors in all ten
+   samples, and the sign-off then refused the mismatch row, because nothing
+   the samples printed differed, so nothing showed that mismatch acted. The
+   bench's post script now also prints the column's worst read access
+   (``--access``), which moves from 2.35 to 2.39 ns over the samples in the
+   ``.ci/run``. The row itself is unchanged.
 
 Search failing at ss, -40 C
    With the IOcell of 3.5/0.35 um devices, the search failed at every code at ss,
