@@ -16,6 +16,7 @@ Vreplica replica_src 0 PULSE(0 {vdd} 495n 150p 150p 30n 80n)
 Rclk clk_src clk 1k
 Rrst rst_src rst_n 1k
 Rsleep sleep_src sleep 1k
+Rtrim_en supply trim_en 1k
 Rreplica replica_src replica_q 1k
 XCclk clk 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCrst rst_n 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -29,8 +30,8 @@ XCreplica replica_q 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=120p t_fall=120p
 .model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/trim_search.vvp"] delay=300p
 
-Ain [clk rst_n sleep replica_q] [clk_d rst_n_d sleep_d replica_q_d] to_logic
-Asearch [clk_d rst_n_d sleep_d replica_q_d]
+Ain [clk rst_n sleep trim_en replica_q] [clk_d rst_n_d sleep_d trim_en_d replica_q_d] to_logic
+Asearch [clk_d rst_n_d sleep_d trim_en_d replica_q_d]
 + [code2_d code1_d code0_d busy_d done_d fail_d trim_we_d
 +  addr3_d addr2_d addr1_d addr0_d replica_din_d replica_preset_d] trim_logic
 Aout [code2_d code1_d code0_d busy_d done_d fail_d trim_we_d replica_din_d replica_preset_d]

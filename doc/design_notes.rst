@@ -758,8 +758,8 @@ Search logic through the flow
 
 ``trim_search`` goes through the kit's stock ORFS flow on sky130hd by
 ``flow/run.sh``, with ``flow/config.mk`` and ``flow/trim_search.sdc``. Yosys
-reads the SystemVerilog through ``read_slang`` with ``SYNTHESIS`` defined, so
-the simulation hook in the RTL is left out. The flow repairs both Liberty
+reads the same SystemVerilog through ``read_slang`` that Icarus runs in the
+benches and in ngspice. The flow repairs both Liberty
 corners at once (``CORNERS = slow fast``), and every run starts from an empty
 ``build/flow``.
 
@@ -1043,3 +1043,25 @@ Goals on bench figures
    figure through its post script; the goal stands in ``signoff/pending`` as a tool
    row, and the project's own goals on the copy charge, the pulse widths and the
    settled code were dropped for the same reason. The bench still prints them.
+
+Code 0 before the search
+------------------------
+
+The macro bench writes and reads the checkerboard at code 0 before the search,
+so that the bit errors before and after it can be set side by side. This pass
+used to come from a plusarg that held the search idle in simulation, which the
+synthesised netlist did not have. The search now waits for a product input,
+``trim_en``:
+
+- While ``trim_en`` has not been high since reset, the search stays in its wait
+  step with ``busy`` low and ``code_read`` at 0, and the array is the user's at
+  code 0.
+- The first rising edge that sees ``trim_en`` high starts the search, with the
+  usual hold-off. From then on ``trim_en`` is ignored until the next reset, so a
+  re-trim (after a large temperature change, say) is a pulse on ``rst_n``.
+- A user who wants the search at once ties ``trim_en`` high.
+
+The macro bench raises ``trim_en`` a quarter of a cycle after the rising edge of
+the last untrimmed read, which keeps the timing that the plusarg gave. Every
+other bench ties it high through 1 kohm.
+

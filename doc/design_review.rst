@@ -168,9 +168,9 @@ the corner work that followed.
    * - 21
      - The search that acts in the benches has a simulation-only hook.
      - likely misses the logic rows' meaning
-     - Not repaired yet: the plusarg that keeps the search idle for the pass before
-       it is still in rtl/trim_search.sv. It goes with the logic bench and the flow.
-     - listed in signoff/pending with the logic rows
+     - The plusarg is gone. The pass before the search comes from a product input,
+       trim_en, which holds the search at code 0 until it is first seen high.
+     - the macro bench; the flow on the same source
    * - 22
      - CI outgrows its time limit on a smaller machine.
      - costs margin now, blocks landing on 2 cores

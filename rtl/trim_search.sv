@@ -5,6 +5,7 @@ module trim_search (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       sleep,
+    input  logic       trim_en,   // low until the search starts: held at code 0
     input  logic       replica_q,
     output logic [2:0] code_read,
     output logic       busy,
@@ -36,28 +37,10 @@ module trim_search (
     logic       wake;          // first wake cycle has passed
     logic       started;       // initial write has been made
     logic       read0_pass;
+    logic       enabled;       // trim_en seen high since reset
+    logic       held;          // search not yet enabled
 
-    // SIMULATION HOOK
-    // +untrimmed_cycles=N keeps the search idle for N cycles after reset,
-    // with busy low and code 0, so that a bench can first access the array
-    // untrimmed. Synthesis leaves the search starting at once.
-    logic idle;
-`ifdef SYNTHESIS
-    assign idle = 1'b0;
-`else
-    int unsigned untrimmed_cycles = 0;
-    int unsigned idle_left;
-    initial void'($value$plusargs("untrimmed_cycles=%d", untrimmed_cycles));
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            idle_left <= untrimmed_cycles;
-        else if (idle_left != 0)
-            idle_left <= idle_left - 1;
-    end
-
-    assign idle = (idle_left != 0);
-`endif
+    assign held = !(enabled || trim_en);
 
     logic [2:0] next_code;
     assign next_code = (test_code == 3'd7) ? 3'd7 : test_code + 3'd1;
@@ -76,8 +59,11 @@ module trim_search (
             wake       <= 1'b0;
             started    <= 1'b0;
             read0_pass <= 1'b0;
+            enabled    <= 1'b0;
         end else begin
             current <= plan;
+            if (trim_en)
+                enabled <= 1'b1;
 
             if (plan == FINISH) begin
                 plan <= FINISH;
@@ -85,11 +71,9 @@ module trim_search (
             // A copy that overlapped sleep cannot be trusted, and the cycle
             // that starts now has no copy, so the code under test is run again
             // from its first write. The code may step down here because the
-            // levels are clamped until the wake.
-            end else if (idle) begin
-                plan <= WAIT;
-
-            end else if (sleep) begin
+            // levels are clamped until the wake. Until trim_en has been seen
+            // high the search waits here too, at code 0.
+            end else if (sleep || held) begin
                 current   <= WAIT;
                 plan      <= WAIT;
                 plan_code <= test_code;
@@ -160,7 +144,7 @@ module trim_search (
             preset_set  <= 1'b0;
         end else begin
             code_read <= plan_code;
-            busy      <= (plan != FINISH) && !idle;
+            busy      <= (plan != FINISH) && !held;
             done      <= (plan == FINISH);
             fail      <= plan_fail;
             trim_we   <= (plan == INIT) || (plan == WRITE0) || (plan == WRITE1);

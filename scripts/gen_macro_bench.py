@@ -40,7 +40,7 @@ class Plan:
         self.accesses = []        # (edge, figure, kind, row, word)
         self.cycle = RELEASE_EDGE
         self.search_start = None
-        self.untrimmed_cycles = 0
+        self.untrimmed_cycles = 0   # cycles after reset with trim_en low
         self.sleep = None         # (first edge under sleep, first edge after)
 
     def block(self, figure, kind, inverse):
@@ -131,6 +131,14 @@ def stimulus(plan, bits):
     else:
         lines.append("Vsleep sleep_s 0 0")
     lines.append("Rsleep sleep_s sleep 1k")
+    if plan.untrimmed_cycles:
+        # The search must still see trim_en low at the last untrimmed rising
+        # edge, and high at the falling edge that follows, which hands it the decoder.
+        rise = edge(RELEASE_EDGE + plan.untrimmed_cycles - 1) + PERIOD_NS / 4
+        lines.append(f"Vtrim_en trim_en_s 0 PWL({pwl([(0.0, '0'), (rise, '0'), (rise + EDGE_NS, '{vdd}')])})")
+    else:
+        lines.append("Vtrim_en trim_en_s 0 {vdd}")
+    lines.append("Rtrim_en trim_en_s trim_en 1k")
     lines.append(f"Vwe we_s 0 PWL({pwl(stepped(we, '0'))})")
     lines.append("Rwe we_s we 1k")
     for bit in range(4):
@@ -149,8 +157,6 @@ def stimulus(plan, bits):
 
 def cosim_model(plan):
     args = '"$ROOT/build/cosim/trim_search.vvp"'
-    if plan.untrimmed_cycles:
-        args += f' "+untrimmed_cycles={plan.untrimmed_cycles}"'
     return f".model trim_logic d_cosim simulation=\"ivlng\" sim_args=[{args}] delay=300p"
 
 
@@ -160,7 +166,7 @@ def macro_instance():
     return [
         "* MACRO",
         ".include cells/portless_sram.spice",
-        "Xmacro clk rst_n sleep we addr0 addr1 addr2 addr3",
+        "Xmacro clk rst_n sleep trim_en we addr0 addr1 addr2 addr3",
         f"+ {dins}",
         f"+ {douts}",
         "+ code_write0 code_write1 code_write2 code_read0 code_read1 code_read2 trim_done trim_fail",
@@ -202,8 +208,8 @@ def critical_instance():
         lines.append(f"Xgate_{line} 0 {line} 0 0 sky130_fd_pr__nfet_01v8 w={15 * gate_width:g} l={gate_length:g} ad=0 as=0 pd=0 ps=0")
         lines.append(f"Xwire_{line} {line} 0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7")
     lines += ["", "* SEARCH",
-              "Atrim_in [clk rst_n sleep replica_q] [clk_d rst_n_d sleep_d replica_q_d] trim_to_logic",
-              "Atrim [clk_d rst_n_d sleep_d replica_q_d]",
+              "Atrim_in [clk rst_n sleep trim_en replica_q] [clk_d rst_n_d sleep_d trim_en_d replica_q_d] trim_to_logic",
+              "Atrim [clk_d rst_n_d sleep_d trim_en_d replica_q_d]",
               "+ [code2_d code1_d code0_d busy_d done_d fail_d trim_we_d",
               "+  trim_addr3_d trim_addr2_d trim_addr1_d trim_addr0_d replica_din_d replica_preset_d] trim_logic",
               "Atrim_out [code2_d code1_d code0_d busy_d done_d fail_d trim_we_d",
@@ -412,7 +418,7 @@ def breakdown_deck(plan):
         "Vrep vdd_rep 0 {vdd}",
         "",
     ]
-    drive = stimulus(plan, bits)
+    drive = [line for line in stimulus(plan, bits) if "trim_en" not in line]
     clock = [(0.0, "0")]
     for index in range(plan.cycle):
         rise = edge(index) - EDGE_NS / 2

@@ -10,6 +10,7 @@ module trim_search_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       sleep = 1'b0;
+    logic       trim_en = 1'b1;
     logic       replica_q;
     logic [2:0] code_read;
     logic       busy, done, fail, trim_we;
@@ -17,7 +18,7 @@ module trim_search_tb;
     logic       replica_din, replica_preset;
 
     trim_search dut (
-        .clk, .rst_n, .sleep, .replica_q,
+        .clk, .rst_n, .sleep, .trim_en, .replica_q,
         .code_read, .busy, .done, .fail, .trim_we, .trim_addr,
         .replica_din, .replica_preset
     );

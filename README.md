@@ -17,9 +17,9 @@ typed out by the scripts in `scripts/`, which are committed beside them.
 ## Block diagram
 
 ```
- clk rst_n sleep we addr[3:0]                    code_write[2:0]
-   |                                                    |
- +-v--------------+  trim_we, trim_addr  +-------------+ |  +----------------+
+ clk rst_n sleep we addr[3:0]         trim_en    code_write[2:0]
+   |                                       |            |
+ +-v--------------+  trim_we, trim_addr  +-v-----------+ |  +----------------+
  | row_decoder    |<---------------------| trim_search |-+->| vaxs_generator |--> vr, vw
  | registers, mux |                      | (RTL)       | code_read          |
  | 4-to-16        |                      +------^------+    +----------------+
