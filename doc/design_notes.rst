@@ -833,6 +833,213 @@ Failures met on the way:
 - The flow's own ``make lvs`` fails as installed and is not used. LVS of the
   logic is not part of these rows.
 
+Model
+-----
+
+The model (``model/``) predicts a copy from a handful of block simulations at
+the corner, in the terms of the hard-line copy (L. Hamouche, "Design of SRAM
+for CMOS 32nm", doctoral thesis, 2011, chapter 4): the source's read current
+unbalances the rails through their loads, the destination collapsed at
+V_AXS_write takes a share of that signal, and once released it regenerates
+towards the side the rails favour.
+
+We assume:
+
+- The rail signal is the sum of the P and N rail moves. It rises from the time
+  the source line reaches 90% of its level, each rail with its own time
+  constant, towards the static signal that the source gives on the loaded rails.
+- The collapsed destination is a linear stage. Its split is the collapsed gain
+  times the rail signal, plus what is left of the preset after wp (counted
+  signed, because the collapse swings past the metastable point).
+- After release the destination is a linear latch, tau dD/dt = D + A S(t), with
+  the source still driving the rails. A copy succeeds when the latch ends on the
+  copy's side, so the offset it survives is half the sum of the signal at
+  release and the drive weighted by exp(-t/tau), plus the preset's share.
+- Offset and noise add in quadrature, in rail signal. The failure probability is
+  the normal tail of the offset that the copy survives, for the worse of the two
+  values. The 6-sigma signal is the mean offset plus six sigma, and the opposing
+  current for it is that signal over the two rail loads.
+- Read access is the clock to wp closing, the regeneration to a split of half
+  the supply, the detection that opens q_en, and q_en to dout into 20 fF. q_en
+  follows the timing replica, taken as a nominal copy; the slowest of 16 data
+  columns (offset at the mean plus 1.77 sigma) may come later.
+- A replica copy in the search passes when its reads beat the opposing path with
+  the mean offset, and its writes when the IOcell's signal as a source exceeds
+  the opposing path's. The array cell as a write destination does not collapse
+  at the warm corners, so the write copy is not modelled as a linear stage.
+
+Block simulations
+   ``model/decks.py`` writes them and ``model/blocks.py`` reduces them. The
+   column is built from ``portless_cell``, ``iocell`` and ``column_driver`` so
+   that its rails can be reached, and the drawn column's wiring (rails and IOcell
+   nodes, read from the extracted ``sram_column``) is added as kit MIM
+   capacitors. The array cells' own wiring (about 1 fF a node) is left out.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - deck
+        - gives
+      * - generator
+        - vr and vw at every code (both codes stepped up together)
+      * - dc
+        - rail loads against a phantom current, the read signal and read current
+          against V_AXS_read, the IOcell's signal as a write source, the opposing
+          path's signal
+      * - transient
+        - rail time constants from a current step, the destination's collapse
+          from the preset and its collapsed gain at four write levels, the
+          regeneration time constant, the array cell's collapse
+      * - offset
+        - 16 mismatched destinations (fixed seed 11), each collapsed from its
+          preset; the split it keeps, over the collapsed gain, is its offset
+      * - noise
+        - ``.noise`` of the collapsed destination with the source conducting, on
+          the sparse solver; the output noise from 100 kHz to 100 GHz over the
+          transimpedance at 1 MHz
+      * - periphery
+        - decoder, pulse generator and row drivers on line loads: wp opening and
+          closing, the line rise at every code, the detection delay from the
+          timing replica's decision to q_en, and the output latch delay
+
+   The noise figure is an estimate from ``.noise`` at the collapsed operating
+   point, not a transient noise run.
+
+Bench
+   ``signoff sim signoff/portless_sram.toml model --corner tt_1v80_25c`` runs the
+   blocks, the model, and one short macro run (``benches/model_macro.sp``, made
+   by ``scripts/gen_macro_bench.py``: the search with trim_en high, then a
+   write and a read of each value on row 5), whose read access comes from
+   ``benches/macro_post.py``. The blocks take about 1.5 CPU minutes at tt and the
+   macro run about 6.
+
+Results
+   From the model bench at tt (``build/signoff/model_tt``; blocks on the
+   extracted column's wiring, model):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt, 1.8 V, 25 C
+      * - settled code (model; the macro settled at 1 too)
+        - 1, V_AXS_read 1.304 V
+      * - read current at that code
+        - 18.5 uA, 151 mV of static rail signal
+      * - rail loads P, N
+        - 2.89, 5.06 kohm
+      * - rail time constants P, N
+        - 599, 782 ps
+      * - collapsed gain at the top write code
+        - 0.11
+      * - regeneration time constant
+        - 121 ps
+      * - offset mean, sigma (16 samples)
+        - 0.14, 9.1 mV
+      * - noise sigma (estimate)
+        - 13.6 mV
+      * - 6-sigma signal, opposing current for it
+        - 98 mV, 12.3 uA (the opposing path gives 95 mV)
+      * - copy failure at the settled code
+        - 10^-7.4
+      * - read access (model)
+        - 2.35 ns (2.30 ns in ``make model-sweep``, after the regeneration
+          run's phantom current went from 0.5 to 2 uA, which gives 108 ps)
+      * - read access, full macro bench on main (extracted column)
+        - 2.51 ns
+
+   ``make model-sweep`` writes the five corners into ``model/results/``
+   (levels, read access against the code, copy failure over both levels, the
+   replica's pass at each code for the logic bench, and the parameters). From
+   that run (blocks on the extracted column's wiring, model):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - settled code
+        - read access, ns
+        - offset sigma, mV
+        - noise sigma, mV
+        - 6-sigma signal, mV
+        - opposing path, mV
+        - regeneration tau, ps
+      * - tt, 1.8 V, 25 C
+        - 1
+        - 2.30
+        - 9.1
+        - 13.6
+        - 98
+        - 95
+        - 108
+      * - ss, 1.62 V, -40 C
+        - 1
+        - 10.2
+        - 12.4
+        - left out
+        - 77
+        - 80
+        - 1160
+      * - ff, 1.98 V, 85 C
+        - 1
+        - 1.58
+        - 9.5
+        - 7.3
+        - 73
+        - 112
+        - 58
+      * - sf, 1.62 V, -40 C
+        - 1
+        - 7.83
+        - 10.5
+        - left out
+        - 64
+        - 99
+        - 794
+      * - fs, 1.62 V, 85 C
+        - 1
+        - none
+        - 8.2
+        - 4.4
+        - 56
+        - 75
+        - 162
+
+   The model is not yet good away from tt. It settles the search at code 1
+   everywhere, where the macro settled at 5 at sf, -40 C and 2 at fs, 85 C, and
+   its read access at ss (10.2 ns) is about twice the 5.36 ns of
+   ``access_breakdown``. At the cold corners the regeneration run's split grows
+   almost linearly under its drive, so the exponential fit gives too long a
+   time constant.
+
+What did not work
+   - The short macro run of the model bench read 0xffff in every read after
+     the search (16 bit errors), so its read access came out at the 20 ns
+     period and read_access_error_pct at 88%. The full macro bench on main
+     reads correctly (2.51 ns, no bit error). The cause is not found yet: the
+     run's trace shows we_q, the row enable and q_en in order for the write
+     and the read of row 5, yet dout stays high.
+   - A vector named after a node (``let trim_done = ...``) replaced the node in
+     the trace that ``wrdata`` wrote, so trim_done read as a constant. The
+     deck's vectors now have names of their own.
+   - At ss and sf, -40 C the collapsed destination's transimpedance at its dc
+     operating point is 5 to 12 ohm against 350 ohm at tt, so the noise referred
+     through it reads 290 and 710 mV. There the destination decides after
+     release, and noise at the collapsed point is the wrong estimator. The model
+     leaves the noise out wherever the noise run's transimpedance is more than
+     four times off the transient's collapsed one (``noise_used`` in
+     ``model/results/parameters.csv``), until the noise is taken at the decision.
+   - At fs, 1.62 V, 85 C the periphery run at read code 3 never opened q_en
+     (the timing replica's copy fell back), so the model gives no read access
+     there.
+   - A slip in ``portless_cell.spice`` alone (``tests/faults/cell_hold.patch``:
+     the F pull-up's source on blfn) gives hold_margin_mv = 0 at ss, 1.62 V,
+     -40 C with ``--schematic``, but in the models configuration the column is
+     simulated from its layout, LVS then fails, the extracted column loses its
+     net names and the hold bench stops on its ``.ic`` lines. That is a crash,
+     which the fault check does not count, so the fault has no entry yet; it
+     needs the same slip in ``layout/sram_column.py``.
+
 First cut
 =========
 

@@ -488,6 +488,55 @@ def breakdown_deck(plan):
     return lines
 
 
+MODEL_SEARCH_CYCLES = 21   # the search settling at code 3 or below
+MODEL_ROW = 5
+
+
+def model_plan():
+    """The model bench's macro run: the search, then a write and a read of each
+    value on one row. The search is given only the cycles of a settled code of 3
+    or below, so the bench checks that it ended in time."""
+    plan = Plan()
+    plan.search_start = plan.cycle
+    plan.cycle += MODEL_SEARCH_CYCLES
+    for inverse in (False, True):
+        word = checkerboard(MODEL_ROW, inverse)
+        plan.accesses.append((plan.cycle, "bit_errors", "write", MODEL_ROW, word))
+        plan.accesses.append((plan.cycle + 1, "bit_errors", "read", MODEL_ROW, word))
+        plan.cycle += 2
+    return plan
+
+
+def model_deck(plan):
+    bits = list(range(BITS))
+    settled = edge(plan.search_start + MODEL_SEARCH_CYCLES) - PERIOD_NS / 4
+    lines = ["model macro: the search, then a write and a read of each value on one row"] + header()
+    lines += stimulus(plan, bits) + [""] + macro_instance() + [cosim_model(plan), ""]
+    lines += initial_state([f"xmacro.xcol{bit}" for bit in bits] + ["xmacro.xreplica"], "xmacro.xpg", extracted=True) + [""]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"save clk vddp {' '.join(f'dout{bit}' for bit in bits)} code_read0 code_read1 code_read2 trim_done trim_fail",
+        f"tran 0.5n {edge(plan.cycle) + 2.0:.1f}n",
+        "",
+        "* SEARCH RESULT, before the first access. The vectors take names of their own,",
+        "* because a vector named after a node would replace that node in the trace.",
+        "meas tran vsup FIND v(vddp) AT=1n",
+        f"meas tran code0 FIND v(code_read0) AT={settled}n",
+        f"meas tran code1 FIND v(code_read1) AT={settled}n",
+        f"meas tran code2 FIND v(code_read2) AT={settled}n",
+        f"meas tran done FIND v(trim_done) AT={settled}n",
+        f"meas tran fail FIND v(trim_fail) AT={settled}n",
+        "let trim_code = (code0 gt vsup / 2) + 2 * (code1 gt vsup / 2) + 4 * (code2 gt vsup / 2)",
+        "let search_done = done gt vsup / 2",
+        "let search_fail = fail gt vsup / 2",
+        'echo "trim_code = $&trim_code"',
+        'echo "trim_done = $&search_done"',
+        'echo "trim_fail = $&search_fail"',
+    ]
+    return lines + finish(bits)
+
+
 def main():
     benches = {
         "macro": (macro_plan(), lambda plan: macro_deck(plan)),
@@ -495,6 +544,7 @@ def main():
         "retention": (sleep_plan("bit_errors"), lambda plan: sleep_deck(plan, True)),
         "critical_column": (critical_plan(), lambda plan: critical_deck(plan)),
         "access_breakdown": (breakdown_plan(), lambda plan: breakdown_deck(plan)),
+        "model_macro": (model_plan(), lambda plan: model_deck(plan)),
     }
     for name, (plan, build) in benches.items():
         with open(f"benches/{name}.sp", "w") as handle:

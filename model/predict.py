@@ -1,0 +1,150 @@
+"""Read access, copy failure and the search's code, from one corner's parameters."""
+
+import math
+
+import numpy as np
+
+from . import copy
+
+WORST_OF_16 = 1.766          # expected largest of 16 standard normal draws
+GUARD_STEPS = 1
+
+
+class Corner:
+    """The parameters of one corner, with the lookups the copy needs."""
+
+    def __init__(self, parameters):
+        self.p = parameters
+        self.vdd = parameters["vdd"]
+        self.rails = parameters["rails"]
+        self.dest = parameters["destination"]
+        self.periphery = parameters["periphery"]
+        self.read_levels = parameters["read_levels"]
+        self.write_levels = parameters["write_levels_code"]
+        self.offset_mean = parameters["offset"]["offset_mean"]
+        self.noise_used = self.noise_represents_collapse()
+        noise = parameters["noise"]["noise_sigma"] if self.noise_used else 0.0
+        self.sigma = copy.combined_sigma(parameters["offset"]["offset_sigma"], noise)
+        self.trip = self.vdd / 2
+
+    def noise_represents_collapse(self, ratio=4.0):
+        """The noise run's dc point stands for the collapsed destination only when its
+        transimpedance is within a factor of the transient's at the top write level."""
+        collapsed = self.dest["gain"][-1] * (self.rails["r_p"] + self.rails["r_n"])
+        measured = self.p["noise"]["transimpedance"]
+        return collapsed > 0 and 1 / ratio <= measured / collapsed <= ratio
+
+    # SOURCE
+
+    def static_signal(self, read_level):
+        return float(np.interp(read_level, self.rails["source_level"], self.rails["read_signal"]))
+
+    def iocell_signal(self, read_level):
+        return float(np.interp(read_level, self.rails["source_level"], self.rails["iocell_signal"]))
+
+    def read_current(self, read_level):
+        drop = float(np.interp(read_level, self.rails["source_level"], self.rails["read_drop_p"]))
+        return copy.read_current(max(drop, 0.0), self.rails["load_current"], self.rails["load_drop_p"])
+
+    def line_time(self, read_level):
+        """Clock to the source line at 90% of its level, between the codes' runs."""
+        return float(np.interp(read_level, self.read_levels, self.periphery["t_line"]))
+
+    # DESTINATION
+
+    def traced(self, write_level, key):
+        """A destination figure at the write level, between the traced levels."""
+        levels = self.dest["write_levels"]
+        values = self.dest[key]
+        return float(np.interp(write_level, levels, values))
+
+    def preset_split(self, write_level, held):
+        """Split left of the preset after `held` seconds at the write level, negative
+        while it still opposes the copy, between the two nearest traces."""
+        levels = self.dest["write_levels"]
+        splits = [copy.preset_remainder(trace["time"], trace["split"], held) for trace in self.dest["collapse"]]
+        return float(np.interp(write_level, levels, splits))
+
+    # ONE COPY
+
+    def copy_state(self, read_level, write_level, opposing=0.0):
+        per = self.periphery
+        wp = per["t_wp_close"] - per["t_wp_open"]
+        elapsed = per["t_wp_close"] - self.line_time(read_level)
+        static = self.static_signal(read_level) - opposing
+        return {"static": static, "elapsed": elapsed,
+                "signal": copy.rail_signal(static, self.rails, elapsed),
+                "gain": self.traced(write_level, "gain"),
+                "preset": self.preset_split(write_level, wp)}
+
+    def held_signal(self, state):
+        """The drive after release, weighted by the latch's memory exp(-t/tau)."""
+        tau = self.dest["tau_regeneration"]
+        rails = self.rails
+        total = rails["r_p"] + rails["r_n"]
+        late = 0.0
+        for resistance, tau_rail in ((rails["r_p"], rails["tau_p"]), (rails["r_n"], rails["tau_n"])):
+            late += resistance / total * math.exp(-max(state["elapsed"], 0) / tau_rail) * tau_rail / (tau_rail + tau)
+        return state["static"] * (1 - late)
+
+    def decision_signal(self, state):
+        """Destination offset that the copy still survives, in rail signal.
+
+        With the offset e acting before and after release, the released latch ends on
+        the copy's side when gain * (S_release - e) + preset + gain * (S_held - e) > 0."""
+        if state["gain"] <= 0:
+            return -math.inf
+        return (state["signal"] + self.held_signal(state)) / 2 + state["preset"] / (2 * state["gain"])
+
+    def decided_time(self, state, offset=0.0):
+        """Time from release until the destination's split reaches the trip, or None."""
+        drive = lambda t: copy.rail_signal(state["static"], self.rails, state["elapsed"] + t) - offset
+        start = copy.split_at_release(state["gain"], state["signal"] - offset, state["preset"])
+        time, sign = copy.regeneration_time(self.dest["tau_regeneration"], start, self.trip, state["gain"], drive)
+        return time if sign > 0 else None
+
+    # READ ACCESS
+
+    def read_access(self, read_level, write_level):
+        """Clock edge to dout. q_en opens when the timing replica, taken as a nominal
+        copy, has regenerated; the slowest of 16 data columns may come later."""
+        per = self.periphery
+        state = self.copy_state(read_level, write_level)
+        replica = self.decided_time(state)
+        worst = self.decided_time(state, abs(self.offset_mean) + WORST_OF_16 * self.p["offset"]["offset_sigma"])
+        if replica is None or worst is None or per["t_detect"] is None:
+            return None
+        q_en = per["t_wp_close"] + replica + per["t_detect"]
+        data = per["t_wp_close"] + worst
+        return max(q_en, data) + per["t_latch"]
+
+    # FAILURE
+
+    def log10_failure(self, read_level, write_level):
+        state = self.copy_state(read_level, write_level)
+        return copy.log10_copy_failure(self.decision_signal(state), self.offset_mean, self.sigma)
+
+    # SEARCH
+
+    def replica_passes(self, code):
+        """All four copies of the search at this code beat the opposing path: the two
+        reads through the linear copy with the replica's mean offset, the two writes
+        by the IOcell's signal against the phantom source at steady state."""
+        read_level, write_level = self.read_levels[code], self.write_levels[-1]
+        opposing = self.rails["opposing_signal"]
+        reads = self.decision_signal(self.copy_state(read_level, write_level, opposing)) > abs(self.offset_mean)
+        writes = self.iocell_signal(read_level) > opposing
+        return reads and writes
+
+    def settled_code(self):
+        """The code the search stops at: the first that passes, one guard step up."""
+        for code in range(8):
+            if self.replica_passes(code):
+                return min(code + GUARD_STEPS, 7), False
+        return 7, True
+
+    # SUMMARY
+
+    def six_sigma(self):
+        signal = copy.six_sigma_signal(self.offset_mean, self.sigma)
+        return signal, copy.opposing_current(signal, self.rails)

@@ -115,3 +115,9 @@ ranges (results in `doc/design_notes.rst`), and `make layout-png` redraws
 `make flow` takes `trim_search` through the kit's ORFS flow into `build/flow/`
 and prints its route violations and slack at the slow and fast Liberty corners,
 and `make test-reset` runs the reset testbench in Icarus.
+`make model-sweep` runs the model's block simulations (`benches/model.toml`) at
+the five corners, two at a time, and writes the model's levels, read access,
+copy failure, replica pass and parameters into `model/results/`;
+`make model-results` rewrites those files from the block simulations already in
+`build/model/`. The model bench itself runs in sign-off as
+`signoff sim signoff/portless_sram.toml model --corner tt_1v80_25c`.
