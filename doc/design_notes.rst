@@ -848,13 +848,20 @@ We assume:
 - The rail signal is the sum of the P and N rail moves. It rises from the time
   the source line reaches 90% of its level, each rail with its own time
   constant, towards the static signal that the source gives on the loaded rails.
-- The collapsed destination is a linear stage. Its split is the collapsed gain
-  times the rail signal, plus what is left of the preset after wp (counted
-  signed, because the collapse swings past the metastable point).
-- After release the destination is a linear latch, tau dD/dt = D + A S(t), with
-  the source still driving the rails. A copy succeeds when the latch ends on the
-  copy's side, so the offset it survives is half the sum of the signal at
-  release and the drive weighted by exp(-t/tau), plus the preset's share.
+- In the search the opposing path starts with the row enable, through two gates
+  from rp, while the source waits for its line. Its signal therefore rises from
+  the enable and leads the source's wherever the line is slow (the low codes at
+  ss and sf, -40 C, where the line reaches 90% only after wp closes).
+- The collapsed destination is a linear stage. Its split at wp closing is the
+  collapsed gain at that moment (read from the steady phantom current's trace,
+  not at full collapse) times the rail signal, plus what is left of the preset
+  after wp, counted signed because the collapse swings past the metastable point.
+- After release the destination is a linear latch, tau dD/dt = D + g_h S(t),
+  with the source and the opposing path still driving the rails. tau and the
+  drive gain g_h are fitted together to the released split of the regeneration
+  run, D = a exp(t/tau) - b. A copy succeeds when the latch ends on the copy's
+  side, so the offset it survives is (g_w S_release + preset + g_h S_held) over
+  (g_w + g_h), with S_held the drive weighted by exp(-t/tau).
 - Offset and noise add in quadrature, in rail signal. The failure probability is
   the normal tail of the offset that the copy survives, for the worse of the two
   values. The 6-sigma signal is the mean offset plus six sigma, and the opposing
@@ -864,9 +871,10 @@ We assume:
   follows the timing replica, taken as a nominal copy; the slowest of 16 data
   columns (offset at the mean plus 1.77 sigma) may come later.
 - A replica copy in the search passes when its reads beat the opposing path with
-  the mean offset, and its writes when the IOcell's signal as a source exceeds
-  the opposing path's. The array cell as a write destination does not collapse
-  at the warm corners, so the write copy is not modelled as a linear stage.
+  the mean offset, at the read level 30 ns after the code step (the search's
+  first read), and its writes when the IOcell's signal as a source exceeds the
+  opposing path's. The array cell as a write destination does not collapse at
+  the warm corners, so the write copy is not modelled as a linear stage.
 
 Block simulations
    ``model/decks.py`` writes them and ``model/blocks.py`` reduces them. The
@@ -895,15 +903,20 @@ Block simulations
           preset; the split it keeps, over the collapsed gain, is its offset
       * - noise
         - ``.noise`` of the collapsed destination with the source conducting, on
-          the sparse solver; the output noise from 100 kHz to 100 GHz over the
-          transimpedance at 1 MHz
+          the sparse solver, at each of the four traced write levels; the output
+          noise from 100 kHz to 100 GHz over the transimpedance at 1 MHz
       * - periphery
         - decoder, pulse generator and row drivers on line loads: wp opening and
           closing, the line rise at every code, the detection delay from the
           timing replica's decision to q_en, and the output latch delay
 
-   The noise figure is an estimate from ``.noise`` at the collapsed operating
-   point, not a transient noise run.
+   The noise figure is an estimate from ``.noise``, not a transient noise run.
+   The dc point at the top write level can be a deeper collapse than the
+   destination reaches within wp (at ss and sf, -40 C its transimpedance is 5 to
+   12 ohm, against about 150 ohm in the transient at wp closing), and noise
+   referred through so small a gain reads hundreds of millivolts. The model
+   therefore takes the run whose transimpedance is nearest the transient's at wp
+   closing, and leaves the noise out only if none is within a factor of 4.
 
 Bench
    ``signoff sim signoff/portless_sram.toml model --corner tt_1v80_25c`` runs the
@@ -950,67 +963,117 @@ Results
 
    ``make model-sweep`` writes the five corners into ``model/results/``
    (levels, read access against the code, copy failure over both levels, the
-   replica's pass at each code for the logic bench, and the parameters). From
-   that run (blocks on the extracted column's wiring, model):
+   replica's pass at each code for the logic bench, and the parameters). The
+   table compares the sweep (``build/model2``: blocks on the extracted column's
+   wiring, other blocks schematic; the figures are model) with the last
+   sign-off macro run (extracted column, transistors) and the column bench
+   (``signoff/sram_column.toml``, one drawn column with its replica, extracted).
 
    .. list-table::
       :header-rows: 1
 
       * - corner
-        - settled code
-        - read access, ns
-        - offset sigma, mV
-        - noise sigma, mV
-        - 6-sigma signal, mV
-        - opposing path, mV
-        - regeneration tau, ps
+        - read access, model, ns
+        - read access, macro, ns
+        - settled code, model
+        - settled code, macro
+        - settled code, column bench
       * - tt, 1.8 V, 25 C
+        - 2.33
+        - 2.51
         - 1
-        - 2.30
-        - 9.1
-        - 13.6
-        - 98
-        - 95
-        - 108
+        - 1
+        - 1
       * - ss, 1.62 V, -40 C
+        - 8.42
+        - 5.83 (``access_breakdown``: 5.36)
         - 1
-        - 10.2
-        - 12.4
-        - left out
-        - 77
-        - 80
-        - 1160
+        - 3
+        - 2
       * - ff, 1.98 V, 85 C
-        - 1
         - 1.58
-        - 9.5
-        - 7.3
-        - 73
-        - 112
-        - 58
+        - 1.77
+        - 1
+        - 1
+        - 1
       * - sf, 1.62 V, -40 C
+        - 7.95
+        - 4.51
         - 1
-        - 7.83
-        - 10.5
-        - left out
-        - 64
-        - 99
-        - 794
+        - 5
+        - 4
       * - fs, 1.62 V, 85 C
-        - 1
         - none
+        - 3.32
+        - 1
+        - 2
+        - 7, trim_fail
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - offset sigma, mV
+        - noise sigma (estimate from .noise), mV
+        - regeneration tau, ps
+        - drive gain g_h
+      * - tt, 1.8 V, 25 C
+        - 9.1
+        - 9.6
+        - 122
+        - 0.24
+      * - ss, 1.62 V, -40 C
+        - 12.4
+        - 48
+        - 1580
+        - 0.43
+      * - ff, 1.98 V, 85 C
+        - 9.5
+        - 7.4
+        - 65
+        - 0.39
+      * - sf, 1.62 V, -40 C
+        - 10.5
+        - 106
+        - 743
+        - 0
+      * - fs, 1.62 V, 85 C
         - 8.2
         - 4.4
-        - 56
-        - 75
-        - 162
+        - 156
+        - 0
 
-   The model is not yet good away from tt. It settles the search at code 1
-   everywhere, where the macro settled at 5 at sf, -40 C and 2 at fs, 85 C, and
-   its read access at ss (10.2 ns) is about twice the 5.36 ns of
-   ``access_breakdown``. At the cold corners the regeneration run's split grows
-   almost linearly under its drive, so the exponential fit gives too long a
-   time constant.
+   The model meets the tt row (2.33 against 2.51 ns, 7% low) and is 11% low at
+   ff. Away from the warm corners it still misses:
+
+   - Read access at ss and sf is 44% and 76% long. The regeneration run's split
+     stays near a common level of 0.6 V after release at -40 C and grows slowly
+     at first, so no single exponential fits it; the joint fit with the drive
+     gives 1.58 ns at ss and the drive gain reads 0 at sf. In a real read the
+     drive is the read current (12 to 20 uA), not the run's 2 uA, and the release
+     split is larger, so the latch leaves the slow region sooner than the model
+     assumes.
+   - The search settles at code 1 at every corner. With the opposing path
+     leading the slow line, the split at wp closing is negative at the low codes
+     at ss and sf, but the decision is carried by two terms the model cannot
+     check: the preset's remainder, which in the collapse traces swings past the
+     metastable point towards the copy (+0.6 to +46 mV), and the post-release
+     drive. At -40 C the collapsed gain at wp closing is about 0.011, so the
+     criterion there is a ratio of two small numbers. The collapse traces start
+     from a fixed 100 ps edge and hold, not from the corner's own io_line, and
+     the write copies are compared statically, so neither settles the codes the
+     transistors need (first passing code 2 at ss, 4 at sf, 1 at fs).
+   - The read level's own settling is not the cause: 30 ns after a code step
+     every level is within 0.5 mV of its settled value at tt and ss.
+   - At fs the periphery run at read code 3 never opens q_en, so the detection
+     delay and the read access are missing there.
+   - The noise estimate at the matching dc point is still large at ss and sf (48
+     and 106 mV) and makes the 6-sigma signal 301 and 640 mV, more than the
+     source gives, while the macro and the column read without error. The
+     output noise from 100 kHz to 100 GHz is referred through the transimpedance
+     at 1 MHz, which is too small a gain for the destination's own wideband noise;
+     a band set by wp, or a transient noise run, is needed before these figures
+     mean anything.
 
 What did not work
    - The short macro run of the model bench read 0xffff in every read after
@@ -1022,16 +1085,6 @@ What did not work
    - A vector named after a node (``let trim_done = ...``) replaced the node in
      the trace that ``wrdata`` wrote, so trim_done read as a constant. The
      deck's vectors now have names of their own.
-   - At ss and sf, -40 C the collapsed destination's transimpedance at its dc
-     operating point is 5 to 12 ohm against 350 ohm at tt, so the noise referred
-     through it reads 290 and 710 mV. There the destination decides after
-     release, and noise at the collapsed point is the wrong estimator. The model
-     leaves the noise out wherever the noise run's transimpedance is more than
-     four times off the transient's collapsed one (``noise_used`` in
-     ``model/results/parameters.csv``), until the noise is taken at the decision.
-   - At fs, 1.62 V, 85 C the periphery run at read code 3 never opened q_en
-     (the timing replica's copy fell back), so the model gives no read access
-     there.
    - A slip in ``portless_cell.spice`` alone (``tests/faults/cell_hold.patch``:
      the F pull-up's source on blfn) gives hold_margin_mv = 0 at ss, 1.62 V,
      -40 C with ``--schematic``, but in the models configuration the column is

@@ -23,13 +23,21 @@ def extracted(netlist_text):
 # GENERATOR
 
 def levels(prelude, vdd, folder):
+    read, write, _ = levels_with_search(prelude, vdd, folder)
+    return read, write
+
+
+def levels_with_search(prelude, vdd, folder):
+    """Settled read and write levels, and the read level at the search's first read
+    after each code step."""
     values = run_deck(decks.generator_deck(prelude, vdd), folder, "generator")
     read = [figure(values, f"vr{code}") for code in range(8)]
     write = [figure(values, f"vw{code}") for code in range(8)]
+    search = [figure(values, f"vs{code}") for code in range(8)]
     for name, series in (("read", read), ("write", write)):
         if any(later <= earlier for earlier, later in zip(series, series[1:])):
             raise SimulationError(f"{name} levels do not rise with the code: {series}")
-    return read, write
+    return read, write, search
 
 
 # RAILS AND SOURCES
@@ -64,16 +72,41 @@ def rails_and_sources(prelude, vdd, wires, folder):
 
 # COLLAPSE, GAIN, REGENERATION, RAIL STEP
 
-def regeneration_tau(times, splits, low, high):
-    """Time constant of the exponential growth of the split between two levels."""
+def regeneration_fit(times, splits, low, high):
+    """Latch time constant and steady drive of a released split, from
+    D(t) = a exp(t / tau) - b, the solution of tau dD/dt = D + b.
+
+    The drive keeps acting after release, so at the cold corners the split grows
+    almost linearly at first and a fit of log(D) alone gives far too long a tau."""
     magnitude = np.abs(splits)
     inside = (times > decks.RELEASE_NS * 1e-9 + 50e-12) & (magnitude > low) & (magnitude < high)
     if np.count_nonzero(inside) < 5:
         raise SimulationError("regeneration: too few points between the fit levels")
-    slope, _ = np.polyfit(times[inside], np.log(magnitude[inside]), 1)
-    if slope <= 0:
+    t = times[inside] - times[inside][0]
+    d = magnitude[inside]
+    span = t[-1]
+    if span <= 0:
+        raise SimulationError("regeneration: the fit window has no length")
+    if d[-1] <= 2 * d[0]:
         raise SimulationError("regeneration: the split does not grow")
-    return 1.0 / slope
+    best = None
+    for tau in np.geomspace(span / 50, span * 20, 400):
+        basis = np.column_stack([np.exp(t / tau), -np.ones_like(t)])
+        coefficients, *_ = np.linalg.lstsq(basis, d, rcond=None)
+        if coefficients[1] < 0:
+            # a drive against the phantom current is not physical, so fit without it
+            coefficients = np.array([np.dot(basis[:, 0], d) / np.dot(basis[:, 0], basis[:, 0]), 0.0])
+        residual = float(np.sum((basis @ coefficients - d) ** 2))
+        if coefficients[0] > 0 and (best is None or residual < best[0]):
+            best = (residual, float(tau), float(coefficients[1]))
+    if best is None:
+        raise SimulationError("regeneration: the split does not grow")
+    return best[1], best[2]
+
+
+def regeneration_tau(times, splits, low, high):
+    """Time constant of the released split's exponential growth under its drive."""
+    return regeneration_fit(times, splits, low, high)[0]
 
 
 def destination(prelude, vdd, wires, rails, folder):
@@ -86,21 +119,24 @@ def destination(prelude, vdd, wires, rails, folder):
     tau_n = copy.rail_time_constant(times, column(table, "v(step_blfn)"), start)
 
     held = times >= start
-    collapse, gain, cell = [], [], []
+    collapse, gain, cell, transimpedance = [], [], [], []
     measured_at = decks.RELEASE_NS * 1e-9 - 10e-12
     for index in range(len(write_levels)):
         split = column(table, f"v(xc{index}_io.f)") - column(table, f"v(xc{index}_io.t)")
         collapse.append({"time": (times[held] - start).tolist(), "split": split[held].tolist()})
-        plus = np.interp(measured_at, times, column(table, f"v(xp{index}_io.f)") - column(table, f"v(xp{index}_io.t)"))
-        minus = np.interp(measured_at, times, column(table, f"v(xn{index}_io.f)") - column(table, f"v(xn{index}_io.t)"))
-        transimpedance = (plus - minus) / (2 * decks.GAIN_CURRENT_A)
-        gain.append(transimpedance / (rails["r_p"] + rails["r_n"]))
+        plus = column(table, f"v(xp{index}_io.f)") - column(table, f"v(xp{index}_io.t)")
+        minus = column(table, f"v(xn{index}_io.f)") - column(table, f"v(xn{index}_io.t)")
+        trace = (plus - minus) / (2 * decks.GAIN_CURRENT_A)
+        transimpedance.append({"time": (times[held] - start).tolist(), "ohm": trace[held].tolist()})
+        gain.append(float(np.interp(measured_at, times, trace)) / (rails["r_p"] + rails["r_n"]))
         cell_split = column(table, f"v(xa{index}_c0.t)") - column(table, f"v(xa{index}_c0.f)")
         cell.append({"time": (times[held] - start).tolist(), "split": cell_split[held].tolist()})
     regeneration = column(table, "v(xg_io.f)") - column(table, "v(xg_io.t)")
-    tau = regeneration_tau(times, regeneration, 0.003, 0.25 * vdd)
+    tau, drive = regeneration_fit(times, regeneration, 0.003, 0.25 * vdd)
+    drive_gain = drive / (decks.REGENERATION_CURRENT_A * (rails["r_p"] + rails["r_n"]))
     return {"write_levels": write_levels, "tau_p": tau_p, "tau_n": tau_n,
-            "collapse": collapse, "gain": gain, "cell_collapse": cell, "tau_regeneration": tau}
+            "collapse": collapse, "gain": gain, "transimpedance": transimpedance, "cell_collapse": cell,
+            "tau_regeneration": tau, "drive_gain": drive_gain}
 
 
 # OFFSET AND NOISE
@@ -119,15 +155,27 @@ def offset(header, netlist_text, vdd, wires, write_level, gain, rails, folder):
     return {"offsets": offsets, "offset_mean": mean, "offset_sigma": sigma}
 
 
-def noise(prelude, vdd, wires, read_level, write_level, rails, folder):
-    values = run_deck(decks.noise_deck(prelude, vdd, wires, read_level, write_level, *NOISE_BAND_HZ), folder, "noise")
+def noise(prelude, vdd, wires, read_level, write_level, rails, folder, name="noise"):
+    values = run_deck(decks.noise_deck(prelude, vdd, wires, read_level, write_level, *NOISE_BAND_HZ), folder, name)
     transimpedance = figure(values, "transimpedance")
     output = figure(values, "output_noise_v2")
     if transimpedance <= 0 or output <= 0:
         raise SimulationError("noise: transimpedance and output noise must be positive")
     current_noise = np.sqrt(output) / transimpedance
     return {"noise_sigma": float(current_noise * (rails["r_p"] + rails["r_n"])),
-            "noise_split": float(np.sqrt(output)), "transimpedance": transimpedance}
+            "noise_split": float(np.sqrt(output)), "transimpedance": transimpedance,
+            "write_level": write_level}
+
+
+def noise_over_levels(prelude, vdd, wires, read_level, write_levels, rails, folder):
+    """The noise run at every traced write level. The dc point at the top level can
+    be a deeper collapse than the copy reaches within wp, so the model picks the
+    level whose transimpedance matches the transient's at wp closing."""
+    runs = [noise(prelude, vdd, wires, read_level, level, rails, folder, f"noise{index}")
+            for index, level in enumerate(write_levels)]
+    top = dict(runs[-1])
+    top["levels"] = runs
+    return top
 
 
 # PERIPHERY
@@ -154,7 +202,7 @@ def periphery(prelude, vdd, read_levels, write_level, folder):
     if not times["wp_open"] < times["wp_close"]:
         raise SimulationError(f"periphery: pulses out of order {times}")
     detect = None if times["q_en"] is None or times["decided"] is None else times["q_en"] - times["decided"]
-    return {"t_wp_open": times["wp_open"], "t_wp_close": times["wp_close"], "t_line": line,
+    return {"t_enable": times["enable"], "t_wp_open": times["wp_open"], "t_wp_close": times["wp_close"], "t_line": line,
             "t_detect": detect,
             "t_latch": max(times["dout_rise"], times["dout_fall"]),
             "t_write_wp": times["write_wp_close"] - times["write_wp_open"],
@@ -167,16 +215,17 @@ def characterise(header, netlist_text, vdd, folder):
     """Every block simulation at the corner of the header, in folder."""
     prelude = header + "\n" + netlist_text
     wires = decks.wire_capacitance(netlist_text)
-    read_levels, write_levels = levels(prelude, vdd, folder)
+    read_levels, write_levels, search_levels = levels_with_search(prelude, vdd, folder)
     rails = rails_and_sources(prelude, vdd, wires, folder)
     dest = destination(prelude, vdd, wires, rails, folder)
     rails.update({"tau_p": dest.pop("tau_p"), "tau_n": dest.pop("tau_n")})
     top_gain = dest["gain"][-1]
     parameters = {"vdd": vdd, "extracted": extracted(netlist_text), "wires": wires,
-                  "read_levels": read_levels, "write_levels_code": write_levels,
+                  "read_levels": read_levels, "write_levels_code": write_levels, "search_levels": search_levels,
                   "rails": rails, "destination": dest}
     parameters["offset"] = offset(header, netlist_text, vdd, wires, write_levels[-1], top_gain, rails, folder)
-    parameters["noise"] = noise(prelude, vdd, wires, read_levels[READ_CODE_FOR_NOISE], write_levels[-1], rails, folder)
+    parameters["noise"] = noise_over_levels(prelude, vdd, wires, read_levels[READ_CODE_FOR_NOISE], dest["write_levels"],
+                                            rails, folder)
     parameters["periphery"] = periphery(prelude, vdd, read_levels, write_levels[-1], folder)
     with open(os.path.join(folder, "parameters.json"), "w") as handle:
         json.dump(parameters, handle)

@@ -113,7 +113,7 @@ def dc_deck(prelude, vdd, wires):
     lines += [f".nodeset {entry}" for entry in sets]
     rails = " ".join(f"v({prefix}_{rail})" for prefix in "rswo" for rail in ("bltp", "bltn", "blfp", "blfn"))
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "dc Iph 0 30u 0.5u", f"wrdata dc_rails.txt {rails}",
+              "dc Iph 0 60u 0.5u", f"wrdata dc_rails.txt {rails}",
               f"dc Vsweep 0 {vdd:.4f} {vdd / 90:.5f}", f"wrdata dc_sources.txt {rails}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -231,6 +231,7 @@ def noise_deck(prelude, vdd, wires, read_level, write_level, low_hz, high_hz):
 # GENERATOR LEVELS
 
 CODE_STEP_NS = 40.0
+SEARCH_READ_NS = 30.0          # the search's first read after a code step at 50 MHz
 WAKE_NS = 60.0
 
 
@@ -257,8 +258,10 @@ def generator_deck(prelude, vdd):
               f"tran 50p {WAKE_NS + 8 * CODE_STEP_NS:.1f}n 0 0.2n"]
     for code in range(8):
         at = WAKE_NS + (code + 1) * CODE_STEP_NS - 1.0
+        early = WAKE_NS + code * CODE_STEP_NS + SEARCH_READ_NS
         lines += [f"meas tran vr{code} FIND v(vr) AT={at:.2f}n", f"meas tran vw{code} FIND v(vw) AT={at:.2f}n",
-                  f'echo "vr{code} = $&vr{code}"', f'echo "vw{code} = $&vw{code}"']
+                  f"meas tran vs{code} FIND v(vr) AT={early:.2f}n",
+                  f'echo "vr{code} = $&vr{code}"', f'echo "vw{code} = $&vw{code}"', f'echo "vs{code} = $&vs{code}"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -22,17 +22,28 @@ class Corner:
         self.read_levels = parameters["read_levels"]
         self.write_levels = parameters["write_levels_code"]
         self.offset_mean = parameters["offset"]["offset_mean"]
-        self.noise_used = self.noise_represents_collapse()
-        noise = parameters["noise"]["noise_sigma"] if self.noise_used else 0.0
+        self.search_levels = parameters.get("search_levels", self.read_levels)
+        self.noise_run = self.noise_at_release()
+        self.noise_used = self.noise_run is not None
+        noise = self.noise_run["noise_sigma"] if self.noise_used else 0.0
         self.sigma = copy.combined_sigma(parameters["offset"]["offset_sigma"], noise)
         self.trip = self.vdd / 2
 
-    def noise_represents_collapse(self, ratio=4.0):
-        """The noise run's dc point stands for the collapsed destination only when its
-        transimpedance is within a factor of the transient's at the top write level."""
-        collapsed = self.dest["gain"][-1] * (self.rails["r_p"] + self.rails["r_n"])
-        measured = self.p["noise"]["transimpedance"]
-        return collapsed > 0 and 1 / ratio <= measured / collapsed <= ratio
+    def noise_at_release(self, ratio=4.0):
+        """The noise run whose dc point stands for the destination at wp closing: the
+        one whose transimpedance is nearest the transient's there, if within a factor
+        of ratio. At the cold corners the dc point at the top write level is a deeper
+        collapse than wp reaches, so a lower level's run stands in for it."""
+        per = self.periphery
+        collapsed = self.gain_at(self.write_levels[-1], per["t_wp_close"] - per["t_wp_open"]) \
+            * (self.rails["r_p"] + self.rails["r_n"])
+        if collapsed <= 0:
+            return None
+        runs = self.p["noise"].get("levels", [self.p["noise"]])
+        nearest = min(runs, key=lambda run: abs(math.log(run["transimpedance"] / collapsed)))
+        if not 1 / ratio <= nearest["transimpedance"] / collapsed <= ratio:
+            return None
+        return nearest
 
     # SOURCE
 
@@ -65,42 +76,69 @@ class Corner:
         splits = [copy.preset_remainder(trace["time"], trace["split"], held) for trace in self.dest["collapse"]]
         return float(np.interp(write_level, levels, splits))
 
+    def gain_at(self, write_level, held):
+        """Collapsed gain after `held` seconds at the write level, from the steady
+        phantom current's traces: the stage is still collapsing when wp closes."""
+        rails = self.rails
+        gains = [float(np.interp(held, trace["time"], trace["ohm"])) / (rails["r_p"] + rails["r_n"])
+                 for trace in self.dest["transimpedance"]]
+        return float(np.interp(write_level, self.dest["write_levels"], gains))
+
     # ONE COPY
 
     def copy_state(self, read_level, write_level, opposing=0.0):
+        """Rail signals of one copy at wp closing. The source starts when its line
+        is up, the opposing path with the row enable, so at slow lines it leads."""
         per = self.periphery
         wp = per["t_wp_close"] - per["t_wp_open"]
+        source = self.static_signal(read_level)
         elapsed = per["t_wp_close"] - self.line_time(read_level)
-        static = self.static_signal(read_level) - opposing
-        return {"static": static, "elapsed": elapsed,
-                "signal": copy.rail_signal(static, self.rails, elapsed),
-                "gain": self.traced(write_level, "gain"),
+        elapsed_opposing = per["t_wp_close"] - per["t_enable"]
+        signal = (copy.rail_signal(source, self.rails, elapsed)
+                  - copy.rail_signal(opposing, self.rails, elapsed_opposing))
+        return {"static": source, "elapsed": elapsed, "opposing": opposing,
+                "elapsed_opposing": elapsed_opposing, "signal": signal,
+                "gain": self.gain_at(write_level, wp),
+                "drive_gain": self.dest["drive_gain"],
                 "preset": self.preset_split(write_level, wp)}
 
-    def held_signal(self, state):
-        """The drive after release, weighted by the latch's memory exp(-t/tau)."""
+    def drive(self, state, time):
+        """Rail signal a time after release, with the source and the opposing path still on."""
+        return (copy.rail_signal(state["static"], self.rails, state["elapsed"] + time)
+                - copy.rail_signal(state["opposing"], self.rails, state["elapsed_opposing"] + time))
+
+    def late_share(self, elapsed):
+        """Share of a rail signal that arrives after release, weighted by the latch's
+        memory exp(-t/tau)."""
         tau = self.dest["tau_regeneration"]
         rails = self.rails
         total = rails["r_p"] + rails["r_n"]
         late = 0.0
         for resistance, tau_rail in ((rails["r_p"], rails["tau_p"]), (rails["r_n"], rails["tau_n"])):
-            late += resistance / total * math.exp(-max(state["elapsed"], 0) / tau_rail) * tau_rail / (tau_rail + tau)
-        return state["static"] * (1 - late)
+            late += resistance / total * math.exp(-max(elapsed, 0) / tau_rail) * tau_rail / (tau_rail + tau)
+        return late
+
+    def held_signal(self, state):
+        """The drive after release, weighted by exp(-t/tau)."""
+        return (state["static"] * (1 - self.late_share(state["elapsed"]))
+                - state["opposing"] * (1 - self.late_share(state["elapsed_opposing"])))
 
     def decision_signal(self, state):
         """Destination offset that the copy still survives, in rail signal.
 
         With the offset e acting before and after release, the released latch ends on
-        the copy's side when gain * (S_release - e) + preset + gain * (S_held - e) > 0."""
-        if state["gain"] <= 0:
+        the copy's side when g_w (S_release - e) + preset + g_h (S_held - e) > 0, g_w the
+        collapsed gain at wp closing and g_h the drive gain of the released latch."""
+        g_w, g_h = state["gain"], state["drive_gain"]
+        if g_w + g_h <= 0:
             return -math.inf
-        return (state["signal"] + self.held_signal(state)) / 2 + state["preset"] / (2 * state["gain"])
+        return (g_w * state["signal"] + state["preset"] + g_h * self.held_signal(state)) / (g_w + g_h)
 
     def decided_time(self, state, offset=0.0):
         """Time from release until the destination's split reaches the trip, or None."""
-        drive = lambda t: copy.rail_signal(state["static"], self.rails, state["elapsed"] + t) - offset
+        drive = lambda t: self.drive(state, t) - offset
         start = copy.split_at_release(state["gain"], state["signal"] - offset, state["preset"])
-        time, sign = copy.regeneration_time(self.dest["tau_regeneration"], start, self.trip, state["gain"], drive)
+        time, sign = copy.regeneration_time(self.dest["tau_regeneration"], start, self.trip, state["drive_gain"], drive)
         return time if sign > 0 else None
 
     # READ ACCESS
@@ -130,7 +168,7 @@ class Corner:
         """All four copies of the search at this code beat the opposing path: the two
         reads through the linear copy with the replica's mean offset, the two writes
         by the IOcell's signal against the phantom source at steady state."""
-        read_level, write_level = self.read_levels[code], self.write_levels[-1]
+        read_level, write_level = self.search_levels[code], self.write_levels[-1]
         opposing = self.rails["opposing_signal"]
         reads = self.decision_signal(self.copy_state(read_level, write_level, opposing)) > abs(self.offset_mean)
         writes = self.iocell_signal(read_level) > opposing

@@ -68,11 +68,13 @@ def results(corners, folder):
         time = corner.read_access(corner.read_levels[code], top)
         summary.append([name, str(code), str(int(failed)), "" if time is None else f"{time * 1e9:.3f}",
                         f"{corner.p['offset']['offset_mean'] * 1e3:.2f}", f"{corner.p['offset']['offset_sigma'] * 1e3:.2f}",
-                        f"{corner.p['noise']['noise_sigma'] * 1e3:.2f}", str(int(corner.noise_used)), f"{signal * 1e3:.1f}", f"{current * 1e6:.3f}",
+                        "" if corner.noise_run is None else f"{corner.noise_run['noise_sigma'] * 1e3:.2f}",
+                        "" if corner.noise_run is None else f"{corner.noise_run['write_level']:.4f}",
+                        str(int(corner.noise_used)), f"{signal * 1e3:.1f}", f"{current * 1e6:.3f}",
                         f"{corner.rails['opposing_signal'] * 1e3:.1f}",
                         f"{corner.rails['r_p'] / 1e3:.3f}", f"{corner.rails['r_n'] / 1e3:.3f}",
                         f"{corner.rails['tau_p'] * 1e12:.0f}", f"{corner.rails['tau_n'] * 1e12:.0f}",
-                        f"{corner.dest['tau_regeneration'] * 1e12:.1f}",
+                        f"{corner.dest['tau_regeneration'] * 1e12:.1f}", f"{corner.dest['drive_gain']:.3f}",
                         f"{corner.periphery['t_wp_close'] * 1e9:.3f}", "" if corner.periphery["t_detect"] is None else f"{corner.periphery['t_detect'] * 1e9:.3f}",
                         f"{corner.periphery['t_latch'] * 1e9:.3f}"])
 
@@ -81,9 +83,9 @@ def results(corners, folder):
     write_csv(os.path.join(folder, "access_vs_code.csv"), comment, "corner,code,v_read_v,read_access_ns", access)
     write_csv(os.path.join(folder, "copy_failure.csv"), comment, "corner,v_read_v,v_write_v,log10_p_fail", failure)
     write_csv(os.path.join(folder, "parameters.csv"), comment,
-              "corner,settled_code,trim_fail,read_access_ns,offset_mean_mv,offset_sigma_mv,noise_sigma_mv,noise_used,"
+              "corner,settled_code,trim_fail,read_access_ns,offset_mean_mv,offset_sigma_mv,noise_sigma_mv,noise_write_level_v,noise_used,"
               "six_sigma_signal_mv,opposing_current_6sigma_ua,opposing_signal_mv,rail_load_p_kohm,rail_load_n_kohm,"
-              "rail_tau_p_ps,rail_tau_n_ps,regeneration_tau_ps,wp_close_ns,detect_ns,latch_ns", summary)
+              "rail_tau_p_ps,rail_tau_n_ps,regeneration_tau_ps,drive_gain,wp_close_ns,detect_ns,latch_ns", summary)
     with open(os.path.join(folder, "replica_pass.mem"), "w") as handle:
         handle.write(f"// {comment}\n")
         handle.write("// one line a corner: " + " ".join(CORNERS) + "\n")

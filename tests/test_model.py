@@ -7,7 +7,8 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
-from model import copy, decks, tables  # noqa: E402
+from model import blocks, copy, decks, tables  # noqa: E402
+from model.predict import Corner  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 RAILS = {"r_p": 3e3, "r_n": 5e3, "tau_p": 1e-9, "tau_n": 1e-9}
@@ -76,6 +77,126 @@ def test_preset_remainder_keeps_its_sign():
     assert copy.split_at_release(0.1, 0.05, -0.002) == pytest.approx(0.003)
     with pytest.raises(ValueError):
         copy.preset_remainder(times, splits, 1e-9)
+
+
+def test_regeneration_fit_with_its_drive():
+    release = decks.RELEASE_NS * 1e-9
+    times = np.linspace(0, release + 6e-9, 6001)
+    after = np.clip(times - release, 0, None)
+    tau, drive = 400e-12, 0.010
+    splits = (0.002 + drive) * np.exp(after / tau) - drive
+    fitted_tau, fitted_drive = blocks.regeneration_fit(times, splits, 0.003, 0.45)
+    assert fitted_tau == pytest.approx(tau, rel=0.05)
+    assert fitted_drive == pytest.approx(drive, rel=0.1)
+    # a log fit alone would read this as a much slower latch
+    assert blocks.regeneration_tau(times, splits, 0.003, 0.45) < 1.2 * tau
+
+
+def test_regeneration_fit_of_a_split_that_decays_fails():
+    release = decks.RELEASE_NS * 1e-9
+    times = np.linspace(0, release + 4e-9, 2001)
+    splits = 0.4 * np.exp(-np.clip(times - release, 0, None) / 300e-12)
+    with pytest.raises(tables.SimulationError):
+        blocks.regeneration_fit(times, splits, 0.003, 0.45)
+
+
+# ONE CORNER
+
+def corner_parameters(**changes):
+    """A corner with round numbers: flat rails, a steady collapsed gain of 0.1,
+    no preset left at wp closing."""
+    trace = {"time": [0.0, 10e-9], "ohm": [800.0, 800.0]}
+    split = {"time": [0.0, 10e-9], "split": [0.0, 0.0]}
+    levels = [1.2 + 0.04 * code for code in range(8)]
+    parameters = {
+        "vdd": 1.8, "read_levels": levels, "write_levels_code": [1.5 + 0.04 * code for code in range(8)],
+        "rails": {"r_p": 3e3, "r_n": 5e3, "tau_p": 1e-12, "tau_n": 1e-12,
+                  "source_level": [0.0, 1.8], "read_signal": [0.0, 0.180], "iocell_signal": [0.300, 0.300],
+                  "read_drop_p": [0.0, 0.05], "load_current": [0.0, 60e-6], "load_drop_p": [0.0, 0.18],
+                  "opposing_signal": 0.090},
+        "destination": {"write_levels": [1.5, 1.8], "transimpedance": [trace, trace], "collapse": [split, split],
+                        "gain": [0.1, 0.1], "tau_regeneration": 100e-12, "drive_gain": 0.3},
+        "offset": {"offset_mean": 0.002, "offset_sigma": 0.009},
+        "noise": {"noise_sigma": 0.012, "transimpedance": 800.0, "write_level": 1.8},
+        "periphery": {"t_enable": 0.9e-9, "t_wp_open": 0.7e-9, "t_wp_close": 1.25e-9,
+                      "t_line": [1.05e-9] * 8, "t_detect": 0.4e-9, "t_latch": 0.25e-9},
+    }
+    for key, value in changes.items():
+        parameters[key] = value
+    return parameters
+
+
+def test_decision_signal_on_settled_rails():
+    corner = Corner(corner_parameters())
+    level = 1.2
+    # rails settled at once: 120 mV of source signal, 90 mV against it
+    state = corner.copy_state(level, 1.8, 0.090)
+    assert state["signal"] == pytest.approx(0.030, abs=1e-4)
+    assert corner.decision_signal(state) == pytest.approx(0.030, abs=1e-4)
+    assert corner.decision_signal(corner.copy_state(level, 1.8)) == pytest.approx(0.120, abs=1e-4)
+
+
+def test_opposing_path_leads_a_slow_line():
+    rails = dict(corner_parameters()["rails"], tau_p=600e-12, tau_n=600e-12)
+    corner = Corner(corner_parameters(rails=rails))
+    state = corner.copy_state(1.2, 1.8, 0.090)
+    # the source has 0.2 ns before wp closes, the opposing path 0.35 ns
+    source = 0.120 * (1 - math.exp(-0.2 / 0.6))
+    opposing = 0.090 * (1 - math.exp(-0.35 / 0.6))
+    assert state["signal"] == pytest.approx(source - opposing, abs=1e-4)
+    assert state["signal"] < 0
+    late = math.exp(-0.2 / 0.6) * 0.6 / 0.7, math.exp(-0.35 / 0.6) * 0.6 / 0.7
+    assert corner.held_signal(state) == pytest.approx(0.120 * (1 - late[0]) - 0.090 * (1 - late[1]), abs=1e-4)
+
+
+def test_preset_against_the_copy_lowers_the_decision():
+    split = {"time": [0.0, 10e-9], "split": [-0.004, -0.004]}
+    destination = dict(corner_parameters()["destination"], collapse=[split, split])
+    corner = Corner(corner_parameters(destination=destination))
+    state = corner.copy_state(1.2, 1.8, 0.090)
+    assert corner.decision_signal(state) == pytest.approx(0.030 - 0.004 / 0.4, abs=1e-4)
+
+
+def test_search_settles_one_guard_step_above_the_first_pass():
+    # read signal 0.1 V/V of level: code 0 gives 120 mV, and each code 4 mV more
+    rails = dict(corner_parameters()["rails"], opposing_signal=0.125)
+    corner = Corner(corner_parameters(rails=rails))
+    assert [corner.replica_passes(code) for code in range(4)] == [False, False, True, True]
+    assert corner.settled_code() == (3, False)
+    rails["opposing_signal"] = 0.5
+    assert Corner(corner_parameters(rails=rails)).settled_code() == (7, True)
+
+
+def test_noise_taken_at_the_level_that_matches_the_collapse():
+    deep = {"noise_sigma": 0.300, "transimpedance": 10.0, "write_level": 1.8}
+    near = {"noise_sigma": 0.015, "transimpedance": 700.0, "write_level": 1.6}
+    for runs in ([deep, near], [near, deep]):
+        noise = dict(deep, levels=runs)
+        corner = Corner(corner_parameters(noise=noise))
+        assert corner.noise_run is near
+        assert corner.sigma == pytest.approx(math.hypot(0.009, 0.015))
+    noise = dict(deep, levels=[deep])
+    corner = Corner(corner_parameters(noise=noise))
+    assert not corner.noise_used
+    assert corner.sigma == pytest.approx(0.009)
+
+
+def test_corner_without_the_enable_time_fails():
+    periphery = dict(corner_parameters()["periphery"])
+    del periphery["t_enable"]
+    corner = Corner(corner_parameters(periphery=periphery))
+    with pytest.raises(KeyError):
+        corner.copy_state(1.2, 1.8, 0.090)
+
+
+def test_read_access_adds_its_parts():
+    corner = Corner(corner_parameters())
+    state = corner.copy_state(1.2, 1.8)
+    # split at release 12 mV, drive 0.3 * 120 mV: tau ln((0.9 + 0.036) / (0.012 + 0.036))
+    regeneration = 100e-12 * math.log(0.936 / 0.048)
+    assert corner.decided_time(state) == pytest.approx(regeneration, rel=0.03)
+    expected = 1.25e-9 + regeneration + 0.4e-9 + 0.25e-9
+    assert corner.read_access(1.2, 1.8) == pytest.approx(expected, rel=0.03)
 
 
 # STATISTICS
