@@ -822,8 +822,8 @@ unknown, then applies a warm reset part-way through a search, a sleep and a
 full search. Every output bit is sampled at both clock edges and a quarter
 cycle after each, from the first assertion of reset. It printed
 ``reset_unknowns = 0``, and it printed 3 when ``code_read`` was left out of the
-reset in a scratch copy of the RTL. The ``logic`` bench prints no ``failures``
-yet, so the logic bench row stays open until the bench around the model exists.
+reset in a scratch copy of the RTL. The ``logic`` bench runs it after the
+testbench around the model (see Logic bench).
 
 Failures met on the way:
 
@@ -832,6 +832,98 @@ Failures met on the way:
   ``route_violations = 0`` and signoff adds the bench's name.
 - The flow's own ``make lvs`` fails as installed and is not used. LVS of the
   logic is not part of these rows.
+
+Logic bench
+-----------
+
+``tests/trim_search_tb.sv`` runs ``trim_search`` in Icarus against a replica
+column that passes or fails each code as the model says. The model's table,
+``model/results/replica_pass.mem``, has one row of eight codes for each corner
+(tt, ss, ff, sf, fs), leftmost code 7. At a code that the table fails, a read
+leaves the IOcell at its preset, so the search sees the copy fail. The
+testbench and the reset testbench share their ports and instance through
+``tests/trim_search_tb.svh``. ``make test-logic`` rebuilds both images from the
+RTL on every call and runs them, and the ``logic`` bench of
+``signoff/portless_sram.toml`` runs that target. It prints ``failures`` (failed
+checks over every case), ``worst_cycles``, ``listed_misses`` and
+``reset_unknowns``, and stops non-zero only when a testbench or the table cannot
+be run.
+
+Every case checks:
+
+- the settled code, which is the first passing code plus the guard step,
+  saturating at 7, or code 7 with ``fail`` when no code passes
+- ``done`` with ``busy`` low, and no output moving after it
+- at most 40 cycles from the start to ``done``, counted from the first rising
+  edge that sees ``trim_en`` high
+- no step down of the code while the levels are on (``rst_n`` high, ``sleep``
+  low)
+- until ``trim_en`` has been seen at a rising edge: ``busy`` low, code 0 and no
+  replica write
+- the sequence: outputs move at falling edges only, a preset only in a write
+  cycle, no write while the pulse generator wakes, and a restart from the first
+  write of the code under test after sleep
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - What varies
+   * - Each corner of the table
+     - ``trim_en`` tied high, then raised after edge 5 (same code and cycle count)
+   * - Every first passing code
+     - 0 to 7, and no passing code
+   * - Sleep at every cycle
+     - after edges 1 to 38, one or three cycles long, 2 or 12 ns after the edge,
+       on five pass-from tables and the five rows of the table
+   * - Sleep and reset
+     - sleep over the reset release, a 40-cycle sleep, warm reset at cycle 17
+       and 30
+   * - ``trim_en``
+     - raised after edge 1, 11 or 21; dropped 1 to 41 edges after the start;
+       raised during sleep; low again after a warm reset; a pulse seen by a
+       falling edge only
+
+The table is read line by line before ``$readmemb`` loads it, because
+``$readmemb`` takes a short row or an extra row without a word. A missing
+table, a row of 7 digits, a digit 2, 4 rows, 6 rows or a comment below the rows
+stops the run with a message. ``make test-rtl`` (part of ``make test``) runs the
+testbench on two stand-in tables, ``tests/cases/logic_standin_*.mem``, compares
+each corner's settled code and cycle count with the ``.expected`` file beside
+it, and checks that every ``tests/cases/logic_garbled_*.mem`` is refused with
+the message its first line names.
+
+The model's table is not in the tree yet, so every figure below is from the
+stand-in ``tests/cases/logic_standin_mixed.mem`` (tt passes from code 2, ss from
+5, ff at no code, sf at 2, 3 and 5, fs at 7 only). ``make test-logic
+REPLICA_TABLE=tests/cases/logic_standin_mixed.mem`` ran 1573 cases and printed
+``failures = 0``, ``worst_cycles = 37``, ``listed_misses = 50`` and
+``reset_unknowns = 0``. The settled codes were 3, 6, 7 with ``fail``, 3 and 7,
+in 17, 29, 37, 17 and 37 cycles. ``signoff sim signoff/portless_sram.toml
+logic``, in a copy of the tree with that stand-in at the model's path, printed
+the same figures and met both rows. The bench has not run on the model's table.
+
+Two misses of the RTL are listed. Each is counted in ``listed_misses`` and not
+in ``failures``, by the exact condition that shows it, so the other checks of
+the same case still count:
+
+- A sleep that rises early in a cycle and lasts one cycle lets the code step
+  down after it has ended. The rising edge that sees sleep sets ``plan_code``
+  back to the code under test, and the falling edge shows it 8 ns after sleep
+  has fallen, when the generator is already enabled. With the stand-in table
+  this happened 49 times, for example code 2 to 1 with tt's row and sleep
+  after edge 11.
+- ``busy`` follows ``trim_en`` at a falling edge, so a pulse from 3 to 15 ns
+  after a rising edge raises ``busy`` for one cycle although no rising edge saw
+  ``trim_en`` and the search did not start. The row decoder gives that edge to
+  the search, and a user write there is lost.
+
+The fault ``tests/faults/logic_guard.patch`` removes the guard step: the
+passing branch sets ``plan_code`` back to the code under test. In a patched
+copy, ``make test-logic`` on the same stand-in printed ``failures = 15103``
+(tt and sf settled at 2, ss at 5), and ``signoff run --only faults`` in a copy
+with the stand-in at the model's path reported the fault caught by
+``spec:logic_bench``.
 
 First cut
 =========

@@ -6,26 +6,14 @@ module trim_search_reset_tb;
     localparam int RUN_CYCLES  = 64;   // reset release to the end of a run
     localparam int WARM_CYCLES = 9;    // search cycles before the warm reset
 
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b1;
-    logic       sleep = 1'b0;
-    logic       trim_en = 1'b1;
-    logic       replica_q = 1'bx;
-    logic [2:0] code_read;
-    logic       busy, done, fail, trim_we;
-    logic [3:0] trim_addr;
-    logic       replica_din, replica_preset;
+    `include "trim_search_tb.svh"
 
-    trim_search dut (
-        .clk, .rst_n, .sleep, .trim_en, .replica_q,
-        .code_read, .busy, .done, .fail, .trim_we, .trim_addr,
-        .replica_din, .replica_preset
-    );
-
-    always #10 clk = ~clk;             // 50 MHz
-
-    logic [13:0] outputs;
-    assign outputs = {code_read, busy, done, fail, trim_we, trim_addr, replica_din, replica_preset};
+    initial begin
+        rst_n     = 1'b1;
+        sleep     = 1'b0;
+        trim_en   = 1'b1;
+        replica_q = 1'bx;
+    end
 
     // REPLICA COLUMN
     // The column reads back the last value written. Before the first write
@@ -88,11 +76,15 @@ module trim_search_reset_tb;
         #3 sleep = 1'b0;
         repeat (RUN_CYCLES) @(posedge clk);
 
-        if (!done)
+        if (done !== 1'b1)
             $display("  search not done %0d cycles after reset release", RUN_CYCLES);
         unknowns = $countones(unknown);
         $display("reset_unknowns = %0d", unknowns);
-        if (unknowns != 0 || !done)
+        if (done !== 1'b1)
+            $fatal(1, "trim_search_reset_tb: the search did not finish");
+
+        // Under +strict an unknown output stops the run, for make test
+        if (unknowns != 0 && $test$plusargs("strict"))
             $fatal(1, "trim_search_reset_tb: FAIL");
         $finish;
     end

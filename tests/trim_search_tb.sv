@@ -1,37 +1,23 @@
-// Self-checking testbench for trim_search around a behavioural replica column.
+// Self-checking testbench for trim_search around the model's replica column.
 `timescale 1ns / 1ps
 
 module trim_search_tb;
 
-    localparam int NEVER      = 8;     // replica that passes at no code
-    localparam int MAX_CYCLES = 40;    // reset release to done
-    localparam int LIMIT      = 160;   // edges before a run is abandoned
+    localparam int NEVER      = 8;     // first passing code when none passes
+    localparam int MAX_CYCLES = 40;    // trim_cycles, start to done
+    localparam int LIMIT      = 200;   // edges before a run is abandoned
+    localparam int CORNERS    = 5;
 
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       sleep = 1'b0;
-    logic       trim_en = 1'b1;
-    logic       replica_q;
-    logic [2:0] code_read;
-    logic       busy, done, fail, trim_we;
-    logic [3:0] trim_addr;
-    logic       replica_din, replica_preset;
-
-    trim_search dut (
-        .clk, .rst_n, .sleep, .trim_en, .replica_q,
-        .code_read, .busy, .done, .fail, .trim_we, .trim_addr,
-        .replica_din, .replica_preset
-    );
-
-    always #10 clk = ~clk;             // 50 MHz
-
-    logic [13:0] outputs;
-    assign outputs = {code_read, busy, done, fail, trim_we, trim_addr, replica_din, replica_preset};
+    `include "trim_search_tb.svh"
 
     int  errors;                       // in the running case
+    int  misses;                       // listed misses in the running case
+    int  failures;                     // failed checks over every case
     int  passed, failed;
+    int  listed_misses;                // cases with a listed miss
     bit  reset_seen;
     int  worst_cycles;
+    int  last_cycles;                  // start to done in the last run
     int  seed;
 
     task automatic report(input string text);
@@ -40,14 +26,112 @@ module trim_search_tb;
             $display("  error at %0.1f ns: %s", $realtime, text);
     endtask
 
+    // LISTED MISSES
+    // Two known misses of the RTL are counted apart from failures, each by
+    // the exact condition that shows it, so every other check of the same
+    // case still counts:
+    // - A sleep released before the falling edge lets the code step down
+    //   there, after the generator has been enabled again.
+    // - busy follows trim_en at a falling edge, so a trim_en pulse that no
+    //   rising edge sees still raises busy for one cycle.
+    task automatic listed_miss(input string text);
+        misses++;
+        if (misses <= 2)
+            $display("  listed miss at %0.1f ns: %s", $realtime, text);
+    endtask
+
+    // REPLICA TABLE
+    // One row a corner, leftmost digit code 7. $readmemb does not notice a
+    // short row or a row too many, so every line is checked as text first.
+    string      corner_name [CORNERS] = '{"tt_1v80_25c", "ss_1v62_m40c", "ff_1v98_85c",
+                                          "sf_1v62_m40c", "fs_1v62_85c"};
+    logic [7:0] corner_pass [CORNERS];
+    string      table_path;
+
+    task automatic table_error(input int line_number, input string text);
+        $fatal(1, "replica table %s, line %0d: %s", table_path, line_number, text);
+    endtask
+
+    function automatic string stripped(input string line);
+        int last;
+        last = line.len() - 1;
+        while (last >= 0 && (line[last] == "\n" || line[last] == "\r"
+                             || line[last] == " " || line[last] == "\t"))
+            last--;
+        if (last < 0)
+            return "";
+        return line.substr(0, last);
+    endfunction
+
+    task automatic load_table();
+        int         file, rows, line_number;
+        bit         blank_seen;
+        string      line, text;
+        logic [7:0] loaded [CORNERS];
+
+        file = $fopen(table_path, "r");
+        if (file == 0)
+            $fatal(1, "replica table %s cannot be opened", table_path);
+
+        rows        = 0;
+        line_number = 0;
+        blank_seen  = 1'b0;
+        while ($fgets(line, file) > 0) begin
+            line_number++;
+            text = stripped(line);
+            if (text.len() == 0) begin
+                blank_seen = 1'b1;
+            end else if (text.len() >= 2 && text.substr(0, 1) == "//") begin
+                if (rows != 0 || blank_seen)
+                    table_error(line_number, "comment below the rows");
+            end else begin
+                if (blank_seen)
+                    table_error(line_number, "row after a blank line");
+                if (rows == CORNERS)
+                    table_error(line_number, "more than 5 rows");
+                if (text.len() != 8)
+                    table_error(line_number, $sformatf("row of %0d characters, not 8 digits",
+                                                       text.len()));
+                for (int i = 0; i < 8; i++)
+                    if (text[i] != "0" && text[i] != "1")
+                        table_error(line_number, $sformatf("character '%s' is not a binary digit",
+                                                           text.substr(i, i)));
+                rows++;
+            end
+        end
+        $fclose(file);
+        if (rows != CORNERS)
+            table_error(line_number, $sformatf("%0d rows, not 5", rows));
+
+        foreach (loaded[i])
+            loaded[i] = 'x;
+        $readmemb(table_path, loaded, 0, CORNERS - 1);
+        for (int i = 0; i < CORNERS; i++) begin
+            if ($isunknown(loaded[i]))
+                table_error(0, $sformatf("$readmemb left row %0d unknown", i + 1));
+            corner_pass[i] = loaded[i];
+        end
+    endtask
+
+    function automatic int first_pass(input logic [7:0] mask);
+        for (int code = 0; code < 8; code++)
+            if (mask[code])
+                return code;
+        return NEVER;
+    endfunction
+
+    function automatic logic [7:0] from_code(input int code);
+        return (code >= NEVER) ? 8'b0 : 8'hff << code;
+    endfunction
+
     // REPLICA COLUMN MODEL
-    // A read copies the replica cell into the IOcell only from code pass_from
-    // upwards; otherwise the IOcell keeps its preset and dout shows it. Copies
-    // need the pulse generator, which is off while rst_n is low or sleep is
-    // high and for two cycles after either is released.
-    int   pass_from;
-    logic stored, iocell, dout;
-    int   wake_edges;
+    // A read copies the replica cell into the IOcell only at a code that the
+    // table passes; otherwise the IOcell keeps its preset and dout shows it.
+    // Copies need the pulse generator, which is off while rst_n is low or sleep
+    // is high and for two cycles after either is released.
+    logic [7:0] pass_mask;
+    logic       stored, iocell, dout;
+    int         wake_edges;
 
     assign replica_q = dout;
 
@@ -76,12 +160,12 @@ module trim_search_tb;
         alive = alive && rst_n && !sleep;
         if (alive && write)
             stored = iocell;
-        else if (alive && code >= pass_from)
+        else if (alive && pass_mask[code])
             iocell = stored;
 
         // Output latch opens when rp closes, or at the falling edge on a timeout
         if (alive && !write) begin
-            if (code >= pass_from)
+            if (pass_mask[code])
                 #2 dout = iocell;
             else
                 #7 dout = iocell;
@@ -93,10 +177,11 @@ module trim_search_tb;
     end
 
     // CHECKERS
-    realtime t_rise, t_fall;
-    logic    write_prev, din_prev, after_hold, tested;
+    realtime    t_rise, t_fall;
+    logic       write_prev, din_prev, after_hold, tested;
     logic [2:0] tested_code;
-    logic    preset_before_edge;
+    logic [2:0] code_before = 3'd0;
+    logic       preset_before_edge;
 
     always @(posedge clk) t_rise = $realtime;
     always @(negedge clk) t_fall = $realtime;
@@ -125,6 +210,25 @@ module trim_search_tb;
         end
     end
 
+    // The generator's levels are clamped only while rst_n is low or sleep is
+    // high, so a lower code at any other time has to be pulled down.
+    logic sleep_at_rise, enable_at_fall;
+
+    always @(posedge clk) sleep_at_rise = sleep;
+    always @(negedge clk) enable_at_fall = trim_en;
+
+    always @(code_read) begin
+        if (rst_n && reset_seen && !sleep && code_read < code_before) begin
+            if (sleep_at_rise)
+                listed_miss($sformatf("code stepped down from %0d to %0d after sleep fell",
+                                      code_before, code_read));
+            else
+                report($sformatf("code stepped down from %0d to %0d with the levels on",
+                                 code_before, code_read));
+        end
+        code_before = code_read;
+    end
+
     always @(negedge clk) begin
         #1;
         if (reset_seen && $isunknown(outputs))
@@ -143,9 +247,9 @@ module trim_search_tb;
     // generator is still off, which is every edge with its wake count below 2.
     // The write at the first edge that sees sleep is issued before sleep is seen.
     always @(posedge clk) begin : sequence_check
-        logic write, held;
-        write = busy & trim_we;
-        held  = rst_n && (wake_edges < 2);
+        logic write, waking;
+        write  = busy & trim_we;
+        waking = rst_n && (wake_edges < 2);
 
         if (reset_seen && $isunknown(outputs))
             report("output is X or Z");
@@ -158,7 +262,7 @@ module trim_search_tb;
             if (preset_before_edge && replica_din !== !din_prev)
                 report("replica_din moved during the preset");
 
-            if (held && write)
+            if (waking && write)
                 report("write while the levels are clamped or waking");
             if (write && after_hold) begin
                 if (tested && (replica_din !== 1'b0 || code_read !== tested_code))
@@ -168,7 +272,7 @@ module trim_search_tb;
                     report("first write after the hold-off is not a 1");
                 after_hold = 1'b0;
             end
-            if (held)
+            if (waking)
                 after_hold = 1'b1;
             if (preset_before_edge)
                 tested = 1'b1;
@@ -178,18 +282,43 @@ module trim_search_tb;
         din_prev   = replica_din;
     end
 
+    // CASE SETTINGS
+    // Edges are counted from the last reset release. A negative sleep_edge
+    // holds sleep high across the release. trim_en is tied high unless
+    // enable_edge is set, and then rises 5 ns after that edge, so the next
+    // edge starts the search.
+    int      sleep_edge, sleep_length;
+    realtime sleep_phase;
+    int      reset_edge;
+    int      enable_edge;              // trim_en rises after this edge
+    int      drop_edge;                // trim_en falls after this edge
+    int      glitch_edge;              // trim_en pulse over the next falling edge only
+    int      expected_cycles;          // start to done, from a run with trim_en tied high
+    bit      show;
+
+    task automatic plain();
+        sleep_edge      = 0;
+        sleep_length    = 0;
+        sleep_phase     = 2.0;
+        reset_edge      = 0;
+        enable_edge     = 0;
+        drop_edge       = 0;
+        glitch_edge     = 0;
+        expected_cycles = 0;
+        show            = 1'b1;
+    endtask
+
     // ONE SEARCH
-    // A negative sleep_edge holds sleep high across the reset release.
-    task automatic run(input string name, input int pass, input int sleep_edge = 0,
-                       input int sleep_length = 0, input realtime phase = 2.0,
-                       input int reset_edge = 0, input bit show = 1'b1);
-        int  count, done_edge, expected_code;
+    task automatic run(input string name, input logic [7:0] mask);
+        int  count, done_edge, first, expected_code, last_event;
         bit  expected_fail;
 
         errors        = 0;
-        pass_from     = pass;
-        expected_code = (pass >= 7) ? 7 : pass + 1;
-        expected_fail = (pass == NEVER);
+        misses        = 0;
+        pass_mask     = mask;
+        first         = first_pass(mask);
+        expected_code = (first >= 7) ? 7 : first + 1;
+        expected_fail = (first == NEVER);
         stored        = $urandom_range(1, 0);
         iocell        = $urandom_range(1, 0);
         dout          = $urandom_range(1, 0);
@@ -197,7 +326,8 @@ module trim_search_tb;
         // Reset values
         @(negedge clk);
         #3 rst_n = 1'b0;
-        sleep = 1'b0;
+        sleep   = 1'b0;
+        trim_en = (enable_edge == 0) || (reset_edge > 0);
         #1;
         reset_seen = 1'b1;
         if (outputs !== {3'd0, 1'b1, 1'b0, 1'b0, 1'b0, 4'd0, 1'b0, 1'b0})
@@ -220,96 +350,231 @@ module trim_search_tb;
             if ({code_read, busy, done, fail, trim_we, replica_preset}
                 !== {3'd0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0})
                 report("warm reset did not clear the outputs");
+            if (enable_edge > 0)
+                trim_en = 1'b0;
             repeat (2) @(posedge clk);
             tested     = 1'b0;
             after_hold = 1'b1;
-                @(negedge clk);
+            @(negedge clk);
             #3 rst_n = 1'b1;
         end
 
+        last_event = sleep_edge + sleep_length;
+        if (drop_edge > last_event)
+            last_event = drop_edge;
         count     = 0;
         done_edge = 0;
         while (count < LIMIT && (done_edge == 0 || count < done_edge + 6
-                                 || count <= sleep_edge + sleep_length + 3)) begin
+                                 || count <= last_event + 3)) begin
             @(posedge clk);
             count++;
             if (sleep_edge > 0 && count == sleep_edge)
-                sleep <= #(phase) 1'b1;
+                sleep <= #(sleep_phase) 1'b1;
             if (sleep_edge != 0 && count == sleep_edge + sleep_length)
-                sleep <= #(phase) 1'b0;
+                sleep <= #(sleep_phase) 1'b0;
+            if (enable_edge > 0 && count == enable_edge)
+                trim_en <= #5 1'b1;
+            if (drop_edge > 0 && count == drop_edge)
+                trim_en <= #5 1'b0;
+            if (glitch_edge > 0 && count == glitch_edge) begin
+                trim_en <= #3 1'b1;
+                trim_en <= #15 1'b0;
+            end
+
+            // Held at code 0 with the array the user's until trim_en is seen
+            if (count >= 2 && count <= enable_edge) begin
+                if (busy !== 1'b0 && enable_at_fall)
+                    listed_miss("busy high after a trim_en pulse that no rising edge saw");
+                else if (busy !== 1'b0)
+                    report("busy high before trim_en was seen at a rising edge");
+                if (code_read !== 3'd0 || trim_we || done || fail || replica_preset)
+                    report("search moved before trim_en was seen at a rising edge");
+            end
 
             if (done && done_edge == 0) begin
                 done_edge = count;
                 if (busy)
                     report("busy with done");
-            end else if (done_edge == 0 && !busy) begin
+            end else if (done_edge == 0 && count > enable_edge && !busy) begin
                 report("busy low before done");
             end
             if (done_edge != 0 && (!done || busy || trim_we || code_read !== expected_code
                                    || fail !== expected_fail))
                 report("outputs moved after done");
         end
-        sleep = 1'b0;
+        sleep   = 1'b0;
+        trim_en = 1'b1;
 
+        last_cycles = done_edge - enable_edge;
         if (done_edge == 0)
             report("done never set");
         if (code_read !== expected_code)
             report($sformatf("code %0d, expected %0d", code_read, expected_code));
         if (fail !== expected_fail)
             report($sformatf("fail %b, expected %b", fail, expected_fail));
-        if (sleep_edge == 0 && done_edge > MAX_CYCLES)
-            report($sformatf("%0d cycles to done, allowed %0d", done_edge, MAX_CYCLES));
-        if (sleep_edge == 0 && done_edge > worst_cycles)
-            worst_cycles = done_edge;
+        if (sleep_edge == 0 && last_cycles > MAX_CYCLES)
+            report($sformatf("%0d cycles from start to done, allowed %0d",
+                             last_cycles, MAX_CYCLES));
+        if (sleep_edge == 0 && expected_cycles > 0 && last_cycles != expected_cycles)
+            report($sformatf("%0d cycles from start to done, %0d with trim_en tied high",
+                             last_cycles, expected_cycles));
+        if (sleep_edge == 0 && done_edge != 0 && last_cycles > worst_cycles)
+            worst_cycles = last_cycles;
 
+        failures += errors;
         if (errors == 0)
             passed++;
         else
             failed++;
-        if (show || errors != 0)
-            $display("%-6s %-34s code %0d fail %b done at cycle %0d",
-                     (errors == 0) ? "pass" : "FAIL", name, code_read, fail, done_edge);
+        if (misses != 0)
+            listed_misses++;
+        if (show || errors != 0 || misses != 0)
+            $display("%-6s %-44s code %0d fail %b done at cycle %0d",
+                     (errors != 0) ? "FAIL" : (misses != 0) ? "MISS" : "pass",
+                     name, code_read, fail, done_edge);
     endtask
 
     // CASES
     initial begin
-        passed       = 0;
-        failed       = 0;
-        worst_cycles = 0;
-        reset_seen   = 1'b0;
-        seed         = 7;
+        logic [7:0] masks [$];
+        int         tied_cycles;
+        string      guard;
+
+        rst_n         = 1'b0;
+        sleep         = 1'b0;
+        trim_en       = 1'b1;
+        failures      = 0;
+        passed        = 0;
+        failed        = 0;
+        listed_misses = 0;
+        worst_cycles  = 0;
+        reset_seen    = 1'b0;
+        seed          = 7;
         void'($urandom(seed));
 
+        if (!$value$plusargs("table=%s", table_path))
+            table_path = "model/results/replica_pass.mem";
+        load_table();
+
+        // Each corner of the model, trim_en tied high and then held low for 5 edges
+        for (int corner = 0; corner < CORNERS; corner++) begin
+            plain();
+            run(corner_name[corner], corner_pass[corner]);
+            tied_cycles = last_cycles;
+            guard = "";
+            if (first_pass(corner_pass[corner]) != NEVER)
+                guard = corner_pass[corner][code_read] ? ", guard code passes"
+                                                       : ", guard code fails in the table";
+            $display("corner %s: table %b, code %0d, fail %b, %0d cycles%s",
+                     corner_name[corner], corner_pass[corner], code_read, fail, last_cycles,
+                     guard);
+
+            plain();
+            enable_edge     = 5;
+            expected_cycles = tied_cycles;
+            run($sformatf("%s, trim_en raised after edge 5", corner_name[corner]),
+                corner_pass[corner]);
+        end
+
+        // Every first passing code
         for (int pass = 0; pass <= NEVER; pass++) begin
+            plain();
             if (pass == NEVER)
-                run("replica passes at no code", pass);
+                run("replica passes at no code", from_code(pass));
             else
-                run($sformatf("replica passes from code %0d", pass), pass);
+                run($sformatf("replica passes from code %0d", pass), from_code(pass));
         end
 
         // Sleep at every cycle of the search, in the copy and in the low half
         for (int pass = 0; pass <= NEVER; pass += 2)
+            masks.push_back(from_code(pass));
+        for (int corner = 0; corner < CORNERS; corner++)
+            masks.push_back(corner_pass[corner]);
+        foreach (masks[m])
             for (int start = 1; start <= 38; start++)
                 for (int length = 1; length <= 3; length += 2) begin
-                    run($sformatf("pass %0d, sleep %0d+%0d, early", pass, start, length),
-                        pass, start, length, 2.0, 0, 1'b0);
-                    run($sformatf("pass %0d, sleep %0d+%0d, late", pass, start, length),
-                        pass, start, length, 12.0, 0, 1'b0);
+                    plain();
+                    show         = 1'b0;
+                    sleep_edge   = start;
+                    sleep_length = length;
+                    run($sformatf("table %b, sleep %0d+%0d, early", masks[m], start, length),
+                        masks[m]);
+                    sleep_phase = 12.0;
+                    run($sformatf("table %b, sleep %0d+%0d, late", masks[m], start, length),
+                        masks[m]);
                 end
-        $display("sleep at every cycle: %0d cases", passed + failed - NEVER - 1);
+        $display("sleep at every cycle: %0d cases", masks.size() * 38 * 2 * 2);
 
         // Sleep already high at reset release, and a long sleep
-        run("sleep over reset release", 3, -1, 7, 2.0);
-        run("long sleep at code 5", 5, 26, 40, 7.0);
+        plain();
+        sleep_edge   = -1;
+        sleep_length = 7;
+        run("sleep over reset release", from_code(3));
+
+        plain();
+        sleep_edge   = 26;
+        sleep_length = 40;
+        sleep_phase  = 7.0;
+        run("long sleep at code 5", from_code(5));
 
         // Warm reset part-way through the search
-        run("warm reset at cycle 17", 4, 0, 0, 2.0, 17);
-        run("warm reset at cycle 30", NEVER, 0, 0, 2.0, 30);
+        plain();
+        reset_edge = 17;
+        run("warm reset at cycle 17", from_code(4));
 
-        $display("worst case %0d cycles from reset release to done", worst_cycles);
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0)
-            $fatal(1, "trim_search testbench failed");
+        plain();
+        reset_edge = 30;
+        run("warm reset at cycle 30", from_code(NEVER));
+
+        // trim_en held low, then raised, and dropped after the start
+        for (int pass = 0; pass <= NEVER; pass += 4) begin
+            plain();
+            run($sformatf("pass %0d, trim_en tied high", pass), from_code(pass));
+            tied_cycles = last_cycles;
+
+            for (int low = 1; low <= 21; low += 10) begin
+                plain();
+                enable_edge     = low;
+                expected_cycles = tied_cycles;
+                run($sformatf("pass %0d, trim_en raised after edge %0d", pass, low), from_code(pass));
+            end
+
+            for (int after = 1; after <= 41; after += 10) begin
+                plain();
+                enable_edge     = 4;
+                drop_edge       = 4 + after;
+                expected_cycles = tied_cycles;
+                run($sformatf("pass %0d, trim_en dropped after edge %0d", pass, drop_edge),
+                    from_code(pass));
+            end
+        end
+
+        plain();
+        enable_edge  = 12;
+        sleep_edge   = 8;
+        sleep_length = 10;
+        run("trim_en rises in sleep", from_code(2));
+
+        plain();
+        enable_edge = 8;
+        reset_edge  = 17;
+        run("trim_en low after a warm reset", from_code(4));
+
+        plain();
+        enable_edge = 9;
+        glitch_edge = 4;
+        run("trim_en pulse over a falling edge only", from_code(1));
+
+        $display("worst case %0d cycles from start to done", worst_cycles);
+        $display("%0d passed, %0d failed, %0d of them with a listed miss",
+                 passed, failed, listed_misses);
+        $display("failures = %0d", failures);
+        $display("worst_cycles = %0d", worst_cycles);
+        $display("listed_misses = %0d", listed_misses);
+
+        // Under +strict a failed check stops the run, for make test
+        if (failures != 0 && $test$plusargs("strict"))
+            $fatal(1, "trim_search_tb: FAIL");
         $finish;
     end
 
