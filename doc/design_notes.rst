@@ -845,14 +845,17 @@ testbench and the reset testbench share their ports and instance through
 ``tests/trim_search_tb.svh``. ``make test-logic`` rebuilds both images from the
 RTL on every call and runs them, and the ``logic`` bench of
 ``signoff/portless_sram.toml`` runs that target. It prints ``failures`` (failed
-checks over every case), ``worst_cycles``, ``listed_misses`` and
-``reset_unknowns``, and stops non-zero only when a testbench or the table cannot
+checks over every case), ``worst_cycles`` and ``reset_unknowns``, and stops non-zero only when a testbench or the table cannot
 be run.
 
 Every case checks:
 
 - the settled code, which is the first passing code plus the guard step,
-  saturating at 7, or code 7 with ``fail`` when no code passes
+  saturating at 7, or code 7 with ``fail`` when no code passes. A sleep seen at
+  the edge that ends the second read of a code, after the next code has been
+  presented, loses that read, and the search goes on from the presented code.
+  The testbench sees this from the outputs and then counts only codes from the
+  presented one up
 - ``done`` with ``busy`` low, and no output moving after it
 - at most 40 cycles from the start to ``done``, counted from the first rising
   edge that sees ``trim_en`` high
@@ -861,8 +864,8 @@ Every case checks:
 - until ``trim_en`` has been seen at a rising edge: ``busy`` low, code 0 and no
   replica write
 - the sequence: outputs move at falling edges only, a preset only in a write
-  cycle, no write while the pulse generator wakes, and a restart from the first
-  write of the code under test after sleep
+  cycle, no write while the pulse generator wakes, and a restart after sleep
+  from a first write (a 0) at the code presented when sleep was seen
 
 .. list-table::
    :header-rows: 1
@@ -903,20 +906,22 @@ in 17, 29, 37, 17 and 37 cycles. ``signoff sim signoff/portless_sram.toml
 logic``, in a copy of the tree with that stand-in at the model's path, printed
 the same figures and met both rows. The bench has not run on the model's table.
 
-Two misses of the RTL are listed. Each is counted in ``listed_misses`` and not
-in ``failures``, by the exact condition that shows it, so the other checks of
-the same case still count:
+The first run of this testbench found two faults in the RTL, both repaired:
 
-- A sleep that rises early in a cycle and lasts one cycle lets the code step
-  down after it has ended. The rising edge that sees sleep sets ``plan_code``
-  back to the code under test, and the falling edge shows it 8 ns after sleep
-  has fallen, when the generator is already enabled. With the stand-in table
-  this happened 49 times, for example code 2 to 1 with tt's row and sleep
-  after edge 11.
-- ``busy`` follows ``trim_en`` at a falling edge, so a pulse from 3 to 15 ns
-  after a rising edge raises ``busy`` for one cycle although no rising edge saw
-  ``trim_en`` and the search did not start. The row decoder gives that edge to
-  the search, and a user write there is lost.
+- A sleep that rose early in a cycle and lasted one cycle let the code step
+  down after it had ended. The rising edge that saw sleep set the code back to
+  the code under test, and the falling edge showed it 8 ns after sleep had
+  fallen, with the generator enabled again (49 cases with the stand-in table,
+  for example code 2 to 1 with tt's row and sleep after edge 11). The sleep
+  step now keeps the presented code and makes it the code under test, so the
+  code never steps down. A sleep over the second read of a code skips that
+  code, which can leave the result one code higher.
+- ``busy`` followed ``trim_en`` directly at a falling edge, so a pulse from 3
+  to 15 ns after a rising edge raised ``busy`` for one cycle although no rising
+  edge saw ``trim_en`` and the search did not start. The row decoder gave that
+  edge to the search, and a user write there was lost. ``busy`` now follows
+  the registered enable, one falling edge after the rising edge that sees
+  ``trim_en``.
 
 The fault ``tests/faults/logic_guard.patch`` removes the guard step: the
 passing branch sets ``plan_code`` back to the code under test. In a patched

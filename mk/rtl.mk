@@ -45,7 +45,7 @@ test-logic-cases: $(RTL_DIR)/trim_search_tb.vvp
 	        || { cat $(RTL_DIR)/standin.log; exit 1; }; \
 	    grep '^corner' $(RTL_DIR)/standin.log | diff $${table%.mem}.expected - \
 	        || { echo "$$table: settled codes differ from $${table%.mem}.expected"; exit 1; }; \
-	    echo "$$table: $$(grep -E '^(failures|worst_cycles|listed_misses) =' $(RTL_DIR)/standin.log | tr '\n' ' ')"; \
+	    echo "$$table: $$(grep -E '^(failures|worst_cycles) =' $(RTL_DIR)/standin.log | tr '\n' ' ')"; \
 	done
 	@for table in $(LOGIC_GARBLED); do \
 	    if $(VVP) -n $< +table=$$table > $(RTL_DIR)/garbled.log 2>&1; then \

@@ -69,14 +69,16 @@ module trim_search (
                 plan <= FINISH;
 
             // A copy that overlapped sleep cannot be trusted, and the cycle
-            // that starts now has no copy, so the code under test is run again
-            // from its first write. The code may step down here because the
-            // levels are clamped until the wake. Until trim_en has been seen
-            // high the search waits here too, at code 0.
+            // that starts now has no copy, so the search starts again from a
+            // first write at the code it presents. The code never steps down,
+            // because a short sleep can end before the next falling edge with
+            // the levels already rising. A sleep over the second read of a code
+            // therefore skips that code. Until trim_en has been seen high the
+            // search waits here too, at code 0.
             end else if (sleep || held) begin
                 current   <= WAIT;
                 plan      <= WAIT;
-                plan_code <= test_code;
+                test_code <= plan_code;
                 wake      <= 1'b0;
 
             end else begin
@@ -144,7 +146,7 @@ module trim_search (
             preset_set  <= 1'b0;
         end else begin
             code_read <= plan_code;
-            busy      <= (plan != FINISH) && !held;
+            busy      <= (plan != FINISH) && enabled;
             done      <= (plan == FINISH);
             fail      <= plan_fail;
             trim_we   <= (plan == INIT) || (plan == WRITE0) || (plan == WRITE1);

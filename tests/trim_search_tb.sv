@@ -11,10 +11,8 @@ module trim_search_tb;
     `include "trim_search_tb.svh"
 
     int  errors;                       // in the running case
-    int  misses;                       // listed misses in the running case
     int  failures;                     // failed checks over every case
     int  passed, failed;
-    int  listed_misses;                // cases with a listed miss
     bit  reset_seen;
     int  worst_cycles;
     int  last_cycles;                  // start to done in the last run
@@ -24,20 +22,6 @@ module trim_search_tb;
         errors++;
         if (errors <= 5)
             $display("  error at %0.1f ns: %s", $realtime, text);
-    endtask
-
-    // LISTED MISSES
-    // Two known misses of the RTL are counted apart from failures, each by
-    // the exact condition that shows it, so every other check of the same
-    // case still counts:
-    // - A sleep released before the falling edge lets the code step down
-    //   there, after the generator has been enabled again.
-    // - busy follows trim_en at a falling edge, so a trim_en pulse that no
-    //   rising edge sees still raises busy for one cycle.
-    task automatic listed_miss(input string text);
-        misses++;
-        if (misses <= 2)
-            $display("  listed miss at %0.1f ns: %s", $realtime, text);
     endtask
 
     // REPLICA TABLE
@@ -212,21 +196,27 @@ module trim_search_tb;
 
     // The generator's levels are clamped only while rst_n is low or sleep is
     // high, so a lower code at any other time has to be pulled down.
-    logic sleep_at_rise, enable_at_fall;
-
-    always @(posedge clk) sleep_at_rise = sleep;
-    always @(negedge clk) enable_at_fall = trim_en;
-
     always @(code_read) begin
-        if (rst_n && reset_seen && !sleep && code_read < code_before) begin
-            if (sleep_at_rise)
-                listed_miss($sformatf("code stepped down from %0d to %0d after sleep fell",
-                                      code_before, code_read));
-            else
-                report($sformatf("code stepped down from %0d to %0d with the levels on",
-                                 code_before, code_read));
-        end
+        if (rst_n && reset_seen && !sleep && code_read < code_before)
+            report($sformatf("code stepped down from %0d to %0d with the levels on",
+                             code_before, code_read));
         code_before = code_read;
+    end
+
+    // SKIPPED CODE
+    // A sleep seen at the edge that ends the second read of a code, when the
+    // next code is already presented, loses that read's result. The search
+    // then goes on from the presented code, so codes below it no longer count
+    // and the restart is at the presented code.
+    int         skip_floor;            // lowest code the result can rest on
+    logic [2:0] restart_code;
+
+    always @(posedge clk) begin
+        if (rst_n && sleep && busy && !done) begin
+            if (tested && code_read > tested_code && code_read > skip_floor)
+                skip_floor = code_read;
+            restart_code = code_read;
+        end
     end
 
     always @(negedge clk) begin
@@ -265,9 +255,9 @@ module trim_search_tb;
             if (waking && write)
                 report("write while the levels are clamped or waking");
             if (write && after_hold) begin
-                if (tested && (replica_din !== 1'b0 || code_read !== tested_code))
+                if (tested && (replica_din !== 1'b0 || code_read !== restart_code))
                     report($sformatf("restart with din %b code %0d, not din 0 code %0d",
-                                     replica_din, code_read, tested_code));
+                                     replica_din, code_read, restart_code));
                 if (!tested && replica_din !== 1'b1)
                     report("first write after the hold-off is not a 1");
                 after_hold = 1'b0;
@@ -314,11 +304,8 @@ module trim_search_tb;
         bit  expected_fail;
 
         errors        = 0;
-        misses        = 0;
         pass_mask     = mask;
-        first         = first_pass(mask);
-        expected_code = (first >= 7) ? 7 : first + 1;
-        expected_fail = (first == NEVER);
+        skip_floor    = 0;
         stored        = $urandom_range(1, 0);
         iocell        = $urandom_range(1, 0);
         dout          = $urandom_range(1, 0);
@@ -355,6 +342,7 @@ module trim_search_tb;
             repeat (2) @(posedge clk);
             tested     = 1'b0;
             after_hold = 1'b1;
+            skip_floor = 0;
             @(negedge clk);
             #3 rst_n = 1'b1;
         end
@@ -383,19 +371,22 @@ module trim_search_tb;
 
             // Held at code 0 with the array the user's until trim_en is seen
             if (count >= 2 && count <= enable_edge) begin
-                if (busy !== 1'b0 && enable_at_fall)
-                    listed_miss("busy high after a trim_en pulse that no rising edge saw");
-                else if (busy !== 1'b0)
+                if (busy !== 1'b0)
                     report("busy high before trim_en was seen at a rising edge");
                 if (code_read !== 3'd0 || trim_we || done || fail || replica_preset)
                     report("search moved before trim_en was seen at a rising edge");
             end
 
+            first         = first_pass(mask & (8'hff << skip_floor));
+            expected_code = (first >= 7) ? 7 : first + 1;
+            expected_fail = (first == NEVER);
+
             if (done && done_edge == 0) begin
                 done_edge = count;
                 if (busy)
                     report("busy with done");
-            end else if (done_edge == 0 && count > enable_edge && !busy) begin
+            // busy follows the rising edge that sees trim_en, at the falling edge after it
+            end else if (done_edge == 0 && count > enable_edge + (enable_edge > 0) && !busy) begin
                 report("busy low before done");
             end
             if (done_edge != 0 && (!done || busy || trim_we || code_read !== expected_code
@@ -426,12 +417,9 @@ module trim_search_tb;
             passed++;
         else
             failed++;
-        if (misses != 0)
-            listed_misses++;
-        if (show || errors != 0 || misses != 0)
+        if (show || errors != 0)
             $display("%-6s %-44s code %0d fail %b done at cycle %0d",
-                     (errors != 0) ? "FAIL" : (misses != 0) ? "MISS" : "pass",
-                     name, code_read, fail, done_edge);
+                     (errors != 0) ? "FAIL" : "pass", name, code_read, fail, done_edge);
     endtask
 
     // CASES
@@ -446,7 +434,6 @@ module trim_search_tb;
         failures      = 0;
         passed        = 0;
         failed        = 0;
-        listed_misses = 0;
         worst_cycles  = 0;
         reset_seen    = 1'b0;
         seed          = 7;
@@ -566,11 +553,9 @@ module trim_search_tb;
         run("trim_en pulse over a falling edge only", from_code(1));
 
         $display("worst case %0d cycles from start to done", worst_cycles);
-        $display("%0d passed, %0d failed, %0d of them with a listed miss",
-                 passed, failed, listed_misses);
+        $display("%0d passed, %0d failed", passed, failed);
         $display("failures = %0d", failures);
         $display("worst_cycles = %0d", worst_cycles);
-        $display("listed_misses = %0d", listed_misses);
 
         // Under +strict a failed check stops the run, for make test
         if (failures != 0 && $test$plusargs("strict"))
