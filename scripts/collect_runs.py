@@ -8,7 +8,7 @@ import re
 import sys
 import tomllib
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 MACRO = "portless_sram"
 COLUMN = "sram_column"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -157,7 +157,7 @@ def spec_rows(config, values_path, limits_path, netlists):
                 "count": len(mine),
                 "status": judge(None if pick is None else pick["value"], row["bound"], row["limit"]),
                 "bench": bench,
-                "netlist": netlists.get((bench, corner), "") if pick is not None else "",
+                "netlist": "" if pick is None else netlists.get((bench, corner), pick["netlist"]),
             })
     return table
 
@@ -167,9 +167,9 @@ def spec_rows(config, values_path, limits_path, netlists):
 def printed_figures(folder):
     """Every 'name = number' line of a run's post.log and run.log, as text."""
     found = {}
-    logs = [name for name in ("post.log", "run.log") if os.path.isfile(os.path.join(folder, name))]
+    logs = [name for name in ("post.log", "run.log", "command.log") if os.path.isfile(os.path.join(folder, name))]
     if not logs:
-        raise CollectError(f"{folder} has no post.log or run.log")
+        raise CollectError(f"{folder} has no post.log, run.log or command.log")
     for name in logs:
         path = os.path.join(folder, name)
         with open(path, errors="replace") as handle:
@@ -386,14 +386,16 @@ def layout_table(column_folder):
 
 
 def deck_netlists(config_folder):
+    """Netlist of each bench at each corner; a command bench with no cells (flow, logic) is left out."""
     labels = {}
     spec = os.path.join(config_folder, "spec")
     for bench in sorted(os.listdir(spec)):
         if not os.path.isdir(os.path.join(spec, bench)):
             continue
         for case in cases(config_folder, bench):
-            if os.path.isfile(os.path.join(case["path"], "cells.spice")):
-                labels.setdefault((bench, case["corner"]), netlist_label(case["path"]))
+            if os.path.isfile(os.path.join(case["path"], "command.log")):
+                continue
+            labels.setdefault((bench, case["corner"]), netlist_label(case["path"]))
     return labels
 
 
@@ -455,6 +457,16 @@ def read_table(path):
     if not rows:
         raise CollectError(f"{path} holds no row")
     return rows
+
+
+def run_of(path):
+    """The run named in a table's comment line."""
+    with open(path) as handle:
+        first = handle.readline()
+    match = re.match(r"^# .* from run (\S+)\s*$", first)
+    if not match:
+        raise CollectError(f"{path} does not name its run on its first line")
+    return match.group(1)
 
 
 def collect(run_folder, out_folder, name, limits_folder):

@@ -62,6 +62,11 @@ def test_spec_rows_known_answer(run, tmp_path):
                 if entry["row"] == "hold_margin" and entry["corner"] == "tt_1v80_25c"]
 
 
+def test_command_bench_keeps_the_table_netlist(run, tmp_path):
+    slack = rows_of(collect(run, tmp_path), "flow_slack_slow", "tt_1v80_25c")
+    assert (slack["worst"], slack["status"], slack["netlist"]) == (0.854, "met", "configured")
+
+
 def test_worst_of_samples_follows_the_bound(run, tmp_path):
     tables = collect(run, tmp_path)
     hold = rows_of(tables, "hold_margin", "ss_1v62_m40c")

@@ -73,3 +73,10 @@ figure = "model.read_access_error_pct"
 max = 15
 corners = ["tt_1v80_25c"]
 unit = "%"
+
+[[spec]]
+name = "flow_slack_slow"
+figure = "flow.slack_slow_ns"
+min = 0
+corners = ["tt_1v80_25c"]
+unit = "ns"
