@@ -11,9 +11,9 @@ loads, so no bitline swings and there is no sense amplifier. A bit is copied by
 current between the addressed cell and an IOcell at the foot of its column. The
 access gate of the source is driven to the read level vr and that of the
 destination to the write level vw. Whether a copy succeeds depends on both
-levels, so both are trimmed. A start-up search on a replica column steps the read
-code upwards until the replica copies both values against an opposing current,
-then adds one guard step. The write code is set by a pin.
+levels, so each comes from a 3-bit code. A start-up search on a replica column
+steps the read code upwards until the replica copies both values against an
+opposing current, then adds one guard step. The write code is set by a pin.
 
 Every block is transistor-level SPICE on ``nfet_01v8`` and ``pfet_01v8`` with the
 kit's ``res_high_po`` and MIM capacitors, except the search, which is

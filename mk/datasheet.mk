@@ -4,10 +4,11 @@ PLOT_DIR  := scripts/plots
 
 .PHONY: datasheet-data datasheet-plots plot-tools
 
-# Tables for the datasheet from a whole sign-off run, RUN holding portless_sram/ and sram_column/
+# Tables for the datasheet from a whole sign-off run, RUN holding portless_sram/ and sram_column/.
+# NAME is written into every table, so that each figure names its run.
 datasheet-data:
-	@test -n "$(RUN)" || { echo "usage: make datasheet-data RUN=folder [NAME=run name]"; exit 2; }
-	$(PYTHON) scripts/collect_runs.py $(RUN) --out $(DATA_DIR) $(if $(NAME),--name $(NAME))
+	@test -n "$(RUN)" -a -n "$(NAME)" || { echo "usage: make datasheet-data RUN=folder NAME=run name"; exit 2; }
+	$(PYTHON) scripts/collect_runs.py $(RUN) --out $(DATA_DIR) --name $(NAME)
 
 # Plots for the datasheet, not made in CI. The read access and copy-failure plots
 # need the model's results and stop without them.

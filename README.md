@@ -115,7 +115,7 @@ ranges (results in `doc/design_notes.rst`), and `make layout-png` redraws
 `make flow` takes `trim_search` through the kit's ORFS flow into `build/flow/`
 and prints its route violations and slack at the slow and fast Liberty corners,
 and `make test-reset` runs the reset testbench in Icarus.
-The datasheet is `doc/datasheet.rst`. `make datasheet-data RUN=folder` rewrites its
+The datasheet is `doc/datasheet.rst`. `make datasheet-data RUN=folder NAME=run` rewrites its
 tables in `doc/data/` from a whole sign-off run (a folder holding `portless_sram/`
 and `sram_column/`), and `make datasheet-plots` redraws its plots with matplotlib,
 which it installs if missing. The model's plots need `model/results/`.
