@@ -55,9 +55,10 @@ Pins
        every access line at 0. The array keeps its data on VDDA.
    * - trim_en
      - in
-     - search enable. High lets the search run after rst_n is released. Low holds
-       the search idle with code_read at 0, and the array is then the user's,
-       untrimmed. Raising trim_en starts the search.
+     - search enable, sampled at rising edges. Until it is seen high after a reset
+       the search waits with code_read at 0, and the array is the user's,
+       untrimmed. The first edge that sees it high starts the search, and it is
+       then ignored until the next reset. Tie it high to search at every reset.
    * - we
      - in
      - write enable, registered at the rising edge
@@ -126,17 +127,18 @@ Sleep
 
 Reset and search
    While rst_n is low, the levels are clamped and the search is reset with
-   code_read at 0. After rst_n is released (and with trim_en high) the pulse
-   generator holds off for two rising edges, then the search takes over the
-   decoder. For each read code from 0 upwards it writes 0 into the replica cell,
+   code_read at 0. After rst_n is released the pulse generator holds off for two
+   rising edges. If trim_en is high, the search then takes over the decoder. If it
+   is low, the macro reads and writes at code 0 until a rising edge sees trim_en
+   high, and the search starts from there with two wait cycles. For each read code from 0 upwards it writes 0 into the replica cell,
    reads it with the replica IOcell preset to 1, writes 1 and reads it with the
    IOcell preset to 0. It stops at the first code that passes all four copies,
    adds one guard step (saturating at 7) and raises trim_done. While the search
    runs it owns we and addr, and the user's accesses are ignored.
 
-   The search uses row 0 of the array, so row 0 holds no user data after a
-   reset or a re-trim. dout is not valid during the search. A re-trim, for example
-   after a large temperature change, is a pulse on rst_n.
+   The search uses row 0 of the array, so row 0 holds no user data once the
+   search has run. dout is not valid during the search. A re-trim, for example
+   after a large temperature change, is a pulse on rst_n with trim_en high.
 
 .. list-table:: Cycle behaviour
    :header-rows: 1
