@@ -192,7 +192,7 @@ Timing
      - the IOcell load and the write copy run in the high half-cycle
    * - hold-off
      - 2 rising edges
-     - after rst_n or sleep is released, longer than the generator wake (38.5 ns at ss)
+     - after rst_n or sleep is released. The first access, at the third edge, comes after the generator wake (38.5 ns at ss).
    * - code_write
      - static
      - change only while rst_n is low
