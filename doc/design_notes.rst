@@ -1092,7 +1092,7 @@ What did not work
      net names and the hold bench stops on its ``.ic`` lines. That is a crash,
      which the fault check does not count, so the fault has no entry yet; it
      needs the same slip in ``layout/sram_column.py``.
-=======
+
 Logic bench
 -----------
 
