@@ -1422,3 +1422,51 @@ The macro bench raises ``trim_en`` a quarter of a cycle after the rising edge of
 the last untrimmed read, which keeps the timing that the plusarg gave. Every
 other bench ties it high through 1 kohm.
 
+Reads that leave the IOcell unchanged
+-------------------------------------
+
+A read whose value equals what the IOcell already holds fails on the drawn
+column at tt. We found it in the
+model bench's short macro run, which first read a row straight after writing
+it (the write leaves the written word in the IOcells): every bit that held 0
+came back as 1. These runs followed (tt, 1.8 V, 25 C):
+
+- A trace of that first run (design run, extracted column in the macro). After
+  the search the idle cycles read one row again and again, and dout toggled at
+  every read. The macro bench's own trace of the last sign-off run toggles the
+  same way between the search and its first write, where the idle cycles read
+  row 15 of the checkerboard again and again: both values fail there.
+- An access-breakdown deck with the sequence write row 0, write row 1, read 0,
+  read 0, read 1, read 1, read 0, read 0 (bit 0 of row 0 is 0, of row 1 is 1;
+  rows 2 to 15 hold 0 from their initial state), at a fixed read code. With the
+  extracted column at codes 1 and 3, the second read of row 0 returned 1 each
+  time, and both reads of row 1 were right, so a background of zeros tips the
+  failure to the 0s. With the schematic column at code 1 every read was right.
+- The same extracted deck with every capacitance on the IOcell's t and f made
+  equal between the two nodes (a copy of the extracted netlist). The second
+  read of row 0 still failed, so the IOcell's own wiring is not the cause.
+
+The checkerboard of the macro, critical-column and column benches changes
+every bit of dout at every read, and the search presets the replica IOcell
+against the value it reads, so no sign-off bench makes such a read. The
+function rows, which name the checkerboard, are met, but the macro is not fit
+for general data until this is repaired.
+
+The cause is not confirmed by a run. A likely one: the collapsing destination
+draws its own current from the rails on the side it leaves, and that current
+pushes it away from its old state, which helps a read that flips it and
+opposes one that does not. Cells holding 0 load blfp and bltn, the rails that
+carry a 0's signal, which is why a background of zeros spares the 1s. The
+drawn column's extra rail and node capacitance (see Drawn column) slows the
+source's signal within the 0.5 ns write pulse more than the destination's own
+disturbance, and tips a balance that the schematic still wins. Next steps:
+
+- a pass of unchanged reads, with backgrounds of all 0 and all 1, in the macro
+  and column benches
+- a search whose replica also checks a copy that leaves its IOcell unchanged
+- the destination collapsed ahead of the source, so that its own disturbance
+  has settled when the source's signal arrives
+
+The model bench keeps both kinds of read. Its timed reads flip every bit, and
+it prints the errors of its unchanged reads as ``same_value_errors_macro``.
+

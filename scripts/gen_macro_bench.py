@@ -494,23 +494,29 @@ MODEL_ROW = 5
 
 def model_plan():
     """The model bench's macro run: the search, then a write and a read of each
-    value on one row. The search is given only the cycles of a settled code of 3
-    or below, so the bench checks that it ended in time."""
+    value. Each timed read finds the IOcell holding the other value, so every
+    bit of dout moves. The reads that follow find the IOcell already holding the
+    value read, once after a read and once after a write, and count apart. The
+    search is given only the cycles of a settled code of 3 or below, so the bench
+    checks that it ended in time."""
     plan = Plan()
     plan.search_start = plan.cycle
     plan.cycle += MODEL_SEARCH_CYCLES
-    for inverse in (False, True):
-        word = checkerboard(MODEL_ROW, inverse)
-        plan.accesses.append((plan.cycle, "bit_errors", "write", MODEL_ROW, word))
-        plan.accesses.append((plan.cycle + 1, "bit_errors", "read", MODEL_ROW, word))
-        plan.cycle += 2
+    rows = (MODEL_ROW, MODEL_ROW + 1)
+    steps = [("bit_errors", "write", rows[0]), ("bit_errors", "write", rows[1]),
+             ("bit_errors", "read", rows[0]), ("bit_errors", "read", rows[1]),
+             ("same_value_errors", "read", rows[1]),
+             ("same_value_errors", "write", rows[0]), ("same_value_errors", "read", rows[0])]
+    for figure, kind, row in steps:
+        plan.accesses.append((plan.cycle, figure, kind, row, checkerboard(row, False)))
+        plan.cycle += 1
     return plan
 
 
 def model_deck(plan):
     bits = list(range(BITS))
     settled = edge(plan.search_start + MODEL_SEARCH_CYCLES) - PERIOD_NS / 4
-    lines = ["model macro: the search, then a write and a read of each value on one row"] + header()
+    lines = ["model macro: the search, then a write and a read of each value, and reads of an unchanged value"] + header()
     lines += stimulus(plan, bits) + [""] + macro_instance() + [cosim_model(plan), ""]
     lines += initial_state([f"xmacro.xcol{bit}" for bit in bits] + ["xmacro.xreplica"], "xmacro.xpg", extracted=True) + [""]
     lines += [
