@@ -112,6 +112,10 @@ Read
    latch opens once the copy has regenerated, and dout changes within the read
    access time. dout then holds the word until the next read.
 
+   A read whose value equals what the IOcell already holds (the same word read
+   twice in a row, or a word read straight after it was written) fails on the
+   drawn column at tt. See "Limits not met and open points".
+
 Write
    With we high at a rising edge, din is loaded into the IOcells, then the IOcell
    line is the source and the addressed row the destination. din must be valid
@@ -123,7 +127,9 @@ Sleep
    line is held at 0 and accesses are ignored. The array keeps its data. After
    sleep falls, the pulse generator holds off for two rising edges while the levels
    come up, and the first access can be made at the third rising edge. A sleep
-   during the search makes the search repeat the code it was testing.
+   during the search makes the search start again from a first write at the
+   code it presents. The code never steps down, so a sleep over the second read
+   of a code skips that code and can leave the result one code higher.
 
 Reset and search
    While rst_n is low, the levels are clamped and the search is reset with
@@ -244,7 +250,10 @@ Electrical characteristics
 Every figure in this section is from run ci_c80ee62, a ``signoff run`` of both
 configurations on a clean clone of commit c80ee62 (tables in ``doc/data/``,
 written by ``scripts/collect_runs.py``). The earlier run ci_18df4d6 gave the same
-figure for every row it holds, and held no flow or reset rows.
+figure for every row it holds, and held no flow or reset rows. Two rows come
+from single-bench runs on later commits, named in the row: the model's read
+access (``signoff sim`` of the model bench at tt) and the search's self-checking
+bench (``signoff sim`` of the logic bench).
 
 Sign-off labels the macro's rows "schematic", but the decks show what was
 simulated: the macro, critical-column, leakage and retention benches had the
@@ -368,22 +377,22 @@ extracted column with schematic periphery.
      - met
    * - model read access against the macro, %
      - 15
+     - 6.65 (2.325 against 2.491 ns)
      -
      -
      -
      -
-     -
-     - model
-     - not measured
+     - model against extracted, model bench run on 3d96dcb
+     - met
    * - search logic, self-checking bench failures
+     - 0
      - 0
      -
      -
      -
      -
-     -
-     - RTL
-     - not measured
+     - RTL, logic bench run on bbe2d9c
+     - met
    * - search logic, unknown outputs after reset
      - 0
      - 0
@@ -548,13 +557,25 @@ code. These lower codes have not been run in the macro.
 Read access against code
 ------------------------
 
-The model's read access against read code at each corner, with the macro's
-points at the settled codes, goes in ``doc/read_access.png``
-(``scripts/plots/read_access.py``). It is not made yet, because the model's
-results are not in the project. The same holds for the model's copy-failure map
-over both levels (``doc/copy_failure.png``, ``scripts/plots/copy_failure.py``),
-which will carry the settled read code and code 0 before the search, both with
-write code 7 and both with 0 bit errors in the macro.
+.. figure:: read_access.png
+
+   Model read access against read code at each corner (lines, from
+   ``model/results/access_vs_code.csv``, written by ``make model-sweep``) with the
+   macro's worst trimmed read at its settled code (points, run ci_c80ee62,
+   extracted column). ``scripts/plots/read_access.py``.
+
+.. figure:: copy_failure.png
+
+   The model's copy-failure probability over both levels at each corner, with the
+   macro's settled read code and code 0 before the search at write code 7, both
+   read with 0 bit errors. ``scripts/plots/copy_failure.py``.
+
+The model is close to the transistors at tt (2.33 ns against the macro's 2.51 in
+the sweep) and ff (1.58 against 1.77), and settles the search at the macro's
+code there. At ss and sf it is 44% and 76% slow and calls for a copy failure where
+the macro reads without error, and at fs it finds no read at all, because its
+periphery run does not open the output latch. Those corners' curves show where
+the model stands, not the macro; the reasons are in the design notes (Model).
 
 Standby and retention
 ---------------------
@@ -631,19 +652,25 @@ These stand in ``signoff/pending``:
   (8.4, 7.68 and 7.19 pJ). The copies in the 16 columns take 2.0 pJ and the pulse
   generator 1.3 pJ, each over its budget line. The 1.5 pJ stretch row is missed
   too.
-- The Python model of copy error and noise is not built, so the model's read
-  access row is not measured and the read access and copy-failure plots are not
-  made.
-- The self-checking bench around the model is not built, so the logic bench row is
-  not measured. The reset testbench runs and gave 0 unknown outputs.
-- The planted faults on the cell (aimed at the hold row) and on the search (a
-  missing guard step) are not built.
+- A read whose value equals what the IOcell already holds fails on the drawn
+  column at tt: the same word read twice in a row, or a word read straight after
+  it was written. The model bench's short macro run counted 16 such bits wrong
+  out of 32 (same_value_errors_macro), and the macro bench's idle reads of one
+  row toggle dout at every cycle. The function rows, whose checkerboard changes
+  every bit at every read, are met, but the macro is not fit for general data
+  until this is repaired. With the schematic column the same reads were right.
+  The cause is not confirmed (design notes, "Reads that leave the IOcell
+  unchanged").
 - The drawn column's own row gave 0 bit errors at all five corners but is not
   counted by sign-off, because its configuration counts a row only when every block
   in the deck is drawn, and the periphery around the column stays schematic.
 
 Open points that no row catches:
 
+- The model agrees with the macro at tt and ff only. At ss and sf it is slow and
+  pessimistic, at fs it finds no read, and its replica table lets the search pass
+  at code 0 almost everywhere, so the logic bench's corner cases all settle at
+  code 1.
 - At sf, 1.62 V, -40 C the hold bench's static copy kept its source only at read
   codes 0 to 4, so the 432 mV hold margin there was measured below the code 5 that
   the macro's search settled at.
