@@ -1037,8 +1037,62 @@ What did not work
      -40 C with ``--schematic``, but in the models configuration the column is
      simulated from its layout, LVS then fails, the extracted column loses its
      net names and the hold bench stops on its ``.ic`` lines. That is a crash,
-     which the fault check does not count, so the fault has no entry yet; it
-     needs the same slip in ``layout/sram_column.py``.
+     which the fault check does not count. The patch now carries the same slip
+     in ``layout/sram_column.py`` (Cell fault, below).
+
+Cell fault
+   ``tests/faults/cell_hold.patch`` takes the source of the array cell's F
+   pull-up (XPF) from blfn instead of blfp, in ``cells/portless_cell.spice`` and
+   in the drawn cell alike, so the column's LVS still matches and its DRC stays
+   clean. f then has no path to the supply. Two entries in
+   ``signoff/portless_sram.toml`` plant it:
+
+   - ``spec:hold_margin``. With the slip the hold bench on the extracted column
+     gives 0 mV in all 10 samples at ss, 1.62 V, -40 C (495 to 520 mV without
+     it) and at sf, 1.62 V, -40 C. At the other six points of the row
+     ``benches/hold_post.py`` stops instead of printing a margin, because row 1
+     lost its value in the copy (ss at 85 C, fs at both temperatures, t 0.01 to
+     0.27 V against f 0.75 to 0.80 V) or because bltp was still moving at its
+     end (ff at both temperatures, sf at 85 C). The row then gives no value, which
+     the fault check counts as a crash, so this fault is not caught yet.
+   - ``cell_hold_model``. ``model/check.py``, run as ``signoff sim
+     tests/cell_model.toml cell_model --corner tt_1v80_25c``, runs the model's
+     transient deck at the top write level only (11 s) and compares the rail
+     and regeneration time constants with the corner's row in
+     ``model/results/parameters.csv``. It fails when one of them moves by more
+     than 10%. At the start of the deck the f nodes of the cells holding 0 (the
+     checkerboard) fall from 1.8 to about 0.92 V through XPF into blfn. That
+     lifts the step column's blfn from 0.08 to 0.26 V, and the rails are still
+     settling from it when the step comes at 0.2 ns.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure at tt (extracted column wiring, model)
+        - recorded
+        - clean
+        - with the slip
+      * - rail time constant P, ps
+        - 600
+        - 599.7
+        - 239.2 (-60%)
+      * - rail time constant N, ps
+        - 783
+        - 783.2
+        - 748.0 (-4%)
+      * - regeneration time constant, ps
+        - 108.4
+        - 108.5
+        - 127.9 (+18%)
+
+   The model's read current against V_AXS_read does not move, because the dc
+   deck's source cell holds 1, where XPF is off on either rail.
+
+   Both entries were run with ``signoff run signoff/portless_sram.toml --only
+   faults`` in a copy of the project whose configuration kept only these two
+   faults and whose limits kept only the hold_margin row, because the check runs
+   the whole spec once without the fault. cell_hold_model was caught and cell_hold
+   was not. Without the fault the row gave 431.8 to 600.1 mV over its 80 runs.
 
 First cut
 =========
