@@ -108,7 +108,8 @@ def smallest(margins):
 
 
 def copy_state(path):
-    """Last point of the copy transient, after checking that the rails and lines have settled."""
+    """Last point of the copy transient, after checking that the rails and lines have settled,
+    with the unselected rows that no longer hold their checkerboard value."""
     trace = load_columns(path, minimum_rows=8)
     times = column(trace, "time", path)
     quarter = bisect.bisect_left(times, times[0] + 0.75 * (times[-1] - times[0]))
@@ -118,13 +119,14 @@ def copy_state(path):
             raise SweepError(f"{name} is still moving at the end of the copy")
     state = {name: values[-1] for name, values in trace.items()}
     supply = column(state, "vdda", path)
+    lost = []
     for row in ROWS:
         t = column(state, f"xcol.xcell{row}.t", path)
         f = column(state, f"xcol.xcell{row}.f", path)
         stored = t - f if row % 2 == 0 else f - t
         if stored < supply / 2:
-            raise SweepError(f"row {row} lost its checkerboard value in the copy (t {t:.3f} V, f {f:.3f} V)")
-    return state
+            lost.append(row)
+    return state, lost
 
 
 def sweep(path, forced, supply):
@@ -149,7 +151,7 @@ def sweep(path, forced, supply):
 def state_margin(run_dir, state):
     """Smallest margin of the unselected cells in one copy state, with its row and the copy's levels."""
     copy_path = os.path.join(run_dir, f"hold_{state}_copy.txt")
-    copy = copy_state(copy_path)
+    copy, lost = copy_state(copy_path)
     supply = copy["vdda"]
     if state == "read":
         split = column(copy, "xcol.xcell0.t", copy_path) - column(copy, "xcol.xcell0.f", copy_path)
@@ -160,26 +162,32 @@ def state_margin(run_dir, state):
     t_ramp = sweep(t_path, "t", supply)
     f_ramp = sweep(f_path, "f", supply)
 
+    # A cell that lost its value in the copy held nothing, so it gets 0 and its curves are not read.
     margins = {}
     for row in ROWS:
         cell = f"xcol.xcell{row}"
+        if row in lost:
+            margins[row] = 0.0
+            continue
         margins[row] = min(lobes(t_ramp[f"{cell}.t"], column(t_ramp, f"{cell}.f", t_path),
                                  f_ramp[f"{cell}.f"], column(f_ramp, f"{cell}.t", f_path)))
     row, margin = smallest(margins)
-    return margin, row, copy, supply
+    return margin, row, copy, supply, lost
 
 
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     results = {state: state_margin(run_dir, state) for state in STATES}
     worst = min(STATES, key=lambda state: (results[state][0], STATES.index(state)))
-    margin, row, _, supply = results[worst]
+    margin, row, _, supply, _ = results[worst]
     print(f"hold_margin_mv = {margin * 1e3:.2f}")
     print(f"hold_worst_row = {row}")
     print(f"hold_worst_copy = {STATES.index(worst)}")
+    print(f"hold_lost_rows = {len(set().union(*(results[state][4] for state in STATES)))}")
     for state in STATES:
-        state_margin_v, _, copy, _ = results[state]
+        state_margin_v, _, copy, _, lost = results[state]
         print(f"hold_{state}_margin_mv = {state_margin_v * 1e3:.2f}")
+        print(f"{state}_lost_rows = {len(lost)}")
         print(f"{state}_source_line_v = {copy['axs0' if state == 'read' else 'io_axs']:.4f}")
         print(f"{state}_destination_line_v = {copy['io_axs' if state == 'read' else 'axs0']:.4f}")
         print(f"{state}_rail_tp_drop_mv = {(supply - copy['xcol.bltp']) * 1e3:.2f}")

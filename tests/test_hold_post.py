@@ -134,6 +134,7 @@ def test_run_reports_the_weakest_cell(tmp_path, weak_row, weak_copy):
     other = "read" if weak_copy == "write" else "write"
     assert float(figures[f"hold_{other}_margin_mv"]) == pytest.approx(600, abs=2)
     assert float(figures["read_rail_tp_drop_mv"]) == pytest.approx(20, abs=0.01)
+    assert figures["hold_lost_rows"] == "0"
 
 
 def test_read_source_that_lost_its_data_fails(tmp_path):
@@ -190,15 +191,63 @@ def test_copy_that_has_not_settled_fails(tmp_path):
     assert "xcol.bltn" in result.stderr
 
 
-def test_cell_that_lost_its_value_fails(tmp_path):
+def lose_row(folder, state, row):
+    copy = hold_post.load_columns(folder / f"hold_{state}_copy.txt")
+    copy[f"xcol.xcell{row}.t"] = [0.9] * 20
+    copy[f"xcol.xcell{row}.f"] = [0.9] * 20
+    write_columns(folder / f"hold_{state}_copy.txt", copy)
+
+
+def test_cell_that_lost_its_value_has_no_margin(tmp_path):
+    write_run(tmp_path, weak_row=7, weak_copy="write")
+    lose_row(tmp_path, "read", 4)
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["hold_margin_mv"]) == 0
+    assert figures["hold_lost_rows"] == "1"
+    assert figures["hold_worst_row"] == "4"
+    assert figures["hold_worst_copy"] == "0"
+    assert figures["read_lost_rows"] == "1"
+    assert figures["write_lost_rows"] == "0"
+    assert float(figures["hold_write_margin_mv"]) == pytest.approx(500, abs=2)
+
+
+@pytest.mark.parametrize("lost_copy, weak_copy", [("read", "write"), ("write", "read")])
+def test_lost_row_outweighs_a_weak_one_in_either_copy(tmp_path, lost_copy, weak_copy):
+    write_run(tmp_path, weak_row=2, weak_copy=weak_copy)
+    lose_row(tmp_path, lost_copy, 11)
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["hold_margin_mv"]) == 0
+    assert figures["hold_worst_row"] == "11"
+    assert figures["hold_worst_copy"] == str(hold_post.STATES.index(lost_copy))
+    assert float(figures[f"hold_{weak_copy}_margin_mv"]) == pytest.approx(500, abs=2)
+
+
+def test_lost_rows_are_counted_once_across_the_copies(tmp_path):
     write_run(tmp_path)
-    copy = hold_post.load_columns(tmp_path / "hold_read_copy.txt")
-    copy["xcol.xcell4.t"] = [0.9] * 20
-    copy["xcol.xcell4.f"] = [0.9] * 20
-    write_columns(tmp_path / "hold_read_copy.txt", copy)
+    lose_row(tmp_path, "read", 4)
+    lose_row(tmp_path, "write", 4)
+    lose_row(tmp_path, "write", 9)
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert figures["hold_lost_rows"] == "2"
+    assert figures["read_lost_rows"] == "1"
+    assert figures["write_lost_rows"] == "2"
+    assert figures["hold_worst_row"] == "4"
+
+
+def test_lost_row_with_a_garbled_sweep_still_fails(tmp_path):
+    write_run(tmp_path)
+    lose_row(tmp_path, "read", 4)
+    with open(tmp_path / "hold_read_force_t.txt", "a") as handle:
+        handle.write("1e-6 0.5 oops\n")
     result = run_script(tmp_path)
     assert result.returncode != 0
-    assert "row 4" in result.stderr
+    assert "hold_margin_mv" not in result.stdout
 
 
 def test_extracted_node_names_are_read(tmp_path):
