@@ -1094,58 +1094,51 @@ What did not work
      in ``layout/sram_column.py`` (Cell fault, below).
 
 Cell fault
-   ``tests/faults/cell_hold.patch`` takes the source of the array cell's F
-   pull-up (XPF) from blfn instead of blfp, in ``cells/portless_cell.spice`` and
-   in the drawn cell alike, so the column's LVS still matches and its DRC stays
-   clean. f then has no path to the supply. Two entries in
-   ``signoff/portless_sram.toml`` plant it:
+   ``tests/faults/cell_hold.patch`` leaves the source of the array cell's T
+   pull-down (XNT) without its two contacts to bltn, in
+   ``cells/portless_cell.spice`` (the source on a net of its own, tn) and in the
+   drawn cell alike. The column's LVS still matches and its DRC stays clean
+   (``signoff run signoff/sram_column.toml --only drc,lvs`` on a patched copy).
+   t then has no path down. Two entries in ``signoff/portless_sram.toml`` plant
+   it:
 
-   - ``spec:hold_margin``. With the slip the hold bench on the extracted column
-     gives 0 mV in all 10 samples at ss, 1.62 V, -40 C (495 to 520 mV without
-     it) and at sf, 1.62 V, -40 C. At the other six points of the row
-     ``benches/hold_post.py`` stops instead of printing a margin, because row 1
-     lost its value in the copy (ss at 85 C, fs at both temperatures, t 0.01 to
-     0.27 V against f 0.75 to 0.80 V) or because bltp was still moving at its
-     end (ff at both temperatures, sf at 85 C). The row then gives no value, which
-     the fault check counts as a crash, so this fault is not caught yet.
+   - ``spec:hold_margin``. In the sweep that forces f, t stays at bltp over the
+     whole ramp, so the lobe with t low never forms and every unselected cell
+     gives 0 mV. A cell holding 0 keeps t near 0 through the 100 ns copy and a
+     cell holding 1 is not touched, so no row is lost, the read source keeps its
+     data and the copy settles. With the patch the hold bench on the extracted
+     column gave 0.00 mV and ``hold_lost_rows = 0`` in all 20 runs at ff and in
+     all 20 at fs (``signoff sim signoff/portless_sram.toml hold`` on a patched
+     copy).
    - ``cell_hold_model``. ``model/check.py``, run as ``signoff sim
      tests/cell_model.toml cell_model --corner tt_1v80_25c``, runs the model's
      transient deck at the top write level only (11 s) and compares the rail
      and regeneration time constants with the corner's row in
      ``model/results/parameters.csv``. It fails when one of them moves by more
-     than 10%. At the start of the deck the f nodes of the cells holding 0 (the
-     checkerboard) fall from 1.8 to about 0.92 V through XPF into blfn. That
-     lifts the step column's blfn from 0.08 to 0.26 V, and the rails are still
-     settling from it when the step comes at 0.2 ns.
-
-   .. list-table::
-      :header-rows: 1
-
-      * - figure at tt (extracted column wiring, model)
-        - recorded
-        - clean
-        - with the slip
-      * - rail time constant P, ps
-        - 600
-        - 599.7
-        - 239.2 (-60%)
-      * - rail time constant N, ps
-        - 783
-        - 783.2
-        - 748.0 (-4%)
-      * - regeneration time constant, ps
-        - 108.4
-        - 108.5
-        - 127.9 (+18%)
-
-   The model's read current against V_AXS_read does not move, because the dc
-   deck's source cell holds 1, where XPF is off on either rail.
+     than 10%. With the patch the destination cell cannot pull t down, and the
+     check stops with "cell model: figures moved from
+     model/results/parameters.csv".
 
    Both entries were run with ``signoff run signoff/portless_sram.toml --only
-   faults`` in a copy of the project whose configuration kept only these two
-   faults and whose limits kept only the hold_margin row, because the check runs
-   the whole spec once without the fault. cell_hold_model was caught and cell_hold
-   was not. Without the fault the row gave 431.8 to 600.1 mV over its 80 runs.
+   faults -j 2`` in a copy of the project whose configuration kept only these
+   two faults and whose limits kept only the hold_margin row, because the check
+   runs the whole spec once without the fault.
+
+   Two other slips were tried and dropped, because the hold row stopped instead
+   of giving a figure:
+
+   - XPF's source on blfn. The cells holding 0 were left between states, with
+     f near 0.97 V and t creeping from 0.29 to 0.53 V over the copy at ff,
+     85 C. Both halves of their T inverters conducted, and bltp was still moving
+     at the end of the copy, which the hold post treats as unsettled. At ss,
+     85 C and at fs the same rows lost their value.
+   - XNT's source on bltp. At fs, -40 C the cells holding 0 were again left
+     between states, and the read source lost its data in half the samples.
+
+   A row that lost its value in the copy holds nothing, so ``benches/hold_post.py``
+   gives it 0 mV and prints the count (``hold_lost_rows``, and
+   ``read_lost_rows`` and ``write_lost_rows`` for each copy). Unsettled rails or
+   lines, a read source that lost its data and a bad sweep still stop the post.
 
 Logic bench
 -----------
