@@ -1078,10 +1078,11 @@ Results
 What did not work
    - The short macro run of the model bench read 0xffff in every read after
      the search (16 bit errors), so its read access came out at the 20 ns
-     period and read_access_error_pct at 88%. The full macro bench on main
-     reads correctly (2.51 ns, no bit error). The cause is not found yet: the
-     run's trace shows we_q, the row enable and q_en in order for the write
-     and the read of row 5, yet dout stays high.
+     period and read_access_error_pct at 88%. Each of its reads followed a
+     write of the same word, so the IOcell already held the value read, and
+     such reads failed on the drawn column (see Reads that leave the IOcell
+     unchanged). The bench now times reads that flip every bit and counts the
+     unchanged reads apart.
    - A vector named after a node (``let trim_done = ...``) replaced the node in
      the trace that ``wrdata`` wrote, so trim_done read as a constant. The
      deck's vectors now have names of their own.
@@ -1090,8 +1091,8 @@ What did not work
      -40 C with ``--schematic``, but in the models configuration the column is
      simulated from its layout, LVS then fails, the extracted column loses its
      net names and the hold bench stops on its ``.ic`` lines. That is a crash,
-     which the fault check does not count. The patch now carries the same slip
-     in ``layout/sram_column.py`` (Cell fault, below).
+     which the fault check does not count. That slip was dropped for the one
+     under Cell fault, below, which is drawn and netlisted alike.
 
 Cell fault
    ``tests/faults/cell_hold.patch`` leaves the source of the array cell's T
