@@ -8,24 +8,11 @@ import sys
 
 from model import blocks
 from model.predict import Corner
-from model.tables import SimulationError, echoed, figure
+from model.tables import SimulationError, echoed, figure, signoff_environment
 
 MACRO_DECK = "benches/model_macro.sp"
 MACRO_SCHEDULE = "benches/model_macro_schedule.csv"
 COSIM_IMAGE = "build/cosim/trim_search.vvp"
-
-
-def environment():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        with open(os.environ["SIGNOFF_HEADER"]) as handle:
-            header = handle.read()
-        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-            netlist_text = handle.read()
-    except (KeyError, OSError, ValueError) as error:
-        raise SimulationError(f"signoff environment incomplete: {error}")
-    return folder, vdd, header, netlist_text
 
 
 # MACRO RUN
@@ -78,7 +65,7 @@ def macro_access(root, folder, header):
 
 def main():
     root = os.getcwd()
-    folder, vdd, header, netlist_text = environment()
+    folder, vdd, header, netlist_text = signoff_environment()
     parameters = blocks.characterise(header, netlist_text, vdd, folder)
     corner = Corner(parameters)
     code, failed = corner.settled_code()

@@ -6,7 +6,7 @@ import os
 import numpy as np
 
 from . import copy, decks
-from .tables import SimulationError, column, figure, load_table, run_deck
+from .tables import SimulationError, column, figure, load_table, run_deck, signoff_environment
 
 WRITE_SHARES = (0.85, 0.90, 0.95, 1.00)     # collapse and gain traced at these levels
 OFFSET_SAMPLES = 16
@@ -236,14 +236,9 @@ def main():
     """Command bench of benches/model.toml: the block simulations alone, for the sweep."""
     import sys
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        with open(os.environ["SIGNOFF_HEADER"]) as handle:
-            header = handle.read()
-        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-            netlist_text = handle.read()
+        folder, vdd, header, netlist_text = signoff_environment()
         parameters = characterise(header, netlist_text, vdd, folder)
-    except (KeyError, OSError, ValueError, SimulationError) as error:
+    except (OSError, ValueError, SimulationError) as error:
         print(f"model blocks: {error}", file=sys.stderr)
         return 2
     print(f"offset_sigma_mv = {parameters['offset']['offset_sigma'] * 1e3:.2f}")

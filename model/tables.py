@@ -78,3 +78,18 @@ def column(table, name):
     if name not in table:
         raise SimulationError(f"trace {name} is missing")
     return table[name]
+
+
+def signoff_environment():
+    """Run folder, supply, header and netlist that signoff hands a command bench."""
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        with open(os.environ["SIGNOFF_HEADER"]) as handle:
+            header = handle.read()
+        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+            netlist_text = handle.read()
+    except (KeyError, OSError, ValueError) as error:
+        raise SimulationError(f"signoff environment incomplete: {error}")
+    return folder, vdd, header, netlist_text
+
