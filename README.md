@@ -48,6 +48,11 @@ typed out by the scripts in `scripts/`, which are committed beside them.
 | trim_search | rtl/trim_search.sv | the start-up read-level search |
 | portless_sram | cells/portless_sram.spice | top level, included by the decks |
 
+The datasheet is `doc/datasheet.rst`. The Python model of the copy (`model/`)
+takes its parameters from block simulations at the corner and predicts read
+access and copy failure over both levels; its bench compares it with a short
+run of the macro at tt.
+
 ## Results
 
 Every figure below is from one `.ci/run` on a clean clone of commit 18df4d6,
@@ -122,7 +127,7 @@ copy failure, replica pass and parameters into `model/results/`;
 `make model-results` rewrites those files from the block simulations already in
 `build/model/`. The model bench itself runs in sign-off as
 `signoff sim signoff/portless_sram.toml model --corner tt_1v80_25c`.
-The datasheet is `doc/datasheet.rst`. `make datasheet-data RUN=folder NAME=run` rewrites its
+`make datasheet-data RUN=folder NAME=run` rewrites the datasheet's
 tables in `doc/data/` from a whole sign-off run (a folder holding `portless_sram/`
 and `sram_column/`), and `make datasheet-plots` redraws its plots with matplotlib,
 which it installs if missing. The model's plots need `model/results/`.
