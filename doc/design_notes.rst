@@ -627,8 +627,7 @@ writes both values at the top write code. The generator's eight cases gave 50.5
 to 73.1 degrees of phase margin and 17.2 to 38.5 ns of wake, each within its
 row. The decoder bench reads every row's select and line, and the pulse bench
 times a read and a write on bench levels (vr at 0.68 of the supply) with the read
-timer in place. The read columns are from the three-gate timer (``signoff sim
-benches/crossings.toml pulse`` at each case); the others are from the runs before it.
+timer in place.
 
 .. list-table::
    :header-rows: 1
@@ -640,42 +639,42 @@ benches/crossings.toml pulse`` at each case); the others are from the runs befor
      - pulse order errors
    * - ss, 1.62 V, 85 C, res and cap high
      - 0, 0.68 / 0.70
-     - 1.16, 3.58
+     - 0.81, 3.21
      - 7.72
      - 0
    * - ff, 1.62 V, 85 C, low
      - 0, 0.48 / 0.51
-     - 0.79, 2.42
+     - 0.54, 2.15
      - 5.27
      - 0
    * - sf, 1.62 V, 85 C, high
      - 0, 0.64 / 0.60
-     - 0.98, 3.05
+     - 0.65, 2.71
      - 6.59
      - 0
    * - fs, 1.62 V, -40 C, low
      - 0, 0.80 / 0.55
-     - 0.89, 3.75
+     - 0.63, 3.68
      - 7.00
      - 0
    * - ss, 1.62 V, -40 C, low
      - 0, 2.98 / 0.67
-     - 1.16, 6.00
+     - 0.81, 6.15
      - 10.40
      - 1
    * - ff, 1.98 V, 85 C, high
      - 0, 0.38 / 0.42
-     - 0.57, 1.76
+     - 0.39, 1.57
      - 3.77
      - 0
    * - ff, 1.98 V, -40 C
      - 0, 0.36 / 0.35
-     - 0.52, 1.67
+     - 0.36, 1.51
      - 3.44
      - 0
    * - sf, 1.98 V, -40 C
      - 0, 0.59 / 0.42
-     - 0.63, 2.06
+     - 0.43, 1.85
      - 4.26
      - 0
 
