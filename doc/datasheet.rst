@@ -113,8 +113,8 @@ Read
    access time. dout then holds the word until the next read.
 
    A read whose value equals what the IOcell already holds (the same word read
-   twice in a row, or a word read straight after it was written) fails at fs,
-   1.62 V, 85 C. See "Limits not met and open points".
+   twice in a row, or a word read straight after it was written) fails on the
+   drawn column at tt. See "Limits not met and open points".
 
 Write
    With we high at a rising edge, din is loaded into the IOcells, then the IOcell
@@ -570,15 +570,12 @@ Read access against code
    macro's settled read code and code 0 before the search at write code 7, both
    read with 0 bit errors. ``scripts/plots/copy_failure.py``.
 
-The model's curves are from the sweep on the three-gate read timer, and the
-macro's points from run ci_c80ee62, which had the two-gate timer (its read
-access at tt was 2.51 ns; the model bench on the three-gate timer measured the
-macro at 2.70 ns and the model at 2.54 ns). The model is close to the
-transistors at tt, ff (1.77 ns) and fs (2.95 ns against 3.32), and settles the
-search at the macro's code at tt and ff. At ss it is 43% slow and calls for a
-copy failure where the macro reads without error, and at sf it finds no read.
-Those corners' curves show where the model stands, not the macro; the reasons
-are in the design notes (Model).
+The model is close to the transistors at tt (2.33 ns against the macro's 2.51 in
+the sweep) and ff (1.58 against 1.77), and settles the search at the macro's
+code there. At ss and sf it is 44% and 76% slow and calls for a copy failure where
+the macro reads without error, and at fs it finds no read at all, because its
+periphery run does not open the output latch. Those corners' curves show where
+the model stands, not the macro; the reasons are in the design notes (Model).
 
 Standby and retention
 ---------------------
@@ -655,25 +652,25 @@ These stand in ``signoff/pending``:
   (8.4, 7.68 and 7.19 pJ). The copies in the 16 columns take 2.0 pJ and the pulse
   generator 1.3 pJ, each over its budget line. The 1.5 pJ stretch row is missed
   too.
-- A read whose value equals what the IOcell already holds (the same word read
-  twice in a row, or a word read straight after it was written) fails at fs,
-  1.62 V, 85 C, where 0s read back as 1s (design runs on the extracted column
-  at the settled read code). With the earlier two-gate read timer such reads
-  failed at tt and ff too; the three-gate timer repaired them there, and the
-  model bench's unchanged reads gave 0 errors at tt. No sign-off bench gates
-  such reads, because the function rows' checkerboard changes every bit at
-  every read, so the macro is not fit for general data at fs until this is
-  repaired (design notes, "Reads that leave the IOcell unchanged").
+- A read whose value equals what the IOcell already holds fails on the drawn
+  column at tt: the same word read twice in a row, or a word read straight after
+  it was written. The model bench's short macro run counted 16 such bits wrong
+  out of 32 (same_value_errors_macro), and the macro bench's idle reads of one
+  row toggle dout at every cycle. The function rows, whose checkerboard changes
+  every bit at every read, are met, but the macro is not fit for general data
+  until this is repaired. With the schematic column the same reads were right.
+  The cause is not confirmed (design notes, "Reads that leave the IOcell
+  unchanged").
 - The drawn column's own row gave 0 bit errors at all five corners but is not
   counted by sign-off, because its configuration counts a row only when every block
   in the deck is drawn, and the periphery around the column stays schematic.
 
 Open points that no row catches:
 
-- The model agrees with the macro at tt, ff and fs. At ss it is slow and
-  pessimistic, at sf it finds no read, and its replica table lets the search
-  pass at code 0 at every corner, so the logic bench's corner cases all settle
-  at code 1 while the macro settled at 1 to 5.
+- The model agrees with the macro at tt and ff only. At ss and sf it is slow and
+  pessimistic, at fs it finds no read, and its replica table lets the search pass
+  at code 0 almost everywhere, so the logic bench's corner cases all settle at
+  code 1.
 - At sf, 1.62 V, -40 C the hold bench's static copy kept its source only at read
   codes 0 to 4, so the 432 mV hold margin there was measured below the code 5 that
   the macro's search settled at.

@@ -561,13 +561,13 @@ Collapse seen late at ss, -40 C
    stayed open 2.2 ns, although the IOcells had collapsed 0.55 ns after it
    opened: the replica's collapse detector is an inverter whose input then sits
    at 0.66 V, where its pfet is barely on, so the collapse was seen 1.5 ns late
-   and every regeneration started that much later. Slow gates (L = 0.6 um)
+   and every regeneration started that much later. Two slow gates (L = 0.6 um)
    from the read start now close a read's wp whichever comes first, the timer or
-   the detector; a write keeps the detector and its five-gate hold. With two
-   gates wp was open 0.52 ns at tt (``pulse`` bench) and 0.81 ns at ss, and dout
-   came 5.36 ns after the clock at ss and 2.37 ns at tt. Four slow gates gave
-   6.13 ns at ss, and two gates of L = 0.8 um 5.7 ns. The timer now has three
-   (see Reads that leave the IOcell unchanged).
+   the detector; a write keeps the detector and its five-gate hold. wp is then
+   open 0.52 ns at tt (``pulse`` bench) and 0.81 ns at ss, close to the 0.8 ns
+   that the read-window bench assumes, and dout comes 5.36 ns after the clock at
+   ss and 2.37 ns at tt. Four slow gates gave 6.13 ns at ss, and two gates of
+   L = 0.8 um 5.7 ns.
 
 The read timer's cost at fs, 85 C
    The timer halves the destination pulse (macro bench on the extracted
@@ -1008,12 +1008,6 @@ Results
         - 1
         - 2
         - 7, trim_fail
-
-   That table predates the three-gate read timer. The committed results are
-   from the sweep after it (``build/model3``): read access tt 2.54, ss 8.33,
-   ff 1.77, sf none, fs 2.95 ns, settled code 1 everywhere, and the replica
-   table now fails sf at codes 1, 2, 5, 6 and 7. The model bench on that timer
-   gave 2.54 ns against the macro's 2.70 ns at tt (5.85%).
 
    .. list-table::
       :header-rows: 1
@@ -1523,53 +1517,4 @@ disturbance, and tips a balance that the schematic still wins. Next steps:
 
 The model bench keeps both kinds of read. Its timed reads flip every bit, and
 it prints the errors of its unchanged reads as ``same_value_errors_macro``.
-
-Repair. The slow corners, whose read pulse is longer, passed the unchanged
-reads, so the destination pulse was lengthened: the read timer now has three
-slow gates and a fast inverter instead of two slow gates. The same deck at the
-read code each corner's search settled at, on the extracted column, gave
-(design runs, schematic periphery):
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner, read code
-     - wp, two slow gates
-     - unchanged reads, two gates
-     - wp, three slow gates
-     - unchanged reads, three gates
-   * - tt, 1
-     - 0.52 ns
-     - the 0s fail
-     - 0.77 ns
-     - right
-   * - ff, 1
-     -
-     - the 0s fail
-     - 0.59 ns
-     - right
-   * - ss, 3
-     - 0.81 ns
-     - right
-     - 1.18 ns
-     - right
-   * - sf, 5
-     -
-     - right
-     - 1.11 ns
-     - right
-   * - fs, 2
-     -
-     - the 0s fail
-     - 1.01 ns
-     - the 0s fail
-
-With three gates ``access_breakdown`` (schematic column) gave dout 5.28 ns
-after the clock at ss against 5.36 ns with two, because the IOcells regenerate
-from a fuller collapse. Four gates gave 6.13 ns at ss and still failed at fs
-(wp 1.25 ns), so fs needs another remedy: at 85 C with fast nfets the IOcell
-does not reach a full collapse (see The read timer's cost at fs, 85 C), and a
-longer pulse does not change that. The model bench on the three-gate timer
-gave ``same_value_errors_macro = 0`` at tt, with the macro's read access at
-2.70 ns (2.49 ns with two gates).
 
