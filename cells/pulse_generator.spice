@@ -118,16 +118,11 @@ Xcs2 read_stop_n col_late_n time_n stop vddp vss pg_nand3
 
 * READ TIMER
 * At ss, -40 C the collapsed replica sits near 0.66 V, where the detector's pfet
-* has almost no drive, and the collapse is seen 1.5 ns late. Three slow gates
-* after wp opens close a read's wp whatever the detector says. A collapsing
-* IOcell disturbs the rails towards the other value, and a read that leaves it
-* unchanged needs that disturbance to settle: with two slow gates (wp 0.52 ns at
-* tt) such reads failed at tt and ff. wp is now open 0.77 ns at tt and 1.18 ns at
-* ss, where the earlier regeneration makes up for it.
+* has almost no drive, and the collapse is seen 1.5 ns late. Two slow gates
+* after wp opens close a read's wp whatever the detector says: wp is then open
+* about 0.8 ns at ss, and the IOcells collapse within 0.55 ns of its opening.
 Xt1 go_w tm1 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
-Xt1b tm1 tm1b vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
-Xt2 tm1b tm2n vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
-Xt2b tm2n tm2 vddp vss pg_inv wp=0.42 wn=0.42 l=0.15   $ restores the sense of the odd chain
+Xt2 tm1 tm2 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
 Xt3 we_n tm2 time_n vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.15
 Xcs3 stop stop_n vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
 
