@@ -114,7 +114,7 @@ Read
 
    A read whose value equals what the IOcell already holds (the same word read
    twice in a row, or a word read straight after it was written) fails on the
-   drawn column at tt. See "Limits not met and open points".
+   drawn column at tt, ff and fs. See "Limits not met and open points".
 
 Write
    With we high at a rising edge, din is loaded into the IOcells, then the IOcell
@@ -653,14 +653,15 @@ These stand in ``signoff/pending``:
   generator 1.3 pJ, each over its budget line. The 1.5 pJ stretch row is missed
   too.
 - A read whose value equals what the IOcell already holds fails on the drawn
-  column at tt: the same word read twice in a row, or a word read straight after
+  column at tt, ff and fs: the same word read twice in a row, or a word read straight after
   it was written. The model bench's short macro run counted 16 such bits wrong
   out of 32 (same_value_errors_macro), and the macro bench's idle reads of one
   row toggle dout at every cycle. The function rows, whose checkerboard changes
   every bit at every read, are met, but the macro is not fit for general data
-  until this is repaired. With the schematic column the same reads were right.
-  The cause is not confirmed (design notes, "Reads that leave the IOcell
-  unchanged").
+  until this is repaired. With the schematic column the same reads were right,
+  and at ss and sf they pass. A longer read pulse repaired tt and ff but pushed
+  the read access at ss past 6 ns, so it was withdrawn (design notes, "Reads
+  that leave the IOcell unchanged").
 - The drawn column's own row gave 0 bit errors at all five corners but is not
   counted by sign-off, because its configuration counts a row only when every block
   in the deck is drawn, and the periphery around the column stays schematic.

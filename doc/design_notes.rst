@@ -1474,7 +1474,7 @@ Reads that leave the IOcell unchanged
 -------------------------------------
 
 A read whose value equals what the IOcell already holds fails on the drawn
-column at tt. We found it in the
+column at tt, ff and fs, and passes at ss and sf. We found it in the
 model bench's short macro run, which first read a row straight after writing
 it (the write leaves the written word in the IOcells): every bit that held 0
 came back as 1. These runs followed (tt, 1.8 V, 25 C):
@@ -1490,6 +1490,9 @@ came back as 1. These runs followed (tt, 1.8 V, 25 C):
   extracted column at codes 1 and 3, the second read of row 0 returned 1 each
   time, and both reads of row 1 were right, so a background of zeros tips the
   failure to the 0s. With the schematic column at code 1 every read was right.
+  At the other corners, at the code each one's search settled at, the second
+  read of row 0 failed at ff (code 1) and fs (code 2), and every read was right
+  at ss (code 3) and sf (code 5).
 - The same extracted deck with every capacitance on the IOcell's t and f made
   equal between the two nodes (a copy of the extracted netlist). The second
   read of row 0 still failed, so the IOcell's own wiring is not the cause.
@@ -1517,4 +1520,51 @@ disturbance, and tips a balance that the schematic still wins. Next steps:
 
 The model bench keeps both kinds of read. Its timed reads flip every bit, and
 it prints the errors of its unchanged reads as ``same_value_errors_macro``.
+
+A longer read pulse, tried and withdrawn. The slow corners, whose read pulse
+is longer, passed the unchanged reads, so we gave the read timer three slow
+gates and a fast inverter instead of two slow gates. The deck above, at the
+read code each corner's search settled at, on the extracted column, gave
+(design runs, schematic periphery):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, read code
+     - unchanged reads, two gates
+     - wp, three gates
+     - unchanged reads, three gates
+   * - tt, 1
+     - the 0s fail (wp 0.52 ns)
+     - 0.77 ns
+     - right
+   * - ff, 1
+     - the 0s fail
+     - 0.59 ns
+     - right
+   * - ss, 3
+     - right (wp 0.81 ns)
+     - 1.18 ns
+     - right
+   * - sf, 5
+     - right
+     - 1.11 ns
+     - right
+   * - fs, 2
+     - the 0s fail
+     - 1.01 ns
+     - the 0s fail
+
+The model bench on the three-gate timer gave ``same_value_errors_macro = 0``
+at tt, with the macro's read access at 2.70 ns. But the macro bench at ss,
+1.62 V, -40 C (``signoff sim``, extracted column) read in 6.145 ns against the
+6 ns limit, with 0 bit errors: the longer pulse lets the replica pass at a
+lower code, the search settled at code 2 instead of 3, and the source line at
+code 2 rises slowly there. (``access_breakdown`` runs at a fixed code 1 and
+showed dout 5.28 ns against 5.36, which hid this.) At fs the same macro bench
+gave 3.56 ns and 0 bit errors, but the unchanged reads still failed there, also
+with four gates (wp 1.25 ns, and 6.13 ns at ss in ``access_breakdown``). The
+timer is back at two gates. A repair has to keep the replica's test as hard as
+the data columns' reads at the fast corners without lowering the code at ss,
+for example a replica pulse of its own, and needs the IOcell resized for fs.
 
