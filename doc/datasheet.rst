@@ -23,12 +23,12 @@ Features
 --------
 
 - 16 x 16 bits, one access per rising clock edge at 50 MHz
-- read access at most 6 ns from the clock edge at every corner (5.83 ns worst,
+- read access at most 6 ns from the clock edge at every corner (5.86 ns worst,
   at ss, 1.62 V, -40 C)
 - 1.62 to 1.98 V, -40 to 85 C, separate array (VDDA) and periphery (VDDP) supplies
 - no sense amplifier, no precharge, array rails held at the supplies
 - read level trimmed at start-up by an on-chip search in at most 37 cycles,
-  25 at the slowest corner run
+  21 at the slowest corner run
 - sleep mode with data kept on VDDA, 17.5 nA array leakage at ff, 1.98 V, 85 C
 - 16 data columns and one replica column, each 3.68 by 90.8 um as drawn
 
@@ -188,7 +188,7 @@ Timing
      - the only frequency run
    * - read access, clk rising to dout at half the supply
      - 6.0 ns max
-     - 1.77 to 5.83 ns over the corners, see below
+     - 1.77 to 5.86 ns over the corners, see below
    * - setup and hold of we, addr, din
      - not characterised
      - every bench changes these inputs at the falling edge, 10 ns from the
@@ -247,13 +247,12 @@ every dout bit was loaded with a 20 fF MIM capacitor.
 Electrical characteristics
 --------------------------
 
-Every figure in this section is from run ci_c80ee62, a ``signoff run`` of both
-configurations on a clean clone of commit c80ee62 (tables in ``doc/data/``,
-written by ``scripts/collect_runs.py``). The earlier run ci_18df4d6 gave the same
-figure for every row it holds, and held no flow or reset rows. Two rows come
-from single-bench runs on later commits, named in the row: the model's read
-access (``signoff sim`` of the model bench at tt) and the search's self-checking
-bench (``signoff sim`` of the logic bench).
+Every figure in this section is from run ci_7f28fe2, the ``.ci/run`` of both
+configurations on a clean clone of commit 7f28fe2 (tables in ``doc/data/``,
+written by ``scripts/collect_runs.py``). It is the first whole run with the
+search's trim_en input, the model bench and the logic bench. Against the
+earlier run ci_7f28fe2 the search settled one code lower at sf (code 4 in 21
+cycles against 5 in 25), and the read access moved by at most 0.035 ns.
 
 Sign-off labels the macro's rows "schematic", but the decks show what was
 simulated: the macro, critical-column, leakage and retention benches had the
@@ -288,10 +287,10 @@ extracted column with schematic periphery.
    * - read access, ns, worst of 1008 timed bits
      - 6.0
      - 2.51
-     - 5.83
+     - 5.86
      - 1.77
-     - 4.51
-     - 3.32
+     - 4.53
+     - 3.34
      - extracted
      - met
    * - search length, cycles
@@ -299,7 +298,7 @@ extracted column with schematic periphery.
      - 9
      - 17
      - 9
-     - 25
+     - 21
      - 13
      - extracted
      - met
@@ -382,7 +381,7 @@ extracted column with schematic periphery.
      -
      -
      -
-     - model against extracted, model bench run on 3d96dcb
+     - model against extracted
      - met
    * - search logic, self-checking bench failures
      - 0
@@ -391,7 +390,7 @@ extracted column with schematic periphery.
      -
      -
      -
-     - RTL, logic bench run on bbe2d9c
+     - RTL
      - met
    * - search logic, unknown outputs after reset
      - 0
@@ -413,7 +412,7 @@ extracted column with schematic periphery.
      - met
    * - search logic, worst slack at the slow and fast Liberty corners, ns
      - 0 min
-     - 0.854 and 0.1115
+     - 0.877 and 0.102
      -
      -
      -
@@ -450,7 +449,7 @@ Figures of the macro bench at each corner, beside the rows above:
      - 1
      - 3
      - 1
-     - 5
+     - 4
      - 2
    * - bit errors at code 0 before the search (256 bits, read once)
      - 0
@@ -472,18 +471,18 @@ Figures of the macro bench at each corner, beside the rows above:
      - 7
    * - energy per read, pJ (VDDA + VDDP)
      - 7.19 (2.22 + 4.97)
-     - 6.41 (2.51 + 3.90)
+     - 6.40 (2.50 + 3.90)
      - 10.30 (3.03 + 7.27)
-     - 6.23 (2.33 + 3.90)
-     - 5.75 (1.76 + 3.99)
+     - 6.43 (2.51 + 3.92)
+     - 5.76 (1.77 + 3.99)
    * - source pulse rp, ns
-     - 1.52
+     - 1.51
      - 4.04
      - 1.02
-     - 3.18
+     - 2.99
      - 2.09
    * - destination pulse wp, ns
-     - 0.54
+     - 0.53
      - 0.81
      - 0.41
      - 0.74
@@ -495,17 +494,16 @@ Figures of the macro bench at each corner, beside the rows above:
      - 11.2
      - 15.2
 
-The pass before the search was made before ``trim_en`` existed. The macro bench
-held the search idle for its first 34 cycles through a simulation option of the
-search logic, which gives the same state as trim_en low: code_read at 0, the write
-code at 7 and the array in the user's hands. Code 0 wrote and read the
+The macro bench holds trim_en low for its first 34 cycles, so the pass before
+the search runs at code_read 0 with the write code at 7 and the array in the
+user's hands. Code 0 wrote and read the
 checkerboard with no error at every corner. It does so without the margin that
 the search guarantees, because at ss, sf and fs code 0 failed the replica's
 opposed copy.
 
 The drawn column alone (``signoff/sram_column.toml``, the column bench with its
 own replica and schematic periphery) settled at codes 1, 2, 1 and 4 at tt, ss, ff
-and sf, with read access of 2.37, 5.74, 1.69 and 4.33 ns. At fs, 1.62 V, 85 C its
+and sf, with read access of 2.37, 5.72, 1.68 and 4.36 ns. At fs, 1.62 V, 85 C its
 search ended at code 7 with trim_fail, because that bench's replica IOcell does
 not collapse within the 0.6 ns read pulse, yet the column wrote and read all its
 cells at code 7 with 3.14 ns access. In the macro the search settled at code 2
@@ -517,7 +515,7 @@ Levels and write code
 .. figure:: levels.png
 
    Read and write level at the line for each code and corner, generator bench
-   (schematic), run ci_c80ee62. Squares mark the code the macro's search settled at.
+   (schematic), run ci_7f28fe2. Squares mark the code the macro's search settled at.
 
 Only write code 7, which joins vw to VDDP, has been run in the macro, and it
 wrote with no error at every corner. We recommend tying code_write to 7. The table
@@ -561,7 +559,7 @@ Read access against code
 
    Model read access against read code at each corner (lines, from
    ``model/results/access_vs_code.csv``, written by ``make model-sweep``) with the
-   macro's worst trimmed read at its settled code (points, run ci_c80ee62,
+   macro's worst trimmed read at its settled code (points, run ci_7f28fe2,
    extracted column). ``scripts/plots/read_access.py``.
 
 .. figure:: copy_failure.png
@@ -612,7 +610,7 @@ Area
    side from the foot: IOcell and column driver first, then the 16 cells.
 
 The drawn column is 3.68 by 90.8 um, 334.13 um2 in LVS (121 devices, 25 ports),
-with zero DRC errors (KLayout and Magic) in run ci_c80ee62. The array cell is
+with zero DRC errors (KLayout and Magic) in run ci_7f28fe2. The array cell is
 3.68 by 3.22 um. The rest of the macro is not drawn, so its area is estimated:
 
 .. list-table::
@@ -673,8 +671,9 @@ Open points that no row catches:
   at code 0 almost everywhere, so the logic bench's corner cases all settle at
   code 1.
 - At sf, 1.62 V, -40 C the hold bench's static copy kept its source only at read
-  codes 0 to 4, so the 432 mV hold margin there was measured below the code 5 that
-  the macro's search settled at.
+  codes 0 to 4. The macro's search settled at code 4 there in run ci_7f28fe2,
+  but at code 5 in the run before it, above the codes at which the margin was
+  measured.
 - The read code step of the generator takes 20.9 ns at ss against a 10 ns design
   target, and the read line rises in up to 2.5 ns at the low codes at sf against
   0.6 ns.

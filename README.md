@@ -55,25 +55,24 @@ run of the macro at tt.
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 18df4d6,
+Every figure below is from one `.ci/run` on a clean clone of commit 7f28fe2,
 which ran `signoff run` on both configurations. The macro has the drawn
 column extracted in every column's place, the replica's too, with the periphery
 (decoder, row drivers, pulse generator, generator) as schematic; the sign-off
-therefore calls its rows met on the schematic. Hold, leakage, retention and
-generator figures are schematic. The column figures are from
+therefore calls its rows met on the schematic. Hold, leakage and retention ran
+on the extracted column too; the generator figures are schematic. The column figures are from
 `signoff/sram_column.toml` (extracted column, schematic periphery); the column's
 read code is from its bench's log.
-An earlier `signoff run` on the same circuits gave the same figures. Rows not met
-stand in `signoff/pending`.
+Rows not met stand in `signoff/pending`.
 
 | row | limit | tt, 1.8 V, 25 C | ff, 1.98 V, 85 C | fs, 1.62 V, 85 C | ss, 1.62 V, -40 C | sf, 1.62 V, -40 C |
 |---|---|---|---|---|---|---|
 | bit errors, checkerboard and inverse, each row read twice (macro) | 0 | 0 | 0 | 0 | 0 | 0 |
 | bit errors before the search, at code 0 (macro, printed) | | 0 | 0 | 0 | 0 | 0 |
-| read code the search settled at (macro) | | 1 | 1 | 2 | 3 | 5 |
-| search length, cycles (macro) | 40 | 9 | 9 | 13 | 17 | 25 |
-| read access, ns, worst of 1008 timed bits (macro) | 6.0 | 2.51 | 1.77 | 3.32 | 5.83 | 4.51 |
-| energy per read, pJ (macro; VDDA + VDDP) | 4.0 at tt | 7.19 (2.22 + 4.97), missed | 10.30 | 5.75 | 6.41 | 6.23 |
+| read code the search settled at (macro) | | 1 | 1 | 2 | 3 | 4 |
+| search length, cycles (macro) | 40 | 9 | 9 | 13 | 17 | 21 |
+| read access, ns, worst of 1008 timed bits (macro) | 6.0 | 2.51 | 1.77 | 3.34 | 5.86 | 4.53 |
+| energy per read, pJ (macro; VDDA + VDDP) | 4.0 at tt | 7.19 (2.22 + 4.97), missed | 10.30 | 5.76 | 6.40 | 6.43 |
 | critical column, 10 mismatch samples: bit errors; read access, ns | 0 | 0 in every sample; 2.35 to 2.39 | | | | |
 | array standby leakage, nA, and errors after sleep (leakage bench) | 500 at ff | | 17.5, 0 errors | | | |
 | retention at vdd_retention, bits (stretch) | 0 | 0 | | | | |
@@ -81,14 +80,22 @@ stand in `signoff/pending`.
 | follower phase margin, deg (generator bench) | 45 | 62.2 | 73.1 | 60.1 | 50.5 | 62.0 |
 | generator wake, ns (generator bench) | 40 | 22.0 | 17.2 | 27.8 | 38.5 | 30.4 |
 | drawn column: bit errors, both values in all 16 cells, read twice | 0 | 0 | 0 | 0 | 0 | 0 |
-| drawn column: read code; read access, ns | | 1; 2.37 | 1; 1.69 | 7 with trim_fail; 3.14 | 2; 5.74 | 4; 4.33 |
+| drawn column: read code; read access, ns | | 1; 2.37 | 1; 1.68 | 7 with trim_fail; 3.14 | 2; 5.72 | 4; 4.36 |
+| model read access against the macro's, % (model bench, tt) | 15 | 6.65 (2.325 against 2.491 ns) | | | | |
+| unchanged reads wrong in the model bench's macro run, bits (printed) | | 16 of 32 | | | | |
+| search testbench around the model: failures; unknown outputs after reset | 0; 0 | 0; 0 | | | | |
+| trim_search through the flow: route violations; slack at ss 1.60 V 100 C and ff 1.95 V -40 C, ns, 5% derate | 0; 0 | 0; 0.877; 0.102 | | | | |
 
 The drawn column is 3.68 by 90.8 um, 334.13 um2 in LVS, with zero DRC errors
 and an LVS match (121 devices, 25 ports). The column bench's search fails at
 fs, 85 C: its replica IOcell does not collapse within the 0.6 ns read pulse
 there (doc/design_notes.rst, "The read timer's cost at fs, 85 C"). The energy
-row is missed after three recorded attempts. The macro's configuration took
-339 CPU minutes and 54 minutes on 8 cores in that run (`scripts/bench_times.py`);
+row is missed after three recorded attempts. A read whose value equals what
+the IOcell already holds fails at tt, ff and fs (doc/design_notes.rst, "Reads
+that leave the IOcell unchanged"); the function rows' checkerboard flips every
+bit at every read, so no sign-off row catches it. All four planted faults were
+caught. The macro's configuration took 306 CPU minutes and 48 minutes on 8
+cores in that run, and the whole `.ci/run` 56 minutes (`scripts/bench_times.py`);
 on 2 cores CI would pass its two-hour limit.
 
 ## Sign-off
