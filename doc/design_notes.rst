@@ -1467,7 +1467,9 @@ synthesised netlist did not have. The search now waits for a product input,
 - A user who wants the search at once ties ``trim_en`` high.
 
 The macro bench raises ``trim_en`` a quarter of a cycle after the rising edge of
-the last untrimmed read, which keeps the timing that the plusarg gave. Every
+the last untrimmed read. The search's steps then come at the edges that the
+plusarg gave; busy, which follows the registered enable, rises one cycle later,
+in a cycle with no access. Every
 other bench ties it high through 1 kohm.
 
 Reads that leave the IOcell unchanged

@@ -133,7 +133,8 @@ def stimulus(plan, bits):
     lines.append("Rsleep sleep_s sleep 1k")
     if plan.untrimmed_cycles:
         # The search must still see trim_en low at the last untrimmed rising
-        # edge, and high at the falling edge that follows, which hands it the decoder.
+        # edge. The next rising edge starts it, and busy hands it the decoder at
+        # the falling edge after that.
         rise = edge(RELEASE_EDGE + plan.untrimmed_cycles - 1) + PERIOD_NS / 4
         lines.append(f"Vtrim_en trim_en_s 0 PWL({pwl([(0.0, '0'), (rise, '0'), (rise + EDGE_NS, '{vdd}')])})")
     else:
