@@ -656,10 +656,14 @@ These stand in ``signoff/pending``:
   out of 32 (same_value_errors_macro), and the macro bench's idle reads of one
   row toggle dout at every cycle. The function rows, whose checkerboard changes
   every bit at every read, are met, but the macro is not fit for general data
-  until this is repaired. With the schematic column the same reads were right,
-  and at ss and sf they pass. A longer read pulse repaired tt and ff but pushed
-  the read access at ss past 6 ns, so it was withdrawn (design notes, "Reads
-  that leave the IOcell unchanged").
+  until this is repaired. With the schematic column the same reads were right
+  at tt, and at ss and sf they pass. Three repairs were tried in design runs and
+  withdrawn. A longer read pulse repaired tt and ff but pushed the read access
+  at ss past 6 ns. An IOcell access device of twice the conductance repaired tt,
+  but the search at ss then settled at code 7, where the reads failed. Both
+  together repaired tt and ff and again read in 6.3 ns at ss. fs needs a pulse
+  of about 1.2 ns or an access device that the IOcell core cannot hold as drawn
+  (design notes, "Reads that leave the IOcell unchanged").
 - The drawn column's own row gave 0 bit errors at all five corners but is not
   counted by sign-off, because its configuration counts a row only when every block
   in the deck is drawn, and the periphery around the column stays schematic.

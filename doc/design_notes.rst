@@ -1494,7 +1494,8 @@ came back as 1. These runs followed (tt, 1.8 V, 25 C):
   failure to the 0s. With the schematic column at code 1 every read was right.
   At the other corners, at the code each one's search settled at, the second
   read of row 0 failed at ff (code 1) and fs (code 2), and every read was right
-  at ss (code 3) and sf (code 5).
+  at ss (code 3) and sf (code 5). At fs the schematic column failed them too,
+  and there every read toggled the IOcell whatever the cell held.
 - The same extracted deck with every capacitance on the IOcell's t and f made
   equal between the two nodes (a copy of the extracted netlist). The second
   read of row 0 still failed, so the IOcell's own wiring is not the cause.
@@ -1505,20 +1506,24 @@ against the value it reads, so no sign-off bench makes such a read. The
 function rows, which name the checkerboard, are met, but the macro is not fit
 for general data until this is repaired.
 
-The cause is not confirmed by a run. A likely one: the collapsing destination
-draws its own current from the rails on the side it leaves, and that current
-pushes it away from its old state, which helps a read that flips it and
-opposes one that does not. Cells holding 0 load blfp and bltn, the rails that
-carry a 0's signal, which is why a background of zeros spares the 1s. The
-drawn column's extra rail and node capacitance (see Drawn column) slows the
-source's signal within the 0.5 ns write pulse more than the destination's own
-disturbance, and tips a balance that the schematic still wins. Next steps:
+Traces of the deck above (tt, code 1, rails and IOcell nodes of column 0 saved)
+show the cause. As the IOcell collapses, its own current runs from the rails of
+its old value through XAX to the other side, for t = 1 from bltp through t and
+f into blfn, as a source cell holding that value would. The copy inverts, so
+the rails then ask for the other value. In the second read of row 0, blfn stood
+190 mV above bltn 0.2 ns after io_axs rose and bltp 75 mV below blfp. The push
+died away about 0.5 ns after io_axs rose, but wp had closed by then with f 30
+to 50 mV above t, and the source's own 10 to 30 mV came too late. In a read
+that flips the IOcell the same push helps, which is why the checkerboard
+passes. At fs (with XAX at L 0.15, below) a split of about 100 mV towards the
+wrong side stayed on the collapsed IOcell while wp was open, even after the
+rails had turned: XAX has its source at the collapsed level near 0.7 V, and
+with that body effect it has little more conductance than the latch has gain
+there.
 
-- a pass of unchanged reads, with backgrounds of all 0 and all 1, in the macro
-  and column benches
-- a search whose replica also checks a copy that leaves its IOcell unchanged
-- the destination collapsed ahead of the source, so that its own disturbance
-  has settled when the source's signal arrives
+A repair needs the push to have died away, and the IOcell's split with it,
+before wp closes. That asks for a stronger XAX, a longer wp at the fast corners,
+or both.
 
 The model bench keeps both kinds of read. Its timed reads flip every bit, and
 it prints the errors of its unchanged reads as ``same_value_errors_macro``.
@@ -1570,3 +1575,77 @@ timer is back at two gates. A repair has to keep the replica's test as hard as
 the data columns' reads at the fast corners without lowering the code at ss,
 for example a replica pulse of its own, and needs the IOcell resized for fs.
 
+A stronger access device, the second attempt. XAX in the IOcell is as wide as
+the core holds (3.0 um between the pull-down drains), so its length went from
+0.3 to 0.15 um, twice the conductance. The timing replica's copy of it and the
+IOcell line's loads in the benches followed. The drawn column stayed DRC and
+LVS clean (a design run of the column configuration's signoff run, with the
+three-gate timer of the third attempt in its periphery, 0 bit errors at all
+five corners). Design runs on the deck above, with the device edited in the
+extracted netlist, at the code each corner's search had settled at, gave the
+first row of the table below. tt was repaired and ss and sf stayed right. But
+the macro bench at ss, 1.62 V, -40 C (design run, the same edited netlist in
+every column's place) went wrong in the search: its replica passed no code
+below 6 against the opposing path, the search settled at code 7, and the reads
+there gave 144 bit errors. We did not trace this run. A likely cause is that a
+copy which flips the IOcell loses part of the help of the IOcell's own push
+when XAX forgets faster, so the replica's test at ss became harder than its
+opposing path was set for. Withdrawn.
+
+A stronger access device with a longer pulse, the third attempt. With three
+slow gates in the read timer as well, the deck gave the second row, and XAX at
+W 6, L 0.15 (four times the old conductance, which the core cannot hold without
+being redrawn) with three gates the fourth (the third has W 6 with two gates).
+The macro bench at ss settled at code 2 in both cases and read in 6.30 ns (L
+0.15) and 6.07 ns (W 6), against 6 ns, as in the first attempt. Withdrawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - XAX, read timer
+     - tt, 1
+     - ff, 1
+     - fs, 2
+     - ss, 3
+     - sf, 4
+   * - L 0.15, two gates
+     - right (wp 0.48 ns)
+     - the 0s fail (0.35 ns)
+     - the 0s fail (0.65 ns)
+     - right (0.77 ns)
+     - right (0.67 ns)
+   * - L 0.15, three gates
+     - right (0.71 ns)
+     - right (0.51 ns)
+     - the 0s fail (0.89 ns)
+     - not run
+     - right (0.99 ns)
+   * - W 6, L 0.15, two gates
+     - right
+     - the 0s fail
+     - the 0s fail
+     - right
+     - not run
+   * - W 6, L 0.15, three gates
+     - not run
+     - right
+     - right (0.85 ns)
+     - not run
+     - not run
+
+At fs the unchanged reads with XAX at L 0.15 also failed at codes 3 and 4 (two
+and three gates), one of the deck's three unchanged reads failed with four
+gates (wp 1.06 ns), and all were right with five (1.17 ns). W 9 with two gates
+still failed at ff and fs. A fixed shortest pulse from a high-resistance poly
+resistor and a MIM capacitor, tried in place of the third gate, gave 0.62 ns at
+ff but 1.41 ns at ss, since the resistor slows down at ss and -40 C much as
+the gates do.
+
+The design is back where it was before the second attempt, and the row stays
+open with its best figure, 16 of 32 unchanged bits wrong in the model bench's
+macro run at tt. A repair needs three things at once: wp long enough at ff and
+fs (about 0.5 and 1.2 ns with XAX at L 0.15) without lengthening it at ss, a
+stronger XAX than the core now holds, and the replica's opposing path set again
+for the weaker help a flipping copy then gets. A read timer that follows the
+rails' own settling instead of gate delays, and an IOcell core redrawn with a
+second access device, are the next things to try.
