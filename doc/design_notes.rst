@@ -1521,10 +1521,6 @@ rails had turned: XAX has its source at the collapsed level near 0.7 V, and
 with that body effect it has little more conductance than the latch has gain
 there.
 
-A repair needs the push to have died away, and the IOcell's split with it,
-before wp closes. That asks for a stronger XAX, a longer wp at the fast corners,
-or both.
-
 The model bench keeps both kinds of read. Its timed reads flip every bit, and
 it prints the errors of its unchanged reads as ``same_value_errors_macro``.
 

@@ -90,14 +90,14 @@ The drawn column is 3.68 by 90.8 um, 334.13 um2 in LVS, with zero DRC errors
 and an LVS match (121 devices, 25 ports). The column bench's search fails at
 fs, 85 C: its replica IOcell does not collapse within the 0.6 ns read pulse
 there (doc/design_notes.rst, "The read timer's cost at fs, 85 C"). The energy
-row is missed after three recorded attempts. A read whose value equals what
-the IOcell already holds fails at tt, ff and fs, and stays open after three
+row is missed after three recorded attempts. A read whose value equals what the
+IOcell already holds fails at tt, ff and fs, and stays open after three
 recorded attempts (doc/design_notes.rst, "Reads that leave the IOcell
 unchanged"); the function rows' checkerboard flips every bit at every read, so
-no sign-off row catches it. All four planted faults were
-caught. The macro's configuration took 306 CPU minutes and 48 minutes on 8
-cores in that run, and the whole `.ci/run` 56 minutes (`scripts/bench_times.py`);
-on 2 cores CI would pass its two-hour limit.
+no sign-off row catches it. All four planted faults were caught. The macro's
+configuration took 306 CPU minutes and 48 minutes on 8 cores in that run, and
+the whole `.ci/run` 56 minutes (`scripts/bench_times.py`); on 2 cores CI would
+exceed its two-hour limit.
 
 ## Sign-off
 
