@@ -9,6 +9,7 @@ REPLICA_TABLE ?= model/results/replica_pass.mem
 LOGIC_STANDINS := tests/cases/logic_standin_mixed.mem tests/cases/logic_standin_edges.mem
 LOGIC_GARBLED  := tests/cases/logic_garbled_short.mem tests/cases/logic_garbled_seven_digits.mem \
                   tests/cases/logic_garbled_digit_two.mem tests/cases/logic_garbled_six_rows.mem \
+                  tests/cases/logic_garbled_one_field.mem \
                   tests/cases/logic_garbled_comment_below.mem tests/cases/logic_missing.mem
 
 .PHONY: cosim test-rtl test-reset test-logic test-logic-cases FORCE

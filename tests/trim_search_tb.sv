@@ -25,11 +25,14 @@ module trim_search_tb;
     endtask
 
     // REPLICA TABLE
-    // One row a corner, leftmost digit code 7. $readmemb does not notice a
-    // short row or a row too many, so every line is checked as text first.
-    string      corner_name [CORNERS] = '{"tt_1v80_25c", "ss_1v62_m40c", "ff_1v98_85c",
-                                          "sf_1v62_m40c", "fs_1v62_85c"};
-    logic [7:0] corner_pass [CORNERS];
+    // One row a corner of two fields, the codes at which a read that flips the
+    // IOcell is right and those at which a read that leaves it unchanged is,
+    // leftmost digit code 7. A mask holds the flipping reads in its low byte and
+    // the unchanged reads in its high byte. $readmemb does not notice a short row
+    // or a row too many, so every line is checked as text first.
+    string       corner_name [CORNERS] = '{"tt_1v80_25c", "ss_1v62_m40c", "ff_1v98_85c",
+                                           "sf_1v62_m40c", "fs_1v62_85c"};
+    logic [15:0] corner_pass [CORNERS];
     string      table_path;
 
     task automatic table_error(input int line_number, input string text);
@@ -51,7 +54,8 @@ module trim_search_tb;
         int         file, rows, line_number;
         bit         blank_seen;
         string      line, text;
-        logic [7:0] loaded [CORNERS];
+        logic [7:0] loaded [2 * CORNERS];
+        logic [7:0] flips, sames;
 
         file = $fopen(table_path, "r");
         if (file == 0)
@@ -73,11 +77,11 @@ module trim_search_tb;
                     table_error(line_number, "row after a blank line");
                 if (rows == CORNERS)
                     table_error(line_number, "more than 5 rows");
-                if (text.len() != 8)
-                    table_error(line_number, $sformatf("row of %0d characters, not 8 digits",
+                if (text.len() != 17 || text[8] != " ")
+                    table_error(line_number, $sformatf("row of %0d characters, not two fields of 8 digits",
                                                        text.len()));
-                for (int i = 0; i < 8; i++)
-                    if (text[i] != "0" && text[i] != "1")
+                for (int i = 0; i < 17; i++)
+                    if (i != 8 && text[i] != "0" && text[i] != "1")
                         table_error(line_number, $sformatf("character '%s' is not a binary digit",
                                                            text.substr(i, i)));
                 rows++;
@@ -89,31 +93,48 @@ module trim_search_tb;
 
         foreach (loaded[i])
             loaded[i] = 'x;
-        $readmemb(table_path, loaded, 0, CORNERS - 1);
+        $readmemb(table_path, loaded, 0, 2 * CORNERS - 1);
+        // Icarus misjudges $isunknown on an element of an automatic array taken
+        // at a computed index, so each field is copied out first.
         for (int i = 0; i < CORNERS; i++) begin
-            if ($isunknown(loaded[i]))
+            flips = loaded[2 * i];
+            sames = loaded[2 * i + 1];
+            if ($isunknown(flips) || $isunknown(sames))
                 table_error(0, $sformatf("$readmemb left row %0d unknown", i + 1));
-            corner_pass[i] = loaded[i];
+            corner_pass[i] = {sames, flips};
         end
     endtask
 
-    function automatic int first_pass(input logic [7:0] mask);
+    // First code at which both kinds of read are right
+    function automatic int first_pass(input logic [15:0] mask);
         for (int code = 0; code < 8; code++)
-            if (mask[code])
+            if (mask[code] && mask[code + 8])
                 return code;
         return NEVER;
     endfunction
 
-    function automatic logic [7:0] from_code(input int code);
-        return (code >= NEVER) ? 8'b0 : 8'hff << code;
+    function automatic logic [15:0] from_code(input int code);
+        return (code >= NEVER) ? 16'b0 : {2{8'hff << code}};
+    endfunction
+
+    function automatic logic [15:0] from_codes(input int flip, input int same);
+        logic [15:0] flips, sames;
+        flips = from_code(flip);
+        sames = from_code(same);
+        return {sames[15:8], flips[7:0]};
+    endfunction
+
+    function automatic string shown(input logic [15:0] mask);
+        return $sformatf("%b %b", mask[7:0], mask[15:8]);
     endfunction
 
     // REPLICA COLUMN MODEL
-    // A read copies the replica cell into the IOcell only at a code that the
-    // table passes; otherwise the IOcell keeps its preset and dout shows it.
+    // A read is right at a code that the table passes for its kind, which the
+    // IOcell's value before the copy decides. A wrong read leaves the IOcell on
+    // the other value, whether it stayed at its preset or was pushed over.
     // Copies need the pulse generator, which is off while rst_n is low or sleep
     // is high and for two cycles after either is released.
-    logic [7:0] pass_mask;
+    logic [15:0] pass_mask;
     logic       stored, iocell, dout;
     int         wake_edges;
 
@@ -129,7 +150,7 @@ module trim_search_tb;
     end
 
     always @(posedge clk) begin : access
-        logic       write, alive, din;
+        logic       write, alive, din, right;
         logic [2:0] code;
         write = busy & trim_we;
         code  = code_read;
@@ -142,14 +163,15 @@ module trim_search_tb;
 
         #2;
         alive = alive && rst_n && !sleep;
+        right = pass_mask[code + ((iocell === stored) ? 8 : 0)];
         if (alive && write)
             stored = iocell;
-        else if (alive && pass_mask[code])
-            iocell = stored;
+        else if (alive)
+            iocell = right ? stored : !stored;
 
         // Output latch opens when rp closes, or at the falling edge on a timeout
         if (alive && !write) begin
-            if (pass_mask[code])
+            if (right)
                 #2 dout = iocell;
             else
                 #7 dout = iocell;
@@ -162,7 +184,7 @@ module trim_search_tb;
 
     // CHECKERS
     realtime    t_rise, t_fall;
-    logic       write_prev, din_prev, after_hold, tested;
+    logic       write_prev, din_prev, preset_value, after_hold, tested;
     logic [2:0] tested_code;
     logic [2:0] code_before = 3'd0;
     logic       preset_before_edge;
@@ -189,8 +211,9 @@ module trim_search_tb;
         if (rst_n) begin
             if (!write_prev)
                 report("preset outside a write cycle");
-            if (replica_din === din_prev)
-                report("preset value equals the value just written");
+            if (replica_din !== !code_read[0])
+                report($sformatf("preset %b at code %0d, not the code's kind", replica_din, code_read));
+            preset_value = replica_din;
         end
     end
 
@@ -249,7 +272,7 @@ module trim_search_tb;
         if (rst_n) begin
             if (preset_before_edge && write)
                 report("a write follows a preset");
-            if (preset_before_edge && replica_din !== !din_prev)
+            if (preset_before_edge && replica_din !== preset_value)
                 report("replica_din moved during the preset");
 
             if (waking && write)
@@ -299,7 +322,7 @@ module trim_search_tb;
     endtask
 
     // ONE SEARCH
-    task automatic run(input string name, input logic [7:0] mask);
+    task automatic run(input string name, input logic [15:0] mask);
         int  count, done_edge, first, expected_code, last_event;
         bit  expected_fail;
 
@@ -377,7 +400,7 @@ module trim_search_tb;
                     report("search moved before trim_en was seen at a rising edge");
             end
 
-            first         = first_pass(mask & (8'hff << skip_floor));
+            first         = first_pass(mask & {2{8'hff << skip_floor}});
             expected_code = (first >= 7) ? 7 : first + 1;
             expected_fail = (first == NEVER);
 
@@ -424,7 +447,7 @@ module trim_search_tb;
 
     // CASES
     initial begin
-        logic [7:0] masks [$];
+        logic [15:0] masks [$];
         int         tied_cycles;
         string      guard;
 
@@ -450,10 +473,10 @@ module trim_search_tb;
             tied_cycles = last_cycles;
             guard = "";
             if (first_pass(corner_pass[corner]) != NEVER)
-                guard = corner_pass[corner][code_read] ? ", guard code passes"
-                                                       : ", guard code fails in the table";
-            $display("corner %s: table %b, code %0d, fail %b, %0d cycles%s",
-                     corner_name[corner], corner_pass[corner], code_read, fail, last_cycles,
+                guard = (corner_pass[corner][code_read] && corner_pass[corner][code_read + 8])
+                        ? ", guard code passes" : ", guard code fails in the table";
+            $display("corner %s: table %s, code %0d, fail %b, %0d cycles%s",
+                     corner_name[corner], shown(corner_pass[corner]), code_read, fail, last_cycles,
                      guard);
 
             plain();
@@ -472,6 +495,17 @@ module trim_search_tb;
                 run($sformatf("replica passes from code %0d", pass), from_code(pass));
         end
 
+        // One kind of read right from a lower code than the other, both ways
+        for (int low = 0; low < 7; low += 3)
+            for (int high = low + 1; high <= NEVER; high += 3) begin
+                plain();
+                run($sformatf("flipping reads from %0d, unchanged from %0d", low, high),
+                    from_codes(low, high));
+                plain();
+                run($sformatf("unchanged reads from %0d, flipping from %0d", low, high),
+                    from_codes(high, low));
+            end
+
         // Sleep at every cycle of the search, in the copy and in the low half
         for (int pass = 0; pass <= NEVER; pass += 2)
             masks.push_back(from_code(pass));
@@ -484,10 +518,10 @@ module trim_search_tb;
                     show         = 1'b0;
                     sleep_edge   = start;
                     sleep_length = length;
-                    run($sformatf("table %b, sleep %0d+%0d, early", masks[m], start, length),
+                    run($sformatf("table %s, sleep %0d+%0d, early", shown(masks[m]), start, length),
                         masks[m]);
                     sleep_phase = 12.0;
-                    run($sformatf("table %b, sleep %0d+%0d, late", masks[m], start, length),
+                    run($sformatf("table %s, sleep %0d+%0d, late", shown(masks[m]), start, length),
                         masks[m]);
                 end
         $display("sleep at every cycle: %0d cases", masks.size() * 38 * 2 * 2);
