@@ -102,7 +102,9 @@ def main():
     print(f"regeneration_tau_ps = {parameters['destination']['tau_regeneration'] * 1e12:.1f}")
     print(f"offset_mean_mv = {parameters['offset']['offset_mean'] * 1e3:.2f}")
     print(f"offset_sigma_mv = {parameters['offset']['offset_sigma'] * 1e3:.2f}")
-    print(f"noise_sigma_mv = {parameters['noise']['noise_sigma'] * 1e3:.2f}")
+    print(f"noise_split_mv = {parameters['noise']['noise_split'] * 1e3:.3f}")
+    if corner.noise_used:
+        print(f"noise_sigma_mv = {corner.noise_sigma * 1e3:.2f}")
     print(f"noise_used = {int(corner.noise_used)}")
     print(f"six_sigma_signal_mv = {signal * 1e3:.1f}")
     print(f"opposing_current_6sigma_ua = {current * 1e6:.3f}")

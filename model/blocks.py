@@ -161,16 +161,12 @@ def noise(prelude, vdd, wires, read_level, write_level, rails, folder, name="noi
     output = figure(values, "output_noise_v2")
     if transimpedance <= 0 or output <= 0:
         raise SimulationError("noise: transimpedance and output noise must be positive")
-    current_noise = np.sqrt(output) / transimpedance
-    return {"noise_sigma": float(current_noise * (rails["r_p"] + rails["r_n"])),
-            "noise_split": float(np.sqrt(output)), "transimpedance": transimpedance,
+    return {"noise_split": float(np.sqrt(output)), "transimpedance": transimpedance,
             "write_level": write_level}
 
 
 def noise_over_levels(prelude, vdd, wires, read_level, write_levels, rails, folder):
-    """The noise run at every traced write level. The dc point at the top level can
-    be a deeper collapse than the copy reaches within wp, so the model picks the
-    level whose transimpedance matches the transient's at wp closing."""
+    """The noise run at every traced write level."""
     runs = [noise(prelude, vdd, wires, read_level, level, rails, folder, f"noise{index}")
             for index, level in enumerate(write_levels)]
     top = dict(runs[-1])
@@ -242,7 +238,7 @@ def main():
         print(f"model blocks: {error}", file=sys.stderr)
         return 2
     print(f"offset_sigma_mv = {parameters['offset']['offset_sigma'] * 1e3:.2f}")
-    print(f"noise_sigma_mv = {parameters['noise']['noise_sigma'] * 1e3:.2f}")
+    print(f"noise_split_mv = {parameters['noise']['noise_split'] * 1e3:.3f}")
     print(f"regeneration_tau_ps = {parameters['destination']['tau_regeneration'] * 1e12:.1f}")
     return 0
 

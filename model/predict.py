@@ -23,27 +23,32 @@ class Corner:
         self.write_levels = parameters["write_levels_code"]
         self.offset_mean = parameters["offset"]["offset_mean"]
         self.search_levels = parameters.get("search_levels", self.read_levels)
-        self.noise_run = self.noise_at_release()
-        self.noise_used = self.noise_run is not None
-        noise = self.noise_run["noise_sigma"] if self.noise_used else 0.0
+        self.noise_run = self.noise_at_top()
+        self.noise_sigma = self.referred_noise()
+        self.noise_used = self.noise_sigma is not None
+        noise = self.noise_sigma if self.noise_used else 0.0
         self.sigma = copy.combined_sigma(parameters["offset"]["offset_sigma"], noise)
         self.trip = self.vdd / 2
 
-    def noise_at_release(self, ratio=4.0):
-        """The noise run whose dc point stands for the destination at wp closing: the
-        one whose transimpedance is nearest the transient's there, if within a factor
-        of ratio. At the cold corners the dc point at the top write level is a deeper
-        collapse than wp reaches, so a lower level's run stands in for it."""
-        per = self.periphery
-        collapsed = self.gain_at(self.write_levels[-1], per["t_wp_close"] - per["t_wp_open"]) \
-            * (self.rails["r_p"] + self.rails["r_n"])
-        if collapsed <= 0:
-            return None
+    def noise_at_top(self):
+        """The noise run nearest the top write level, at which every copy is made."""
         runs = self.p["noise"].get("levels", [self.p["noise"]])
-        nearest = min(runs, key=lambda run: abs(math.log(run["transimpedance"] / collapsed)))
-        if not 1 / ratio <= nearest["transimpedance"] / collapsed <= ratio:
+        top = self.write_levels[-1]
+        return min(runs, key=lambda run: abs(run["write_level"] - top))
+
+    def referred_noise(self):
+        """Split noise of the collapsed destination in rail signal.
+
+        The split noise at release is the collapsed nodes' own kT/C, which the latch
+        then carries exactly as it carries a split made by the copy, so it is referred
+        through the decision's whole gain g_w + g_h. Through the collapsed gain alone
+        it read 48 to 717 mV at -40 C, where the collapsed gain is a few hundredths."""
+        per = self.periphery
+        gain = self.gain_at(self.write_levels[-1], per["t_wp_close"] - per["t_wp_open"]) + self.dest["drive_gain"]
+        split = self.noise_run.get("noise_split")
+        if gain <= 0 or split is None:
             return None
-        return nearest
+        return split / gain
 
     # SOURCE
 

@@ -68,8 +68,8 @@ def results(corners, folder):
         time = corner.read_access(corner.read_levels[code], top)
         summary.append([name, str(code), str(int(failed)), "" if time is None else f"{time * 1e9:.3f}",
                         f"{corner.p['offset']['offset_mean'] * 1e3:.2f}", f"{corner.p['offset']['offset_sigma'] * 1e3:.2f}",
-                        "" if corner.noise_run is None else f"{corner.noise_run['noise_sigma'] * 1e3:.2f}",
-                        "" if corner.noise_run is None else f"{corner.noise_run['write_level']:.4f}",
+                        "" if not corner.noise_used else f"{corner.noise_sigma * 1e3:.2f}",
+                        f"{corner.noise_run['write_level']:.4f}",
                         str(int(corner.noise_used)), f"{signal * 1e3:.1f}", f"{current * 1e6:.3f}",
                         f"{corner.rails['opposing_signal'] * 1e3:.1f}",
                         f"{corner.rails['r_p'] / 1e3:.3f}", f"{corner.rails['r_n'] / 1e3:.3f}",

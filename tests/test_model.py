@@ -167,18 +167,27 @@ def test_search_settles_one_guard_step_above_the_first_pass():
     assert Corner(corner_parameters(rails=rails)).settled_code() == (7, True)
 
 
-def test_noise_taken_at_the_level_that_matches_the_collapse():
-    deep = {"noise_sigma": 0.300, "transimpedance": 10.0, "write_level": 1.8}
-    near = {"noise_sigma": 0.015, "transimpedance": 700.0, "write_level": 1.6}
-    for runs in ([deep, near], [near, deep]):
-        noise = dict(deep, levels=runs)
-        corner = Corner(corner_parameters(noise=noise))
-        assert corner.noise_run is near
-        assert corner.sigma == pytest.approx(math.hypot(0.009, 0.015))
-    noise = dict(deep, levels=[deep])
-    corner = Corner(corner_parameters(noise=noise))
+def test_noise_referred_through_the_decision_gain_at_the_top_level():
+    # collapsed gain 0.1 and drive gain 0.3: 2 mV of split is 5 mV of rail signal
+    top = {"noise_sigma": 0.300, "noise_split": 0.002, "transimpedance": 10.0, "write_level": 1.8}
+    low = {"noise_sigma": 0.015, "noise_split": 0.020, "transimpedance": 700.0, "write_level": 1.6}
+    for runs in ([top, low], [low, top]):
+        corner = Corner(corner_parameters(noise=dict(top, levels=runs)))
+        assert corner.noise_run is top
+        assert corner.noise_sigma == pytest.approx(0.005)
+        assert corner.sigma == pytest.approx(math.hypot(0.009, 0.005))
+
+
+def test_noise_left_out_without_a_split_or_a_gain():
+    old = {"noise_sigma": 0.012, "transimpedance": 800.0, "write_level": 1.8}
+    corner = Corner(corner_parameters(noise=old))
     assert not corner.noise_used
     assert corner.sigma == pytest.approx(0.009)
+    destination = dict(corner_parameters()["destination"], gain=[0.0, 0.0], drive_gain=0.0,
+                       transimpedance=[{"time": [0.0, 10e-9], "ohm": [0.0, 0.0]}] * 2)
+    noise = dict(old, noise_split=0.002)
+    corner = Corner(corner_parameters(destination=destination, noise=noise))
+    assert not corner.noise_used
 
 
 def test_corner_without_the_enable_time_fails():
