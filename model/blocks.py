@@ -119,11 +119,14 @@ def destination(prelude, vdd, wires, rails, folder):
     tau_n = copy.rail_time_constant(times, column(table, "v(step_blfn)"), start)
 
     held = times >= start
-    collapse, gain, cell, transimpedance = [], [], [], []
+    collapse, push, gain, cell, transimpedance = [], [], [], [], []
     measured_at = decks.RELEASE_NS * 1e-9 - 10e-12
     for index in range(len(write_levels)):
         split = column(table, f"v(xc{index}_io.f)") - column(table, f"v(xc{index}_io.t)")
         collapse.append({"time": (times[held] - start).tolist(), "split": split[held].tolist()})
+        own = rail_signal_of(table, f"c{index}")
+        own = own - float(np.interp(start, times, own))
+        push.append({"time": (times[held] - start).tolist(), "signal": own[held].tolist()})
         plus = column(table, f"v(xp{index}_io.f)") - column(table, f"v(xp{index}_io.t)")
         minus = column(table, f"v(xn{index}_io.f)") - column(table, f"v(xn{index}_io.t)")
         trace = (plus - minus) / (2 * decks.GAIN_CURRENT_A)
@@ -135,7 +138,7 @@ def destination(prelude, vdd, wires, rails, folder):
     tau, drive = regeneration_fit(times, regeneration, 0.003, 0.25 * vdd)
     drive_gain = drive / (decks.REGENERATION_CURRENT_A * (rails["r_p"] + rails["r_n"]))
     return {"write_levels": write_levels, "tau_p": tau_p, "tau_n": tau_n,
-            "collapse": collapse, "gain": gain, "transimpedance": transimpedance, "cell_collapse": cell,
+            "collapse": collapse, "push": push, "gain": gain, "transimpedance": transimpedance, "cell_collapse": cell,
             "tau_regeneration": tau, "drive_gain": drive_gain}
 
 

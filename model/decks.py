@@ -125,7 +125,8 @@ def transient_deck(prelude, vdd, wires, write_levels):
     """Every case is a column of its own, so one run gives them all.
 
     step: idle rails, phantom current stepped at OPEN_NS.
-    c<k>: IOcell preset against the copy, io_axs at write_levels[k] from OPEN_NS.
+    c<k>: IOcell preset against the copy, io_axs at write_levels[k] from OPEN_NS;
+          its rails carry the IOcell's own push.
     p<k>, n<k>: as c<k> with a steady phantom current of either sign.
     g: regeneration, a small phantom current, io_axs released at RELEASE_NS.
     a<k>: array cell 0 collapsed at write_levels[k] (a write's destination)."""
@@ -160,8 +161,7 @@ def transient_deck(prelude, vdd, wires, write_levels):
     for index in range(len(write_levels)):
         for kind in "cpn":
             probes += [f"v(x{kind}{index}_io.f)", f"v(x{kind}{index}_io.t)"]
-            if kind != "c":
-                probes += [f"v({kind}{index}_{rail})" for rail in ("bltp", "bltn", "blfp", "blfn")]
+            probes += [f"v({kind}{index}_{rail})" for rail in ("bltp", "bltn", "blfp", "blfn")]
         probes += [f"v(xa{index}_c0.t)", f"v(xa{index}_c0.f)"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option method=gear reltol=1e-4",

@@ -8,6 +8,7 @@ from . import copy
 
 WORST_OF_16 = 1.766          # expected largest of 16 standard normal draws
 GUARD_STEPS = 1
+KINDS = {"flip": 1.0, "unchanged": -1.0}   # sign of the destination's own part
 
 
 class Corner:
@@ -81,6 +82,16 @@ class Corner:
         splits = [copy.preset_remainder(trace["time"], trace["split"], held) for trace in self.dest["collapse"]]
         return float(np.interp(write_level, levels, splits))
 
+    def push_at(self, write_level, held):
+        """Rail signal of the destination's own collapse current after `held` seconds
+        at the write level, positive towards the value it did not hold."""
+        levels = self.dest["write_levels"]
+        pushes = self.dest.get("push")
+        if pushes is None:
+            return 0.0
+        return float(np.interp(write_level, levels, [np.interp(held, trace["time"], trace["signal"])
+                                                     for trace in pushes]))
+
     def gain_at(self, write_level, held):
         """Collapsed gain after `held` seconds at the write level, from the steady
         phantom current's traces: the stage is still collapsing when wp closes."""
@@ -91,9 +102,14 @@ class Corner:
 
     # ONE COPY
 
-    def copy_state(self, read_level, write_level, opposing=0.0):
+    def copy_state(self, read_level, write_level, opposing=0.0, kind="flip"):
         """Rail signals of one copy at wp closing. The source starts when its line
-        is up, the opposing path with the row enable, so at slow lines it leads."""
+        is up, the opposing path with the row enable, so at slow lines it leads.
+
+        A destination that already holds the value read (kind "unchanged") keeps the
+        mirror image of a flipping one's remainder, and its own collapse current
+        pushes its rails towards the other value, against the copy."""
+        sign = KINDS[kind]
         per = self.periphery
         wp = per["t_wp_close"] - per["t_wp_open"]
         source = self.static_signal(read_level)
@@ -105,12 +121,22 @@ class Corner:
                 "elapsed_opposing": elapsed_opposing, "signal": signal,
                 "gain": self.gain_at(write_level, wp),
                 "drive_gain": self.dest["drive_gain"],
-                "preset": self.preset_split(write_level, wp)}
+                "preset": sign * self.preset_split(write_level, wp),
+                "push": sign * self.push_at(write_level, wp)}
+
+    def push_left(self, state, time):
+        """The push at release dying away on the rails, with their own time constants."""
+        rails = self.rails
+        share_p = rails["r_p"] / (rails["r_p"] + rails["r_n"])
+        return state["push"] * (share_p * math.exp(-time / rails["tau_p"])
+                                + (1 - share_p) * math.exp(-time / rails["tau_n"]))
 
     def drive(self, state, time):
-        """Rail signal a time after release, with the source and the opposing path still on."""
+        """Rail signal a time after release, with the source and the opposing path
+        still on and the destination's push dying away."""
         return (copy.rail_signal(state["static"], self.rails, state["elapsed"] + time)
-                - copy.rail_signal(state["opposing"], self.rails, state["elapsed_opposing"] + time))
+                - copy.rail_signal(state["opposing"], self.rails, state["elapsed_opposing"] + time)
+                + self.push_left(state, time))
 
     def late_share(self, elapsed):
         """Share of a rail signal that arrives after release, weighted by the latch's
@@ -124,9 +150,11 @@ class Corner:
         return late
 
     def held_signal(self, state):
-        """The drive after release, weighted by exp(-t/tau)."""
+        """The drive after release, weighted by exp(-t/tau). The push at release is
+        all late, so it counts with the late share of a signal that has just begun."""
         return (state["static"] * (1 - self.late_share(state["elapsed"]))
-                - state["opposing"] * (1 - self.late_share(state["elapsed_opposing"])))
+                - state["opposing"] * (1 - self.late_share(state["elapsed_opposing"]))
+                + state["push"] * self.late_share(0.0))
 
     def decision_signal(self, state):
         """Destination offset that the copy still survives, in rail signal.
@@ -148,39 +176,53 @@ class Corner:
 
     # READ ACCESS
 
-    def read_access(self, read_level, write_level):
-        """Clock edge to dout. q_en opens when the timing replica, taken as a nominal
-        copy, has regenerated; the slowest of 16 data columns may come later."""
+    def read_access(self, read_level, write_level, kinds=tuple(KINDS)):
+        """Clock edge to dout, the later of the kinds given. q_en opens when the timing
+        replica, whose copy always flips, has regenerated as a nominal copy; the
+        slowest of 16 data columns may come later."""
         per = self.periphery
-        state = self.copy_state(read_level, write_level)
-        replica = self.decided_time(state)
-        worst = self.decided_time(state, abs(self.offset_mean) + WORST_OF_16 * self.p["offset"]["offset_sigma"])
-        if replica is None or worst is None or per["t_detect"] is None:
+        if per["t_detect"] is None:
+            return None
+        replica = self.decided_time(self.copy_state(read_level, write_level))
+        if replica is None:
             return None
         q_en = per["t_wp_close"] + replica + per["t_detect"]
-        data = per["t_wp_close"] + worst
-        return max(q_en, data) + per["t_latch"]
+        latest = q_en
+        for kind in kinds:
+            state = self.copy_state(read_level, write_level, kind=kind)
+            worst = self.decided_time(state, abs(self.offset_mean) + WORST_OF_16 * self.p["offset"]["offset_sigma"])
+            if worst is None:
+                return None
+            latest = max(latest, per["t_wp_close"] + worst)
+        return latest + per["t_latch"]
 
     # FAILURE
 
     def log10_failure(self, read_level, write_level):
-        state = self.copy_state(read_level, write_level)
-        return copy.log10_copy_failure(self.decision_signal(state), self.offset_mean, self.sigma)
+        """The likelier failure of the two kinds of read."""
+        return max(copy.log10_copy_failure(self.decision_signal(self.copy_state(read_level, write_level, kind=kind)),
+                                           self.offset_mean, self.sigma)
+                   for kind in KINDS)
 
     # SEARCH
 
-    def replica_passes(self, code):
-        """All four copies of the search at this code beat the opposing path: the two
-        reads through the linear copy with the replica's mean offset, the two writes
-        by the IOcell's signal against the phantom source at steady state."""
+    def replica_passes(self, code, kind=None):
+        """The search's copies of one kind at this code beat the opposing path: its
+        read through the linear copy with the replica's mean offset, and the two
+        writes by the IOcell's signal against the phantom source at steady state.
+        Without a kind, both kinds must pass, as the search asks of a code."""
+        if kind is None:
+            return all(self.replica_passes(code, each) for each in KINDS)
         read_level, write_level = self.search_levels[code], self.write_levels[-1]
         opposing = self.rails["opposing_signal"]
-        reads = self.decision_signal(self.copy_state(read_level, write_level, opposing)) > abs(self.offset_mean)
+        state = self.copy_state(read_level, write_level, opposing, kind)
+        reads = self.decision_signal(state) > abs(self.offset_mean)
         writes = self.iocell_signal(read_level) > opposing
         return reads and writes
 
     def settled_code(self):
-        """The code the search stops at: the first that passes, one guard step up."""
+        """The code the search stops at: the first at which both kinds pass, one
+        guard step up."""
         for code in range(8):
             if self.replica_passes(code):
                 return min(code + GUARD_STEPS, 7), False

@@ -62,7 +62,8 @@ def results(corners, folder):
                 read_level, write_level = read_share * corner.vdd, write_share * corner.vdd
                 failure.append([name, f"{read_level:.4f}", f"{write_level:.4f}",
                                 f"{corner.log10_failure(read_level, write_level):.2f}"])
-        passing.append("".join("1" if corner.replica_passes(code) else "0" for code in reversed(range(8))))
+        passing.append(" ".join("".join("1" if corner.replica_passes(code, kind) else "0" for code in reversed(range(8)))
+                                for kind in ("flip", "unchanged")))
         code, failed = corner.settled_code()
         signal, current = corner.six_sigma()
         time = corner.read_access(corner.read_levels[code], top)
@@ -89,7 +90,8 @@ def results(corners, folder):
     with open(os.path.join(folder, "replica_pass.mem"), "w") as handle:
         handle.write(f"// {comment}\n")
         handle.write("// one line a corner: " + " ".join(CORNERS) + "\n")
-        handle.write("// leftmost digit read code 7; 1 where the replica passes all four copies against its opposing path\n")
+        handle.write("// flipping reads, then unchanged reads; leftmost digit read code 7; 1 where the replica's read of that kind\n")
+        handle.write("// and its two writes pass against its opposing path\n")
         handle.write("\n".join(passing) + "\n")
 
 

@@ -272,3 +272,55 @@ def test_missing_figure_fails():
         tables.figure(values, "vr1")
     with pytest.raises(tables.SimulationError):
         tables.figure(values, "vr2")
+
+
+# TWO KINDS OF READ
+
+def pushed_corner(push_mv, remainder_mv):
+    """A corner whose destination keeps remainder_mv of split at wp closing and
+    pushes its rails by push_mv, both towards the value it did not hold."""
+    split = {"time": [0.0, 10e-9], "split": [remainder_mv * 1e-3] * 2}
+    push = {"time": [0.0, 10e-9], "signal": [push_mv * 1e-3] * 2}
+    destination = dict(corner_parameters()["destination"], collapse=[split, split], push=[push, push])
+    return Corner(corner_parameters(destination=destination))
+
+
+def test_unchanged_read_mirrors_the_flipping_read():
+    corner = pushed_corner(40.0, 4.0)
+    flip = corner.copy_state(1.2, 1.8, kind="flip")
+    same = corner.copy_state(1.2, 1.8, kind="unchanged")
+    assert flip["preset"] == pytest.approx(0.004) and same["preset"] == pytest.approx(-0.004)
+    assert flip["push"] == pytest.approx(0.040) and same["push"] == pytest.approx(-0.040)
+    # rails of 1 ps: the push has gone a picosecond after release
+    assert corner.drive(same, 0.0) == pytest.approx(0.120 - 0.040, abs=1e-6)
+    assert corner.drive(same, 50e-12) == pytest.approx(0.120, abs=1e-6)
+    assert corner.decision_signal(flip) > corner.decision_signal(same)
+    with pytest.raises(KeyError):
+        corner.copy_state(1.2, 1.8, kind="both")
+
+
+def test_push_late_share_with_slow_rails():
+    rails = dict(corner_parameters()["rails"], tau_p=600e-12, tau_n=600e-12)
+    push = {"time": [0.0, 10e-9], "signal": [0.050, 0.050]}
+    destination = dict(corner_parameters()["destination"], push=[push, push])
+    corner = Corner(corner_parameters(rails=rails, destination=destination))
+    same = corner.copy_state(1.2, 1.8, kind="unchanged")
+    # the push's whole weight after release is tau_rail / (tau_rail + tau)
+    without = dict(same, push=0.0)
+    assert corner.held_signal(same) - corner.held_signal(without) == pytest.approx(-0.050 * 0.6 / 0.7, abs=1e-5)
+
+
+def test_search_needs_both_kinds():
+    # 120 mV of source against 90 mV opposing, and each code 4 mV more. A remainder
+    # of 20 mV at release is 50 mV of signal through g_w + g_h = 0.4: it helps the
+    # flipping read and costs the unchanged one 50 mV, so that one first passes at
+    # code 6 (30 + 24 - 50 = 4 mV, above the 2 mV mean offset).
+    rails = dict(corner_parameters()["rails"], opposing_signal=0.090)
+    corner = pushed_corner(0.0, 20.0)
+    corner.rails.update(rails)
+    flips = [corner.replica_passes(code, "flip") for code in range(8)]
+    sames = [corner.replica_passes(code, "unchanged") for code in range(8)]
+    assert flips == [True] * 8
+    assert sames == [False] * 6 + [True] * 2
+    assert corner.settled_code() == (7, False)
+    assert corner.read_access(1.2, 1.8) >= corner.read_access(1.2, 1.8, kinds=("flip",))
