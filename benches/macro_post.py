@@ -3,8 +3,9 @@
 
 Usage: macro_post.py SCHEDULE [--access PASS] [--search]
 Errors are summed for each pass of the schedule and printed under its name.
-The trace holds the simulator's own time points, and every edge is timed between
-the two points that bracket it."""
+Accesses after the search are placed from the first rising clock edge after
+trim_done. The trace holds the simulator's own time points, and every edge is
+timed between the two points that bracket it."""
 
 import bisect
 import csv
@@ -50,28 +51,84 @@ def load_trace(path):
 
 
 def load_schedule(path):
+    """Accesses with their edge after their anchor, the search's first edge, and
+    the sequencer's end marker after trim_done, if the bench has a sequencer."""
     try:
         with open(path) as handle:
             lines = [line for line in handle if not line.startswith("#")]
     except OSError as error:
         raise TraceError(f"cannot read {path}: {error}")
     reader = csv.DictReader(lines)
-    accesses, search_start = [], None
+    accesses, search_start, end = [], None, None
     for row in reader:
         try:
+            after = row["after"]
+            if after not in ("reset", "trim_done"):
+                raise ValueError(after)
             edge = float(row["edge_ns"]) * 1e-9
-            if row["kind"] == "start":
+            if row["kind"] == "start" and after == "reset":
                 search_start = edge
+                continue
+            if row["kind"] == "end" and after == "trim_done":
+                end = edge
                 continue
             if row["kind"] not in ("read", "write"):
                 raise ValueError(row["kind"])
-            accesses.append({"edge": edge, "pass": row["pass"], "kind": row["kind"],
+            accesses.append({"after": after, "edge": edge, "pass": row["pass"], "kind": row["kind"],
                              "row": int(row["row"]), "word": int(row["word"], 16)})
         except (KeyError, ValueError, TypeError) as error:
             raise TraceError(f"{path}: unreadable access {row} ({error})")
     if search_start is None or not accesses:
         raise TraceError(f"{path} has no search start or no accesses")
-    return accesses, search_start
+    trimmed = any(access["after"] == "trim_done" for access in accesses)
+    if trimmed != (end is not None):
+        raise TraceError(f"{path}: accesses after trim_done need the sequencer's end, and only they")
+    return accesses, search_start, end
+
+
+def first_trimmed_edge(trace, search_start, vdd):
+    """The first rising clock edge after trim_done rose, where the sequencer's accesses begin."""
+    stop = trace["time"][-1]
+    done = crossing(trace, "trim_done", search_start, stop, vdd / 2, True)
+    if done is None:
+        raise TraceError("trim_done never rose")
+    clock = crossing(trace, "clk", done, stop, vdd / 2, True)
+    if clock is None:
+        raise TraceError("no rising clock edge after trim_done")
+    return clock
+
+
+def place(trace, accesses, search_start, end, period, vdd):
+    """Accesses on the trace's time axis, in order, after checking that the
+    sequencer's end marker rose where the schedule puts it."""
+    if end is None:
+        return sorted(accesses, key=lambda access: access["edge"])
+    anchor = first_trimmed_edge(trace, search_start, vdd)
+    if "sequence_end" not in trace:
+        raise TraceError("trace lacks sequence_end")
+    expected = anchor + end
+    marker = crossing(trace, "sequence_end", expected - period / 2, expected + period / 2, vdd / 2, True)
+    if marker is None:
+        raise TraceError(f"the sequencer did not end at {expected:.4e} s, a cycle after its last access")
+    placed = []
+    for access in accesses:
+        offset = anchor if access["after"] == "trim_done" else 0.0
+        placed.append(dict(access, edge=access["edge"] + offset))
+    return sorted(placed, key=lambda access: access["edge"])
+
+
+def unchanged_reads(accesses):
+    """Marks each read that finds the IOcells holding its word already, after a
+    write or a read of that word. The first access after the search has no such
+    history, because the search's own copies pass through the IOcells."""
+    held, anchor = None, None
+    for access in accesses:
+        if access["after"] != anchor:
+            held, anchor = None, access["after"]
+        if access["kind"] == "read":
+            access["unchanged"] = held == access["word"]
+        held = access["word"]
+    return accesses
 
 
 def value_at(trace, name, time):
@@ -126,7 +183,7 @@ def bit_errors(trace, accesses, period, vdd, passes):
     return errors
 
 
-def worst_access(trace, accesses, period, vdd, passes):
+def worst_access(trace, accesses, period, vdd, passes, unchanged_only=False):
     """Worst clock-to-dout delay over the bits that change in each read.
 
     A bit that should change and does not within the cycle counts as a whole period."""
@@ -138,12 +195,13 @@ def worst_access(trace, accesses, period, vdd, passes):
         edge = access["edge"]
         if previous is None:
             previous = read_word(trace, edge, vdd)
+        timed = not unchanged_only or access.get("unchanged", False)
         clock = crossing(trace, "clk", edge - period / 4, edge + period / 4, vdd / 2, True, resolved=True)
         if clock is None:
             raise TraceError(f"no rising clock edge near {edge:.3e} s")
         for bit in traced_bits(trace):
             old, new = previous >> bit & 1, access["word"] >> bit & 1
-            if old == new:
+            if old == new or not timed:
                 continue
             checked += 1
             moved = crossing(trace, f"dout{bit}", clock, edge + SAMPLE_AT * period, vdd / 2, bool(new), resolved=True)
@@ -173,13 +231,18 @@ def main(argv):
     missing = [name for name in ("clk", "trim_done") if name not in trace]
     if missing or not traced_bits(trace):
         raise TraceError(f"trace lacks {' '.join(missing) or 'every dout'}")
-    accesses, search_start = load_schedule(schedule_path)
+    accesses, search_start, end = load_schedule(schedule_path)
+    accesses = unchanged_reads(place(trace, accesses, search_start, end, period, vdd))
     for name in sorted({access["pass"] for access in accesses if access["kind"] == "read"}):
         print(f"{name} = {bit_errors(trace, accesses, period, vdd, {name})}")
     if access_pass:
         access, checked = worst_access(trace, accesses, period, vdd, {access_pass})
         print(f"read_access_ns = {access * 1e9:.4f}")
         print(f"bits_timed = {checked}")
+        access, checked = worst_access(trace, accesses, period, vdd, {access_pass}, unchanged_only=True)
+        if checked:
+            print(f"read_access_unchanged_ns = {access * 1e9:.4f}")
+        print(f"bits_timed_unchanged = {checked}")
     if "--search" in options:
         cycles = search_cycles(trace, search_start, period, vdd)
         if cycles is None:

@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Type out the access-sequence benches and their schedules.
-
-benches/macro.sp          checkerboard before the search, the search, checkerboard and inverse
-benches/leakage.sp        search, checkerboard, sleep with the array current taken, read back
-benches/retention.sp      as leakage, with the array supply at vdd_retention during sleep
-benches/critical_column.sp  the far column and the replica with the periphery, both values
-benches/access_breakdown.sp one read by block and in time, at a fixed read code
-Each deck but the last has benches/NAME_schedule.csv, read by benches/macro_post.py.
-"""
 
 import csv
 
@@ -18,6 +9,8 @@ ROWS = 16
 BITS = 16
 RELEASE_EDGE = 2          # rst_n rises in the low half before this edge
 SEARCH_CYCLES = 38        # the search's worst case is 37 cycles
+HANDOVER_CYCLES = 2       # busy takes the decoder one cycle after trim_en is seen
+UNTRIMMED_ROWS = (0, 1)   # one row of each word at code 0
 FAR_COLUMN = 15
 
 
@@ -34,44 +27,84 @@ def checkerboard(row, inverse):
 
 
 class Plan:
-    """Accesses, sleep and supply steps of one bench, on clock-edge indices."""
+    """Accesses, sleep and supply steps of one bench.
+
+    Before the search an access is placed by its clock edge from time 0. After
+    it, the bench's sequencer places it by its cycle from the first rising edge
+    after trim_done, so the search may take any number of cycles."""
 
     def __init__(self):
-        self.accesses = []        # (edge, figure, kind, row, word)
+        self.accesses = []        # (anchor, index, figure, kind, row, word)
+        self.anchor = "reset"
         self.cycle = RELEASE_EDGE
         self.search_start = None
         self.untrimmed_cycles = 0   # cycles after reset with trim_en low
-        self.sleep = None         # (first edge under sleep, first edge after)
+        self.sleep = None         # (first cycle under sleep, first cycle after)
+        self.retention = None     # (first cycle at vdd_retention, first cycle back)
 
-    def block(self, figure, kind, inverse):
-        for row in range(ROWS):
-            self.accesses.append((self.cycle, figure, kind, row, checkerboard(row, inverse)))
-            self.cycle += 1
+    def add(self, figure, kind, row, word):
+        self.accesses.append((self.anchor, self.cycle, figure, kind, row, word))
+        self.cycle += 1
+
+    def block(self, figure, kind, inverse, rows=range(ROWS)):
+        for row in rows:
+            self.add(figure, kind, row, checkerboard(row, inverse))
 
     def search(self):
         self.search_start = self.cycle
-        self.cycle += SEARCH_CYCLES
+        self.anchor = "trim_done"
+        self.cycle = 0
+
+    def pattern(self, figure, inverse):
+        """Every row written and then read twice in a row, so that each second read
+        finds the IOcells holding its word already. Rows 15 and 14 are read straight
+        after their own write while dout holds the other word, so those unchanged
+        reads move dout and are timed; every other first read flips the IOcells."""
+        def word(row):
+            return checkerboard(row, inverse)
+
+        for row in range(ROWS - 2):
+            self.add(figure, "write", row, word(row))
+        self.add(figure, "read", 12, word(12))
+        self.add(figure, "read", 12, word(12))
+        for row in (15, 14):
+            self.add(figure, "write", row, word(row))
+            self.add(figure, "read", row, word(row))
+            self.add(figure, "read", row, word(row))
+        for row in (1, 0, 3, 2, 5, 4, 7, 6, 9, 8, 11, 10, 13):
+            self.add(figure, "read", row, word(row))
+            self.add(figure, "read", row, word(row))
+
+    def trimmed(self):
+        return [access for access in self.accesses if access[0] == "trim_done"]
+
+    def last_cycle(self):
+        """Cycles after trim_done up to and including the last access."""
+        return max(index for anchor, index, *_ in self.trimmed()) + 1
 
 
 def macro_plan():
     plan = Plan()
     plan.cycle = RELEASE_EDGE + 2           # two hold-off cycles
-    plan.block("bit_errors_untrimmed", "write", False)
-    plan.block("bit_errors_untrimmed", "read", False)
+    plan.block("bit_errors_untrimmed", "write", False, UNTRIMMED_ROWS)
+    for row in reversed(UNTRIMMED_ROWS):
+        plan.block("bit_errors_untrimmed", "read", False, (row, row))
     plan.untrimmed_cycles = plan.cycle - RELEASE_EDGE
     plan.search()
-    for inverse in (False, True):
-        plan.block("bit_errors", "write", inverse)
-        plan.block("bit_errors", "read", inverse)
-        plan.block("bit_errors", "read", inverse)
+    plan.pattern("bit_errors", False)
+    plan.pattern("bit_errors", True)
     return plan
 
 
-def sleep_plan(figure):
+def sleep_plan(figure, retention):
     plan = Plan()
     plan.search()
     plan.block(figure, "write", False)
     plan.sleep = (plan.cycle + 1, plan.cycle + 11)
+    if retention:
+        # One cycle into sleep the array supply falls in 20 ns, and it is back
+        # one cycle before sleep ends.
+        plan.retention = (plan.sleep[0] + 1, plan.sleep[1] - 2)
     plan.cycle += 13                        # ten cycles asleep, two of hold-off
     plan.block(figure, "read", False)
     return plan
@@ -80,10 +113,8 @@ def sleep_plan(figure):
 def critical_plan():
     plan = Plan()
     plan.search()
-    for inverse in (False, True):
-        plan.block("bit_errors", "write", inverse)
-        plan.block("bit_errors", "read", inverse)
-        plan.block("bit_errors", "read", inverse)
+    plan.pattern("bit_errors", False)
+    plan.pattern("bit_errors", True)
     return plan
 
 
@@ -108,15 +139,7 @@ def level(high):
     return "{vdd}" if high else "0"
 
 
-def stimulus(plan, bits):
-    we, addr, din = {}, [dict() for _ in range(4)], [dict() for _ in range(BITS)]
-    for index, _, kind, row, word in plan.accesses:
-        we[index] = level(kind == "write")
-        for bit in range(4):
-            addr[bit][index] = level(row >> bit & 1)
-        if kind == "write":
-            for bit in range(BITS):
-                din[bit][index] = level(word >> bit & 1)
+def control_sources(plan, sequenced_sleep=False):
     release = edge(RELEASE_EDGE) - PERIOD_NS / 2
     lines = [
         "* CLOCK AND CONTROL, through 1 kohm with 150 ps edges",
@@ -125,12 +148,13 @@ def stimulus(plan, bits):
         f"Vrst rst_s 0 PWL({pwl([(0.0, '0'), (release, '0'), (release + EDGE_NS, '{vdd}')])})",
         "Rrst rst_s rst_n 1k",
     ]
-    if plan.sleep:
+    if plan.sleep and not sequenced_sleep:
         start, stop = (edge(index) - PERIOD_NS / 2 for index in plan.sleep)
         lines.append(f"Vsleep sleep_s 0 PWL({pwl([(0.0, '0'), (start, '0'), (start + EDGE_NS, '{vdd}'), (stop, '{vdd}'), (stop + EDGE_NS, '0')])})")
-    else:
+    elif not plan.sleep:
         lines.append("Vsleep sleep_s 0 0")
-    lines.append("Rsleep sleep_s sleep 1k")
+    if not sequenced_sleep:
+        lines.append("Rsleep sleep_s sleep 1k")
     if plan.untrimmed_cycles:
         # The search must still see trim_en low at the last untrimmed rising
         # edge. The next rising edge starts it, and busy hands it the decoder at
@@ -140,23 +164,164 @@ def stimulus(plan, bits):
     else:
         lines.append("Vtrim_en trim_en_s 0 {vdd}")
     lines.append("Rtrim_en trim_en_s trim_en 1k")
+    return lines
+
+
+def fixed_stimulus(plan, bits):
+    """Sources that step at fixed times, for benches that wait a fixed number of search cycles."""
+    we, addr, din = {}, [dict() for _ in range(4)], [dict() for _ in range(BITS)]
+    for _, index, _, kind, row, word in plan.accesses:
+        we[index] = level(kind == "write")
+        for bit in range(4):
+            addr[bit][index] = level(row >> bit & 1)
+        if kind == "write":
+            for bit in range(BITS):
+                din[bit][index] = level(word >> bit & 1)
+    lines = control_sources(plan)
     lines.append(f"Vwe we_s 0 PWL({pwl(stepped(we, '0'))})")
     lines.append("Rwe we_s we 1k")
     for bit in range(4):
         lines.append(f"Vaddr{bit} addr{bit}_s 0 PWL({pwl(stepped(addr[bit], '0'))})")
         lines.append(f"Raddr{bit} addr{bit}_s addr{bit} 1k")
-    lines += ["", "* WRITE CODE, top code"]
-    lines += [f"Vcw{bit} code_write{bit} 0 {{vdd}}" for bit in range(3)]
+    lines += write_code()
     lines += ["", "* DATA IN"]
     for bit in bits:
         lines.append(f"Vdin{bit} din{bit}_s 0 PWL({pwl(stepped(din[bit], '0'))})")
         lines.append(f"Rdin{bit} din{bit}_s din{bit} 1k")
-    lines += ["", "* DATA OUT LOADS, 20 fF each"]
-    lines += [f"Xload{bit} dout{bit} 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16" for bit in bits]
+    return lines + dout_loads(bits)
+
+
+def write_code():
+    return ["", "* WRITE CODE, top code"] + [f"Vcw{bit} code_write{bit} 0 {{vdd}}" for bit in range(3)]
+
+
+def dout_loads(bits):
+    lines = ["", "* DATA OUT LOADS, 20 fF each"]
+    return lines + [f"Xload{bit} dout{bit} 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16" for bit in bits]
+
+
+# SEQUENCER
+
+def sequencer_outputs(plan, bits):
+    names = ["we"] + [f"addr{bit}" for bit in range(4)] + [f"din{bit}" for bit in bits]
+    if plan.sleep:
+        names.append("sleep")
+    if plan.retention:
+        names.append("retention")
+    return names + ["sequence_end"]
+
+
+def sequencer_steps(plan, bits):
+    """Output levels of each step, the step that waits for trim_done, and the last step.
+
+    Step s drives the rising edge s before the search, so the steps keep time with
+    the clock from reset. The waiting step already drives the first access after
+    the search, because busy hands the decoder back at the falling edge where
+    trim_done rises, before the sequencer can see it. A cycle with no access
+    repeats the last one, as a user's held inputs would."""
+    wait = plan.search_start + (HANDOVER_CYCLES if plan.untrimmed_cycles else 0)
+    fixed = {index: access for anchor, index, *access in plan.accesses if anchor == "reset"}
+    trimmed = {index: access for anchor, index, *access in plan.accesses if anchor == "trim_done"}
+    if max(fixed, default=-1) >= wait:
+        raise SystemExit("an access before the search falls in the search")
+
+    current = {name: 0 for name in sequencer_outputs(plan, bits)}
+
+    def apply(access):
+        if access is None:
+            return
+        _, kind, row, word = access
+        current["we"] = int(kind == "write")
+        for bit in range(4):
+            current[f"addr{bit}"] = row >> bit & 1
+        if kind == "write":
+            for bit in bits:
+                current[f"din{bit}"] = word >> bit & 1
+
+    def within(span, cycle):
+        return int(span is not None and span[0] <= cycle < span[1])
+
+    steps = []
+    for index in range(wait):
+        apply(fixed.get(index))
+        steps.append(dict(current))
+    for cycle in range(plan.last_cycle() + 1):
+        apply(trimmed.get(cycle))
+        if plan.sleep:
+            current["sleep"] = within(plan.sleep, cycle)
+        if plan.retention:
+            current["retention"] = within(plan.retention, cycle)
+        steps.append(dict(current))
+    # The end marker rises a cycle after the last access, once its dout has been sampled.
+    current["sequence_end"] = 1
+    steps.append(dict(current))
+    return steps, wait
+
+
+def sequence_table(plan, bits):
+    names = sequencer_outputs(plan, bits)
+    steps, wait = sequencer_steps(plan, bits)
+    last = len(steps) - 1
+    lines = [
+        "* Generated by scripts/gen_macro_bench.py; edit the script, not this file.",
+        f"* step, {' '.join(compact(names))}, trim_done -> next step",
+    ]
+    for step, levels in enumerate(steps):
+        outputs = " ".join(f"{levels[name]}s" for name in names)
+        if step == wait:
+            lines.append(f"{step} {outputs} 0 -> {step}")
+            lines.append(f"{' ' * len(str(step))} {' ' * len(outputs)} 1 -> {step + 1}")
+        else:
+            lines.append(f"{step} {outputs} x -> {min(step + 1, last)}")
+    # d_state reads a line in pieces of 200 characters
+    if max(len(line) for line in lines) >= 200:
+        raise SystemExit("a line of the sequencer's table is too long for d_state")
     return lines
 
 
-def cosim_model(plan):
+def compact(names):
+    """Output names with runs of numbered names shortened, as din0..din15."""
+    groups = []
+    for name in names:
+        stem = name.rstrip("0123456789")
+        if groups and groups[-1][0] == stem and stem != name:
+            groups[-1][2] = name
+        else:
+            groups.append([stem, name, name])
+    return [first if first == last else f"{first}..{last}" for _, first, last in groups]
+
+
+def sequenced_stimulus(plan, bits, name):
+    names = sequencer_outputs(plan, bits)
+    digital = " ".join(f"step_{output}_d" for output in names)
+    lines = control_sources(plan, sequenced_sleep=bool(plan.sleep))
+    lines += write_code()
+    lines += [
+        "",
+        "* SEQUENCER",
+        "* It steps at each falling clock edge, waits for trim_done, and drives we,",
+        "* addr and din through 1 kohm with 150 ps edges.",
+        ".model bench_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=150p t_fall=150p",
+        ".model bench_inverter d_inverter rise_delay=20p fall_delay=20p",
+        f".model bench_steps d_state clk_delay=50p reset_delay=50p state_file=\"$ROOT/benches/{name}_sequence.in\" reset_state=0",
+        "Asequence_in [clk trim_done] [step_clk_d step_trim_done_d] trim_to_logic",
+        "Asequence_clk step_clk_d step_falling_d bench_inverter",
+        f"Asequence [step_trim_done_d] step_falling_d NULL [{digital}] bench_steps",
+    ]
+    driven = [output for output in names if output not in ("retention", "sequence_end")]
+    lines.append(f"Asequence_out [{' '.join(f'step_{output}_d' for output in driven)}] [{' '.join(f'{output}_s' for output in driven)}] bench_drive")
+    lines.append("Asequence_end [step_sequence_end_d] [sequence_end] bench_drive")
+    for output in driven:
+        lines.append(f"R{output} {output}_s {output} 1k")
+    if plan.retention:
+        lines += [
+            ".model supply_step dac_bridge out_low=0 out_high=1 input_load=1f t_rise=20n t_fall=20n",
+            "Asupply_step [step_retention_d] [retention] supply_step",
+        ]
+    return lines + dout_loads(bits)
+
+
+def cosim_model():
     args = '"$ROOT/build/cosim/trim_search.vvp"'
     return f".model trim_logic d_cosim simulation=\"ivlng\" sim_args=[{args}] delay=300p"
 
@@ -220,28 +385,42 @@ def critical_instance():
     return lines
 
 
-def control(plan, name, bits, probes):
+def run_length(plan):
+    """The run stops at the sequencer's end marker, and at the latest after a search of the worst case."""
+    wait = plan.search_start + (HANDOVER_CYCLES if plan.untrimmed_cycles else 0)
+    return edge(wait + SEARCH_CYCLES + plan.last_cycle() + 2)
+
+
+def sequenced_control(plan, bits, probes):
+    """Transient up to the end marker, then the search result at the first access after trim_done."""
     douts = " ".join(f"dout{bit}" for bit in bits)
-    done_at = edge(plan.search_start + SEARCH_CYCLES - 1)
-    lines = [
+    return [
+        "* The run stops once the end marker has passed half the supply, where the post script looks for it.",
+        ".csparam half_supply={vdd/2}",
+        "",
         ".control",
         "set num_threads=1",
-        f"save clk vddp {douts} code_read0 code_read1 code_read2 trim_done trim_fail i(Vvdda) i(Vvddp) {probes}",
-        f"tran 0.5n {edge(plan.cycle) + 2.0:.1f}n",
+        f"save clk vddp {douts} code_read0 code_read1 code_read2 trim_done trim_fail sequence_end i(Vvdda) i(Vvddp) {probes}".rstrip(),
+        "stop when v(sequence_end) > $&half_supply",
+        f"tran 0.5n {run_length(plan):.1f}n",
         "",
-        "* SEARCH RESULT",
+        "* FIRST ACCESS AFTER THE SEARCH, the first rising edge after trim_done",
         "meas tran vsup FIND v(vddp) AT=1n",
         "let half = vsup / 2",
-        f"meas tran code0 FIND v(code_read0) AT={done_at}n",
-        f"meas tran code1 FIND v(code_read1) AT={done_at}n",
-        f"meas tran code2 FIND v(code_read2) AT={done_at}n",
-        f"meas tran fail FIND v(trim_fail) AT={done_at}n",
+        "meas tran done_time WHEN v(trim_done)=$&half RISE=1",
+        "meas tran first_rise WHEN v(clk)=$&half RISE=1 TD=$&done_time",
+        f"let first_edge = {FIRST_EDGE_NS}e-9 + {PERIOD_NS}e-9 * floor((first_rise - {FIRST_EDGE_NS}e-9) / {PERIOD_NS}e-9 + 0.5)",
+        "",
+        "* SEARCH RESULT",
+        "meas tran code0 FIND v(code_read0) AT=$&first_edge",
+        "meas tran code1 FIND v(code_read1) AT=$&first_edge",
+        "meas tran code2 FIND v(code_read2) AT=$&first_edge",
+        "meas tran fail FIND v(trim_fail) AT=$&first_edge",
         "let trim_code = (code0 gt vsup / 2) + 2 * (code1 gt vsup / 2) + 4 * (code2 gt vsup / 2)",
-        "let trim_fail = fail gt vsup / 2",
+        "let search_fail = fail gt vsup / 2",
         'echo "trim_code = $&trim_code"',
-        'echo "trim_fail = $&trim_fail"',
+        'echo "trim_fail = $&search_fail"',
     ]
-    return lines
 
 
 def initial_state(columns, pulse_generator, extracted=False):
@@ -265,51 +444,77 @@ def initial_state(columns, pulse_generator, extracted=False):
     return lines
 
 
-def finish(bits):
+def finish(bits, sequenced=True):
     douts = " ".join(f"dout{bit}" for bit in bits)
+    marker = " sequence_end" if sequenced else ""
     return [
         "",
         "* DATA OUT FOR THE POST SCRIPT, at the simulator's own time points",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata out.txt clk {douts} trim_done",
+        f"wrdata out.txt clk {douts} trim_done{marker}",
         ".endc",
         ".end",
     ]
 
 
-def read_window(plan, figure, repeat):
-    """Edges of the given repeat of the 16 reads of figure."""
-    reads = [index for index, name, kind, _, _ in plan.accesses if name == figure and kind == "read"]
-    block = reads[repeat * ROWS:(repeat + 1) * ROWS]
-    return edge(block[0]), edge(block[-1] + 1)
+def flipping_reads(plan):
+    """Trimmed reads that follow a read of the other word, so that the IOcells and every bit of dout change."""
+    cycles, previous = [], None
+    for anchor, cycle, _, kind, _, word in plan.trimmed():
+        if kind == "read" and previous is not None and previous[0] == "read" and word == previous[1] ^ (1 << BITS) - 1:
+            cycles.append(cycle)
+        previous = (kind, word)
+    return cycles
+
+
+def energy_lines(name, cycles):
+    """Charge from both supplies summed over one-cycle windows, as energy per read."""
+    lines = [f"let qa_{name} = 0", f"let qp_{name} = 0", f"foreach cycle {' '.join(str(cycle) for cycle in cycles)}"]
+    lines += [
+        f"  let window_start = first_edge + $cycle * {PERIOD_NS}e-9",
+        f"  let window_stop = window_start + {PERIOD_NS}e-9",
+        "  meas tran qa INTEG i(Vvdda) FROM=$&window_start TO=$&window_stop",
+        "  meas tran qp INTEG i(Vvddp) FROM=$&window_start TO=$&window_stop",
+        f"  let qa_{name} = qa_{name} + qa",
+        f"  let qp_{name} = qp_{name} + qp",
+        "end",
+    ]
+    return lines
 
 
 def macro_deck(plan):
     bits = list(range(BITS))
-    start, stop = read_window(plan, "bit_errors", 1)
-    probe = edge([a[0] for a in plan.accesses if a[1] == "bit_errors" and a[2] == "read"][21])
-    lines = ["macro: checkerboard before the search, the search, then checkerboard and inverse"] + header()
-    lines += stimulus(plan, bits) + [""] + macro_instance() + [cosim_model(plan), ""]
+    flips = flipping_reads(plan)
+    unchanged = [cycle + 1 for cycle in flips]
+    probe = flips[0]
+    lines = ["macro: checkerboard before the search, the search, then checkerboard and inverse read in pairs"] + header()
+    lines += sequenced_stimulus(plan, bits, "macro") + [""] + macro_instance() + [cosim_model(), ""]
     lines += initial_state([f"xmacro.xcol{bit}" for bit in bits] + ["xmacro.xreplica"], "xmacro.xpg", extracted=True) + [""]
-    lines += control(plan, "macro", bits, "xmacro.xpg.rp xmacro.xpg.wp")
+    lines += sequenced_control(plan, bits, "xmacro.xpg.rp xmacro.xpg.wp")
+    lines += ["", f"* ENERGY OF {len(flips)} READS THAT CHANGE EVERY BIT OF DOUT"]
+    lines += energy_lines("flip", flips)
     lines += [
-        "",
-        "* ENERGY OVER 16 TRIMMED READS",
-        f"meas tran qa INTEG i(Vvdda) FROM={start}n TO={stop}n",
-        f"meas tran qp INTEG i(Vvddp) FROM={start}n TO={stop}n",
-        f"let read_energy_vdda_pj = -qa * vsup / {ROWS} * 1e12",
-        f"let read_energy_vddp_pj = -qp * vsup / {ROWS} * 1e12",
+        f"let read_energy_vdda_pj = -qa_flip * vsup / {len(flips)} * 1e12",
+        f"let read_energy_vddp_pj = -qp_flip * vsup / {len(flips)} * 1e12",
         "let read_energy_pj = read_energy_vdda_pj + read_energy_vddp_pj",
-        f"let copy_charge_fc = -qa / {ROWS} / {BITS} * 1e15",
+        f"let copy_charge_fc = -qa_flip / {len(flips)} / {BITS} * 1e15",
         'echo "read_energy_pj = $&read_energy_pj"',
         'echo "read_energy_vdda_pj = $&read_energy_vdda_pj"',
         'echo "read_energy_vddp_pj = $&read_energy_vddp_pj"',
         'echo "copy_charge_fc = $&copy_charge_fc"',
         "",
+        f"* ENERGY OF THE {len(unchanged)} SECOND READS OF THOSE PAIRS, IOcells and dout unchanged",
+    ]
+    lines += energy_lines("same", unchanged)
+    lines += [
+        f"let read_energy_unchanged_pj = -(qa_same + qp_same) * vsup / {len(unchanged)} * 1e12",
+        'echo "read_energy_unchanged_pj = $&read_energy_unchanged_pj"',
+        "",
         "* PULSES OF ONE TRIMMED READ",
-        f"meas tran rp_s TRIG v(xmacro.xpg.rp) VAL=$&half RISE=1 TD={probe - 1}n TARG v(xmacro.xpg.rp) VAL=$&half FALL=1 TD={probe - 1}n",
-        f"meas tran wp_s TRIG v(xmacro.xpg.wp) VAL=$&half RISE=1 TD={probe - 1}n TARG v(xmacro.xpg.wp) VAL=$&half FALL=1 TD={probe - 1}n",
+        f"let probe_start = first_edge + {probe} * {PERIOD_NS}e-9 - 1e-9",
+        "meas tran rp_s TRIG v(xmacro.xpg.rp) VAL=$&half RISE=1 TD=$&probe_start TARG v(xmacro.xpg.rp) VAL=$&half FALL=1 TD=$&probe_start",
+        "meas tran wp_s TRIG v(xmacro.xpg.wp) VAL=$&half RISE=1 TD=$&probe_start TARG v(xmacro.xpg.wp) VAL=$&half FALL=1 TD=$&probe_start",
         "let rp_ns = rp_s * 1e9",
         "let wp_ns = wp_s * 1e9",
         'echo "rp_ns = $&rp_ns"',
@@ -320,18 +525,20 @@ def macro_deck(plan):
 
 def sleep_deck(plan, retention):
     bits = list(range(BITS))
-    start, stop = (edge(index) - PERIOD_NS / 2 for index in plan.sleep)
     title = ("retention: checkerboard kept at vdd_retention on the array supply, read at nominal"
              if retention else "leakage: checkerboard, sleep with the array current taken, read back")
-    lines = [title] + header(vdda=None if not retention else (start + 20, stop - 20))
-    lines += stimulus(plan, bits) + [""] + macro_instance() + [cosim_model(plan), ""]
+    lines = [title] + header(retention)
+    lines += sequenced_stimulus(plan, bits, "retention" if retention else "leakage")
+    lines += [""] + macro_instance() + [cosim_model(), ""]
     lines += initial_state([f"xmacro.xcol{bit}" for bit in bits] + ["xmacro.xreplica"], "xmacro.xpg", extracted=True) + [""]
-    lines += control(plan, "sleep", bits, "")
+    lines += sequenced_control(plan, bits, "")
     if not retention:
         lines += [
             "",
             "* ARRAY CURRENT, last 100 ns of sleep",
-            f"meas tran ia AVG i(Vvdda) FROM={stop - 100}n TO={stop}n",
+            f"let sleep_stop = first_edge + {plan.sleep[1] * PERIOD_NS - PERIOD_NS / 2}e-9",
+            "let sleep_window = sleep_stop - 100e-9",
+            "meas tran ia AVG i(Vvdda) FROM=$&sleep_window TO=$&sleep_stop",
             "let array_leakage_na = -ia * 1e9",
             'echo "array_leakage_na = $&array_leakage_na"',
         ]
@@ -340,14 +547,14 @@ def sleep_deck(plan, retention):
 
 def critical_deck(plan):
     bits = [FAR_COLUMN]
-    lines = ["critical column: the far column and the replica under mismatch, both values"] + header()
-    lines += stimulus(plan, bits) + [""] + critical_instance() + [cosim_model(plan), ""]
+    lines = ["critical column: the far column and the replica under mismatch, both values read in pairs"] + header()
+    lines += sequenced_stimulus(plan, bits, "critical_column") + [""] + critical_instance() + [cosim_model(), ""]
     lines += initial_state([f"xcol{FAR_COLUMN}", "xreplica"], "xpg") + [""]
-    lines += control(plan, "critical", bits, "")
+    lines += sequenced_control(plan, bits, "")
     return lines + finish(bits)
 
 
-def header(vdda=None):
+def header(retention=False):
     lines = [
         "* Generated by scripts/gen_macro_bench.py; edit the script, not this file.",
         "* XSPICE devices would cut trtol to 1, which triples the time points. At the default of 7",
@@ -356,13 +563,16 @@ def header(vdda=None):
         "* A relative tolerance of 3e-3 halves the time points, and the copy signals are tens of millivolts.",
         "* Device bypass skips the model evaluation of devices whose terminals have not",
         "* moved, which is most of the array in any cycle, and halves the load time.",
-        ".option method=gear klu xtrtol=4 trtol=4 reltol=3e-3 bypass=1",
+        "* The operating point's plain Newton attempt fails after 100 iterations in the macro, so",
+        "* noopiter goes straight to gmin stepping, which reaches the same point 35 s sooner.",
+        ".option method=gear klu xtrtol=4 trtol=4 reltol=3e-3 bypass=1 noopiter",
         "",
         "* SUPPLIES",
     ]
-    if vdda:
-        low, high = vdda
-        lines.append(f"Vvdda vdda 0 PWL(0 {{vdd}} {low}n {{vdd}} {low + 20}n {{vdd_retention}} {high - 20}n {{vdd_retention}} {high}n {{vdd}})")
+    if retention:
+        lines.append("* The sequencer's retention step (0 to 1 V, 20 ns edges) takes the array supply to vdd_retention.")
+        lines.append("Bvdda vdda_s 0 V={vdd} - ({vdd} - {vdd_retention}) * v(retention)")
+        lines.append("Vvdda vdda_s vdda 0")
     else:
         lines.append("Vvdda vdda 0 {vdd}")
     lines += ["Vvddp vddp 0 {vdd}", ""]
@@ -372,11 +582,16 @@ def header(vdda=None):
 def schedule(plan, path):
     with open(path, "w", newline="") as handle:
         handle.write("# Generated by scripts/gen_macro_bench.py; edit the script, not this file.\n")
+        handle.write("# Edges after reset count from time 0, edges after trim_done from the first rising edge after it.\n")
         writer = csv.writer(handle)
-        writer.writerow(["edge_ns", "pass", "kind", "row", "word"])
-        writer.writerow([f"{edge(plan.search_start):.3f}", "search", "start", "", ""])
-        for index, figure, kind, row, word in plan.accesses:
-            writer.writerow([f"{edge(index):.3f}", figure, kind, row, f"{word:04x}"])
+        writer.writerow(["after", "edge_ns", "pass", "kind", "row", "word"])
+        writer.writerow(["reset", f"{edge(plan.search_start):.3f}", "search", "start", "", ""])
+        for anchor, index, figure, kind, row, word in plan.accesses:
+            time = edge(index) if anchor == "reset" else index * PERIOD_NS
+            writer.writerow([anchor, f"{time:.3f}", figure, kind, row, f"{word:04x}"])
+        if plan.trimmed():
+            end = plan.last_cycle() * PERIOD_NS + PERIOD_NS / 2
+            writer.writerow(["trim_done", f"{end:.3f}", "sequence", "end", "", ""])
 
 
 BREAKDOWN_CODE = 1         # the read code that the search settled at typical
@@ -387,8 +602,7 @@ def breakdown_plan():
     plan.cycle = RELEASE_EDGE + 2
     for kind, row, inverse in (("write", 0, False), ("write", 1, False), ("read", 0, False),
                                ("read", 1, False), ("read", 0, False), ("read", 1, False)):
-        plan.accesses.append((plan.cycle, "breakdown", kind, row, checkerboard(row, inverse)))
-        plan.cycle += 1
+        plan.add("breakdown", kind, row, checkerboard(row, inverse))
     return plan
 
 
@@ -397,14 +611,14 @@ def breakdown_deck(plan):
     bits = list(range(BITS))
     axs = " ".join(f"axs{row}" for row in range(ROWS))
     enables = " ".join(f"on{row}" for row in range(ROWS))
-    reads = [index for index, _, kind, _, _ in plan.accesses if kind == "read"]
+    reads = [index for _, index, _, kind, _, _ in plan.accesses if kind == "read"]
     first, last = edge(reads[1]), edge(reads[-1] + 1)
     count = len(reads) - 1
     probe = edge(reads[2])
     stop = edge(plan.cycle)
     quiet = (stop + PERIOD_NS, stop + 3 * PERIOD_NS)
     lines = ["access breakdown: one read by block and in time, read code fixed"]
-    lines += [line for line in header() if not line.startswith("* XSPICE") and "trtol is" not in line and "output edge" not in line][:5]
+    lines += [line for line in header() if not line.startswith("* XSPICE") and "trtol is" not in line and "output edge" not in line][:7]
     lines += [
         "",
         f".param code_read={BREAKDOWN_CODE}",
@@ -419,7 +633,7 @@ def breakdown_deck(plan):
         "Vrep vdd_rep 0 {vdd}",
         "",
     ]
-    drive = [line for line in stimulus(plan, bits) if "trim_en" not in line]
+    drive = [line for line in fixed_stimulus(plan, bits) if "trim_en" not in line]
     clock = [(0.0, "0")]
     for index in range(plan.cycle):
         rise = edge(index) - EDGE_NS / 2
@@ -494,31 +708,27 @@ MODEL_ROW = 5
 
 
 def model_plan():
-    """The model bench's macro run: the search, then a write and a read of each
-    value. Each timed read finds the IOcell holding the other value, so every
-    bit of dout moves. The reads that follow find the IOcell already holding the
-    value read, once after a read and once after a write, and count apart. The
-    search is given only the cycles of a settled code of 3 or below, so the bench
-    checks that it ended in time."""
+    """The model bench's macro run: the search, then both values on two rows, each
+    row read twice in a row and row 6 straight after its second write, while dout
+    holds row 5's word. The run drives its inputs at fixed times, because the
+    model bench places only the search's image beside its run, so the search is
+    given the cycles of a settled code of 3 or below and the bench checks that it
+    ended in time."""
     plan = Plan()
     plan.search_start = plan.cycle
     plan.cycle += MODEL_SEARCH_CYCLES
     rows = (MODEL_ROW, MODEL_ROW + 1)
-    steps = [("bit_errors", "write", rows[0]), ("bit_errors", "write", rows[1]),
-             ("bit_errors", "read", rows[0]), ("bit_errors", "read", rows[1]),
-             ("same_value_errors", "read", rows[1]),
-             ("same_value_errors", "write", rows[0]), ("same_value_errors", "read", rows[0])]
-    for figure, kind, row in steps:
-        plan.accesses.append((plan.cycle, figure, kind, row, checkerboard(row, False)))
-        plan.cycle += 1
+    for kind, row in (("write", rows[0]), ("write", rows[1]), ("read", rows[0]), ("read", rows[0]),
+                      ("write", rows[1]), ("read", rows[1]), ("read", rows[1])):
+        plan.add("bit_errors", kind, row, checkerboard(row, False))
     return plan
 
 
 def model_deck(plan):
     bits = list(range(BITS))
     settled = edge(plan.search_start + MODEL_SEARCH_CYCLES) - PERIOD_NS / 4
-    lines = ["model macro: the search, then a write and a read of each value, and reads of an unchanged value"] + header()
-    lines += stimulus(plan, bits) + [""] + macro_instance() + [cosim_model(plan), ""]
+    lines = ["model macro: the search, then both values read in pairs, one pair straight after its write"] + header()
+    lines += fixed_stimulus(plan, bits) + [""] + macro_instance() + [cosim_model(), ""]
     lines += initial_state([f"xmacro.xcol{bit}" for bit in bits] + ["xmacro.xreplica"], "xmacro.xpg", extracted=True) + [""]
     lines += [
         ".control",
@@ -541,23 +751,27 @@ def model_deck(plan):
         'echo "trim_done = $&search_done"',
         'echo "trim_fail = $&search_fail"',
     ]
-    return lines + finish(bits)
+    return lines + finish(bits, sequenced=False)
 
 
 def main():
     benches = {
-        "macro": (macro_plan(), lambda plan: macro_deck(plan)),
-        "leakage": (sleep_plan("bit_errors_after_sleep"), lambda plan: sleep_deck(plan, False)),
-        "retention": (sleep_plan("bit_errors"), lambda plan: sleep_deck(plan, True)),
-        "critical_column": (critical_plan(), lambda plan: critical_deck(plan)),
-        "access_breakdown": (breakdown_plan(), lambda plan: breakdown_deck(plan)),
-        "model_macro": (model_plan(), lambda plan: model_deck(plan)),
+        "macro": (macro_plan(), macro_deck),
+        "leakage": (sleep_plan("bit_errors_after_sleep", False), lambda plan: sleep_deck(plan, False)),
+        "retention": (sleep_plan("bit_errors", True), lambda plan: sleep_deck(plan, True)),
+        "critical_column": (critical_plan(), critical_deck),
+        "access_breakdown": (breakdown_plan(), breakdown_deck),
+        "model_macro": (model_plan(), model_deck),
     }
     for name, (plan, build) in benches.items():
         with open(f"benches/{name}.sp", "w") as handle:
             handle.write("\n".join(build(plan)) + "\n")
         if plan.search_start is not None:
             schedule(plan, f"benches/{name}_schedule.csv")
+        if plan.trimmed():
+            bits = [FAR_COLUMN] if name == "critical_column" else list(range(BITS))
+            with open(f"benches/{name}_sequence.in", "w") as handle:
+                handle.write("\n".join(sequence_table(plan, bits)) + "\n")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ VDD = 1.8
 PERIOD = 20e-9
 
 
-def trace(edges, douts=None, done=None, stop=80e-9):
+def trace(edges, douts=None, done=None, stop=80e-9, end=None):
     """Piecewise-linear trace: clock edges at the given times, dout bits stepping at given times."""
     times = [0.0]
     step = 0.05e-9
@@ -38,6 +38,8 @@ def trace(edges, douts=None, done=None, stop=80e-9):
     for bit in range(macro_post.BITS):
         columns[f"dout{bit}"] = ramp((douts or {}).get(bit, []), 0.0)
     columns["trim_done"] = ramp([(done, VDD)] if done else [], 0.0)
+    if end:
+        columns["sequence_end"] = ramp([(end, VDD)], 0.0)
     return columns
 
 
@@ -91,9 +93,68 @@ def test_search_cycles_counts_from_the_first_edge():
 
 
 def test_schedule_reads_accesses():
-    accesses, start = macro_post.load_schedule(os.path.join(CASES, "macro_schedule_two_reads.csv"))
+    accesses, start, end = macro_post.load_schedule(os.path.join(CASES, "macro_schedule_two_reads.csv"))
     assert start == pytest.approx(5e-9)
+    assert end is None
     assert [access["word"] for access in accesses] == [1, 0]
+
+
+def after_search(**changes):
+    # trim_done rises at 35.4 ns, after the falling edge at 35 ns, so the accesses
+    # start at the edge at 45 ns; dout1 rises 3 ns after the read at 65 ns
+    settings = dict(edges=[5e-9, 25e-9, 45e-9, 65e-9, 85e-9, 105e-9], douts={1: [(68e-9 - 0.05e-9, VDD)]},
+                    done=35.4e-9, stop=130e-9, end=115e-9)
+    settings.update(changes)
+    data = trace(**settings)
+    accesses, start, end = macro_post.load_schedule(os.path.join(CASES, "macro_schedule_after_search.csv"))
+    return data, accesses, start, end
+
+
+def test_accesses_after_the_search_start_at_the_edge_after_trim_done():
+    data, accesses, start, end = after_search()
+    placed = macro_post.place(data, accesses, start, end, PERIOD, VDD)
+    assert [access["edge"] for access in placed] == pytest.approx([45e-9, 65e-9, 85e-9], abs=0.1e-9)
+    assert macro_post.bit_errors(data, placed, PERIOD, VDD, {"bit_errors"}) == 0
+    # one cycle later the reads would find dout already high
+    late, accesses, start, end = after_search(done=55.4e-9, end=135e-9, stop=150e-9)
+    placed = macro_post.place(late, accesses, start, end, PERIOD, VDD)
+    assert placed[1]["edge"] == pytest.approx(85e-9, abs=0.1e-9)
+
+
+def test_unchanged_read_after_its_write_is_timed():
+    data, accesses, start, end = after_search()
+    placed = macro_post.unchanged_reads(macro_post.place(data, accesses, start, end, PERIOD, VDD))
+    assert [access.get("unchanged") for access in placed] == [None, True, True]
+    worst, checked = macro_post.worst_access(data, placed, PERIOD, VDD, {"bit_errors"}, unchanged_only=True)
+    assert checked == 1
+    assert worst == pytest.approx(3e-9, abs=0.05e-9)
+
+
+def test_unchanged_reads_follow_the_iocell():
+    accesses = [{"after": "reset", "kind": kind, "word": word} for kind, word in
+                (("write", 1), ("read", 2), ("read", 2), ("write", 1), ("read", 1))]
+    accesses.append({"after": "trim_done", "kind": "read", "word": 1})
+    marked = [access.get("unchanged") for access in macro_post.unchanged_reads(accesses)]
+    assert marked == [None, False, True, None, True, False]
+
+
+@pytest.mark.parametrize("changes", [dict(end=None), dict(end=95e-9), dict(end=135e-9, stop=150e-9)])
+def test_sequencer_must_end_where_the_schedule_does(changes):
+    data, accesses, start, end = after_search(**changes)
+    with pytest.raises(macro_post.TraceError):
+        macro_post.place(data, accesses, start, end, PERIOD, VDD)
+
+
+def test_accesses_after_a_search_that_never_ends_fail():
+    data, accesses, start, end = after_search(done=None)
+    with pytest.raises(macro_post.TraceError):
+        macro_post.place(data, accesses, start, end, PERIOD, VDD)
+
+
+@pytest.mark.parametrize("name", ["macro_schedule_no_end.csv", "macro_schedule_bad_anchor.csv"])
+def test_bad_schedule_fails(name):
+    with pytest.raises(macro_post.TraceError):
+        macro_post.load_schedule(os.path.join(CASES, name))
 
 
 @pytest.mark.parametrize("name", ["macro_trace_garbled.txt", "macro_trace_short_row.txt", "no_such_trace.txt"])
@@ -148,6 +209,7 @@ def test_access_between_simulator_points(tmp_path, capsys, monkeypatch):
     figures = run_main(capsys, monkeypatch, schedule, "--access", "checkerboard")
     assert float(figures["read_access_ns"]) == pytest.approx(2.285, abs=0.001)
     assert figures["bits_timed"] == "2"
+    assert figures["bits_timed_unchanged"] == "0"
     assert figures["checkerboard"] == "0"
 
 
@@ -159,7 +221,7 @@ def test_resampled_trace_fails():
     for name in data:
         if name != "time":
             resampled[name] = [macro_post.value_at(data, name, time) for time in grid]
-    accesses, _ = macro_post.load_schedule(os.path.join(CASES, "macro_schedule_one_read.csv"))
+    accesses, _, _ = macro_post.load_schedule(os.path.join(CASES, "macro_schedule_one_read.csv"))
     with pytest.raises(macro_post.TraceError):
         macro_post.worst_access(resampled, accesses, PERIOD, VDD, {"checkerboard"})
 
