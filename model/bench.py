@@ -55,9 +55,9 @@ def macro_access(root, folder, header):
         raise SimulationError(f"macro_post: {post.stderr.strip()}")
     values.update(echoed(post.stdout))
     macro = {name: figure(values, name) for name in
-             ("trim_code", "trim_fail", "bit_errors", "same_value_errors", "read_access_ns", "bits_timed")}
+             ("trim_code", "trim_fail", "bit_errors", "read_access_ns", "bits_timed")}
     if macro["bit_errors"] != 0:
-        raise SimulationError(f"the macro run read {macro['bit_errors']:.0f} wrong bits in its timed reads")
+        raise SimulationError(f"the macro run read {macro['bit_errors']:.0f} wrong bits")
     return macro
 
 
@@ -88,7 +88,6 @@ def main():
     print(f"trim_fail_model = {int(failed)}")
     print(f"trim_code_macro = {macro['trim_code']:.0f}")
     print(f"bit_errors_macro = {macro['bit_errors']:.0f}")
-    print(f"same_value_errors_macro = {macro['same_value_errors']:.0f}")
     print(f"v_read_v = {read_level:.4f}")
     print(f"v_write_v = {write_level:.4f}")
     print(f"read_current_ua = {corner.read_current(read_level) * 1e6:.2f}")
