@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
-"""Run time of each bench and check in a signoff output folder, from its logs' times.
+"""Run time of each bench and check in a signoff output folder, from its logs' times,
+or the CPU time of each step of a CI run.
 
 Usage: bench_times.py OUTPUT_FOLDER
-Each ngspice run is one thread, so a run's wall time is its CPU time."""
+       bench_times.py --summary TIMES_FILE --wall SECONDS
+Each ngspice run is one thread, so a run's wall time is its CPU time. A times
+file holds one line a step, "label user_s system_s wall_s", as GNU time writes it
+with -f "label %U %S %e"."""
 
 import os
 import sys
@@ -50,17 +54,57 @@ def collect(root):
     return totals
 
 
-def main(argv):
-    if len(argv) != 1:
-        raise TimesError("usage: bench_times.py OUTPUT_FOLDER")
-    totals = collect(argv[0])
+def read_steps(path):
+    """(label, CPU seconds, wall seconds) of each step in a times file."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise TimesError(f"cannot read {path}: {error}")
+    steps = []
+    for number, fields in enumerate(lines, start=1):
+        if len(fields) != 4:
+            raise TimesError(f"{path} line {number} has {len(fields)} fields, not 4")
+        try:
+            user, system, wall = (float(field) for field in fields[1:])
+        except ValueError:
+            raise TimesError(f"{path} line {number} is not numeric")
+        steps.append((fields[0], user + system, wall))
+    if not steps:
+        raise TimesError(f"{path} holds no steps")
+    return steps
+
+
+def print_benches(folder):
+    totals = collect(folder)
     print(f"{'bench or check':40} {'runs':>5} {'CPU min':>8} {'longest min':>12}")
     for bench in sorted(totals, key=lambda name: -totals[name][1]):
         count, total, longest = totals[bench]
         print(f"{bench:40} {count:5d} {total / 60:8.1f} {longest / 60:12.1f}")
     print(f"{'all':40} {sum(c for c, _, _ in totals.values()):5d} "
           f"{sum(t for _, t, _ in totals.values()) / 60:8.1f}")
-    return 0
+
+
+def print_summary(path, wall):
+    steps = read_steps(path)
+    print(f"{'step':40} {'CPU min':>8} {'wall min':>9}")
+    for label, cpu, step_wall in steps:
+        print(f"{label:40} {cpu / 60:8.1f} {step_wall / 60:9.1f}")
+    print(f"{'total':40} {sum(cpu for _, cpu, _ in steps) / 60:8.1f} {wall / 60:9.1f}")
+
+
+def main(argv):
+    if len(argv) == 1 and not argv[0].startswith("-"):
+        print_benches(argv[0])
+        return 0
+    if len(argv) == 4 and argv[0] == "--summary" and argv[2] == "--wall":
+        try:
+            wall = float(argv[3])
+        except ValueError:
+            raise TimesError(f"wall time {argv[3]} is not a number")
+        print_summary(argv[1], wall)
+        return 0
+    raise TimesError("usage: bench_times.py OUTPUT_FOLDER | --summary TIMES_FILE --wall SECONDS")
 
 
 if __name__ == "__main__":

@@ -67,3 +67,27 @@ def test_missing_or_empty_folder_fails(tmp_path):
     assert result.returncode != 0
     result = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_summary_adds_user_and_system_time(tmp_path, capsys):
+    steps = tmp_path / "times.txt"
+    steps.write_text("tests 30.0 6.0 40.0\nportless_sram 5400.0 600.0 1500.0\n")
+    assert bench_times.read_steps(str(steps)) == [("tests", pytest.approx(36.0), pytest.approx(40.0)),
+                                                   ("portless_sram", pytest.approx(6000.0), pytest.approx(1500.0))]
+    assert bench_times.main(["--summary", str(steps), "--wall", "1800"]) == 0
+    lines = {line.split()[0]: line.split()[1:] for line in capsys.readouterr().out.splitlines()}
+    assert lines["portless_sram"] == ["100.0", "25.0"]
+    assert lines["total"] == ["100.6", "30.0"]
+
+
+@pytest.mark.parametrize("text", ["tests 30.0 6.0\n", "tests 30.0 six 40.0\n", ""])
+def test_garbled_or_empty_times_fail(tmp_path, text):
+    steps = tmp_path / "times.txt"
+    steps.write_text(text)
+    with pytest.raises(bench_times.TimesError):
+        bench_times.read_steps(str(steps))
+
+
+def test_missing_times_fail(tmp_path):
+    with pytest.raises(bench_times.TimesError):
+        bench_times.main(["--summary", str(tmp_path / "absent.txt"), "--wall", "10"])
