@@ -531,8 +531,17 @@ def sleep_deck(plan, retention):
     lines += sequenced_stimulus(plan, bits, "retention" if retention else "leakage")
     lines += [""] + macro_instance() + [cosim_model(), ""]
     lines += initial_state([f"xmacro.xcol{bit}" for bit in bits] + ["xmacro.xreplica"], "xmacro.xpg", extracted=True) + [""]
-    lines += sequenced_control(plan, bits, "")
-    if not retention:
+    lines += sequenced_control(plan, bits, "vdda" if retention else "")
+    if retention:
+        middle = (plan.retention[0] + plan.retention[1]) / 2 * PERIOD_NS - PERIOD_NS / 2
+        lines += [
+            "",
+            "* ARRAY SUPPLY, halfway through its time at vdd_retention",
+            f"let retention_middle = first_edge + {middle}e-9",
+            "meas tran vdda_retained FIND v(vdda) AT=$&retention_middle",
+            'echo "array_supply_retained_v = $&vdda_retained"',
+        ]
+    else:
         lines += [
             "",
             "* ARRAY CURRENT, last 100 ns of sleep",
