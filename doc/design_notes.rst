@@ -1645,3 +1645,255 @@ stronger XAX than the core now holds, and the replica's opposing path set again
 for the weaker help a flipping copy then gets. A read timer that follows the
 rails' own settling instead of gate delays, and an IOcell core redrawn with a
 second access device, are the next things to try.
+
+Benches that read as a user does, and CI time
+---------------------------------------------
+
+The macro, critical-column and column benches used to read the checkerboard in
+row order, so every read flipped every IOcell and none of them made the read
+that fails above. The access benches now read each row twice in a row and read
+words straight after their own write, and their patterns start at
+``trim_done`` instead of after a fixed window of 38 search cycles. The figures
+below are design runs (``signoff sim signoff/portless_sram.toml``, folders
+build/signoff/macro_CORNER and so on, extracted column in every column's place,
+schematic periphery) on this machine, with other work sharing its cores.
+
+Schedules
+   Each pattern (checkerboard, then inverse) takes 48 cycles after the search,
+   as the write pass and the two read passes did:
+
+   - rows 0 to 13 are written;
+   - row 12 is read twice; the first read flips the IOcells, which hold row 13's
+     word, and sets dout to row 12's word;
+   - row 15 is written and read twice, then row 14. The first read of each finds
+     the IOcells holding its own word while dout holds the other word, so this
+     unchanged read moves every bit of dout and is timed. Row 14 is the row
+     written last;
+   - rows 1, 0, 3, 2 and so on to 11, 10, then 13 are read twice each. Every
+     first read follows a pair of the other word, so it flips every IOcell and
+     every bit of dout, and every second read leaves both unchanged.
+
+   The critical column runs the same two patterns on the far column. The pass
+   at code 0 before the search is now rows 0 and 1 only: both written, row 1 read
+   twice straight after its write, then row 0 twice (6 cycles instead of 32).
+   The model bench's macro run writes rows 5 and 6, reads row 5 twice, writes row
+   6 again and reads it twice while dout holds row 5's word (7 cycles, as
+   before). Its unchanged reads now count in ``bit_errors``, which
+   ``model/bench.py`` refuses when it is not 0; ``same_value_errors`` is gone.
+   That run still gives the search a fixed 21 cycles, because the model bench
+   places only the search's image beside its own ngspice run.
+
+Bench sequencer
+   ``scripts/gen_macro_bench.py`` types out a state table for each sequenced
+   bench (``benches/NAME_sequence.in``), which an XSPICE ``d_state`` steps at
+   each falling clock edge. Before the search a step drives the next rising
+   edge, so the steps keep time with the clock from reset. The waiting step
+   already drives the first access after the search, because ``busy`` gives
+   the decoder back at the same falling edge where ``trim_done`` rises, before
+   the sequencer can see it. A cycle with no access repeats the last one. The
+   signals we, addr, din and sleep leave through dac bridges with 150 ps edges
+   and the 1 kohm resistors. In the retention bench a further output with 20 ns
+   edges takes the array supply (a B source) to ``vdd_retention``, and the bench
+   prints the supply halfway through (0.9 V at tt in a check of the sequencer
+   and supply alone). A last output, the end marker, rises a cycle after the
+   last access, once its dout has been sampled.
+
+   ngspice stops at the marker (``stop when``). A transient sized for the
+   search's worst case would add the unused search cycles: 29 at tt and ff, 25
+   at fs and 21 at ss and sf, about 3.5 CPU minutes at tt.
+
+   ``benches/macro_post.py`` places the accesses after the search from the first
+   rising clock edge after ``trim_done`` in the trace, and refuses a trace whose
+   end marker is missing or more than half a cycle from where the schedule puts
+   it, as well as a missing, short or garbled trace. It marks a read as
+   unchanged when the access before it wrote or read the same word, times every
+   bit of dout that the read moves, and prints the unchanged reads' worst time
+   and bit count apart (``read_access_unchanged_ns``, ``bits_timed_unchanged``).
+   ``read_energy_pj`` comes from the 26 reads that flip every IOcell and every
+   bit of dout (16 such reads before), and ``read_energy_unchanged_pj`` from the
+   second reads of those pairs.
+
+Results of the new decks
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - read code, search cycles
+        - bit_errors
+        - bit_errors_untrimmed
+        - read_access_ns; of unchanged reads
+        - bits timed; unchanged
+        - CPU min
+      * - tt, 1.8 V, 25 C
+        - 1, 9
+        - 512
+        - 16
+        - 20 (wrong bits count a period); 20
+        - 536; 288
+        - 14.8
+      * - ff, 1.98 V, 85 C
+        - 1, 9
+        - 512
+        - 16
+        - 20; 20
+        - 536; 288
+        - 14.9
+      * - fs, 1.62 V, 85 C
+        - 2, 13
+        - 512
+        - 24
+        - 20; 20
+        - 536; 288
+        - 14.4
+      * - ss, 1.62 V, -40 C
+        - 3, 17
+        - 0
+        - 0
+        - 5.78; 5.78
+        - 480; 64
+        - 20.0
+      * - sf, 1.62 V, -40 C
+        - 3, 17
+        - 0
+        - 0
+        - 4.53; 4.53
+        - 480; 64
+        - 25.3
+
+   At ss and sf the worst timed bit is an unchanged read. At tt, ff and fs every
+   read that finds the IOcells holding its word toggles all 16 of them, both
+   values, so half of the 64 reads after the search are wrong: the unchanged
+   read of each pair, and after it the next pair's first read, which then finds
+   its own word in the IOcells as well. The unchanged reads of the pass at code
+   0 fail too: at tt and ff their 0s read as 1, as in the model bench's run, and
+   at fs the second read of row 0 toggled all 16 bits. The read energy at tt is
+   7.18 pJ (7.19 before). At ss, where every read is right, a read that flips
+   everything takes 6.32 pJ and an unchanged read 5.39 pJ.
+
+   The critical column without mismatch at tt (``--samples 0``, since ``signoff
+   sim`` takes 0 samples or 2 and more) settled at code 1 and read 32 bits
+   wrong, in 3.4 CPU minutes. The leakage bench at ff read 17.8 nA and no wrong
+   bit after sleep (7.3 minutes), and the retention bench at tt read no wrong bit
+   (7.5 minutes). The model bench at tt stopped on its macro run, which read 16
+   bits wrong (6.0 minutes for the blocks and the run).
+
+Where a macro run's time goes
+   From a run of the old deck at tt with ``rusage`` at each phase's end
+   (build/signoff/profile_tt), and the new deck's trace at tt:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - phase
+        - old deck: cycles, time points, iterations, CPU s
+        - new deck: cycles, time points
+      * - netlist load
+        - 18 s
+        - 18 s
+      * - operating point
+        - 188 iterations, 63 s
+        - 87 iterations, 29 s
+      * - reset and hold-off
+        - 4, 421, 1763, 15
+        - 4, 376
+      * - pass at code 0
+        - 32, 5120, 26280, 230
+        - 6, 765
+      * - search
+        - 9, 1466, 7256, 70
+        - 8, 1048
+      * - rest of the fixed search window
+        - 29, 4104, 19127, 171
+        - none
+      * - both patterns
+        - 96, 14804, 73931, 667
+        - 96, 12190 (accepted points)
+      * - whole run
+        - 170 cycles, 20.5 CPU minutes
+        - 115 cycles, 14.8 CPU minutes
+
+   A cycle costs about 125 time points of 5 Newton iterations each, 7.2 s at
+   tt. The matrix load (model evaluation) is 71% of the analysis time, and about
+   a fifth of the points are taken at the 0.5 ns step limit in the quiet
+   half-cycles. The cold corners cost more a point over the whole run: 78 ms at
+   ss and 92 ms at sf against 61 ms at tt, with 125 to 135 points a cycle. A
+   step limit of 2 ns, tried on the critical column at sf, saved 4% a cycle but
+   moved its search from code 4 in 21 cycles to code 3 in 17, so it was
+   dropped.
+
+CPU minutes of CI
+   The figures before are those of the last clean-clone CI runs before this
+   change (8 shared cores, ``scripts/bench_times.py``). The figures after are the
+   design runs above, or estimates where said.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - group
+        - before
+        - after
+      * - macro, 5 corners
+        - 146.6 (27 to 38 a corner); 20.5 at tt on this machine
+        - 89.4 measured
+      * - critical_column, 10 samples
+        - 62.8
+        - 34, from 3.4 measured without mismatch at tt
+      * - leakage, retention
+        - 22.5
+        - 14.8 measured
+      * - hold, generator, model, logic, flow
+        - 22.7
+        - 22.7, not changed (the model bench took 6.0 at tt, the generator 1.5
+          at ss, and a hold run 6 to 13 s at ss, of 80 in the row)
+      * - faults
+        - 21.4
+        - 21.4, not changed
+      * - the drawn column's configuration
+        - about 30
+        - 15, planned with a bench of its own, not measured here
+      * - set-up and tests
+        - about 1
+        - about 1
+      * - total
+        - 286 to 339
+        - about 198
+
+   The projected total is about 18 minutes over the 180 allowed. The macro
+   takes 14 of them: its cold corners take 20 and 25 minutes against the 15
+   aimed at, the pattern cycles are fixed by the rows, and the search at ss
+   and sf takes its 17 cycles. The rest is in the groups that this work did not
+   change, whose figures come from the CI runs on shared cores, where the old
+   macro took 27 to 38 minutes a corner against 20.5 at tt here.
+
+   ``.ci/run`` now prints the CPU minutes of each bench and check from the run
+   logs, the user and system time of each configuration's ``signoff run`` and
+   of the set-up and tests from GNU time, their total, and the wall time.
+
+Failures and fixes
+   Two Icarus images in one ngspice process fail: the second d_cosim instance
+   stops with "This VVP simulation has already run and can not be reused",
+   because the Icarus shim loads ``libvvp`` once a process and it holds one
+   simulation. One image holding
+   ``trim_search`` and a sequencer cannot reach the bench either, since the
+   macro's own d_cosim instance sits inside ``portless_sram`` with 13 outputs
+   and d_cosim drops every further output of its image. The sequencer is
+   therefore a ``d_state`` table, which needs no image and no build.
+
+   The first sequenced run stopped at ``v(sequence_end) > 0.5``, so the trace
+   ended with the marker below half the supply and the post script refused it.
+   The stop level is now ``half_supply``, set from ``{vdd/2}`` by ``.csparam``.
+
+   The macro's operating point spent 100 iterations in a plain Newton attempt
+   that failed, then 88 in gmin stepping (64 s at tt, 70 s at ss). With
+   ``noopiter`` it goes to gmin stepping at once and reaches the same node
+   voltages in 30 s at tt and 32 s at ss. In the critical column it saves 2 s.
+
+   At tt, ff and fs the macro reads 512 bits wrong, the failure of the section
+   above, now seen by the sign-off's own rows. The fix is in the design, not in
+   the benches.
+
+   The search at sf settled at code 3 in 17 cycles, where the last sign-off run
+   had code 4 in 21. The critical column at sf gave code 4 at the usual step
+   limit and code 3 at 2 ns, so the replica's test at code 3 sits within the
+   simulator's own error at sf and its result can move with the deck. Read
+   access at code 3 was 4.53 ns, with no wrong bit.

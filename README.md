@@ -116,12 +116,15 @@ Each of these does all of its own set-up on a fresh machine:
 - `bash scripts/run_macro.sh` runs the main job, the macro bench at the typical
   corner, and prints its figures.
 - `bash .ci/run` passes the tests: the Python and RTL tests, then `signoff run` on
-  every configuration in `signoff/`, then the open items. This is what CI runs.
+  every configuration in `signoff/`, then the open items. It prints the CPU
+  minutes of each bench and check, of each configuration and of the whole run,
+  and the wall time. This is what CI runs.
 
 While designing, `make layout` draws the column into `build/gds/` (the macro
 simulates it extracted), `make sim BENCH=hold CORNER=ss_1v62_m40c` runs one bench at one
 corner, `make test` runs the unit tests, and `make generate` retypes the generated
-netlists. The design benches outside the sign-off are in `benches/design.toml`;
+netlists, the access benches, their schedules and their sequencer tables. The
+design benches outside the sign-off are in `benches/design.toml`;
 `make crossings` runs each block's shortest bench at the crossings of the
 ranges (results in `doc/design_notes.rst`), and `make layout-png` redraws
 `doc/sram_column.png` from the drawn column.
