@@ -1892,6 +1892,13 @@ Failures and fixes
    above, now seen by the sign-off's own rows. The fix is in the design, not in
    the benches.
 
+   Two mismatch samples of the critical column at tt gave the same figures (32
+   wrong bits, code 1, and 20 ns for read access, since a wrong bit counts a
+   whole period), and the sign-off then called the row not measured, because
+   nothing showed that mismatch acts. The bench now also prints ``rp_ns`` and
+   ``wp_ns`` of one flipping read, as the macro bench does; the replica's read
+   pulse moves with mismatch in every sample.
+
    The search at sf settled at code 3 in 17 cycles, where the last sign-off run
    had code 4 in 21. The critical column at sf gave code 4 at the usual step
    limit and code 3 at 2 ns, so the replica's test at code 3 sits within the

@@ -510,17 +510,22 @@ def macro_deck(plan):
     lines += [
         f"let read_energy_unchanged_pj = -(qa_same + qp_same) * vsup / {len(unchanged)} * 1e12",
         'echo "read_energy_unchanged_pj = $&read_energy_unchanged_pj"',
+    ]
+    return lines + pulse_lines(probe, "xmacro.xpg") + finish(bits)
+
+
+def pulse_lines(probe, pulse_generator):
+    return [
         "",
         "* PULSES OF ONE TRIMMED READ",
         f"let probe_start = first_edge + {probe} * {PERIOD_NS}e-9 - 1e-9",
-        "meas tran rp_s TRIG v(xmacro.xpg.rp) VAL=$&half RISE=1 TD=$&probe_start TARG v(xmacro.xpg.rp) VAL=$&half FALL=1 TD=$&probe_start",
-        "meas tran wp_s TRIG v(xmacro.xpg.wp) VAL=$&half RISE=1 TD=$&probe_start TARG v(xmacro.xpg.wp) VAL=$&half FALL=1 TD=$&probe_start",
+        f"meas tran rp_s TRIG v({pulse_generator}.rp) VAL=$&half RISE=1 TD=$&probe_start TARG v({pulse_generator}.rp) VAL=$&half FALL=1 TD=$&probe_start",
+        f"meas tran wp_s TRIG v({pulse_generator}.wp) VAL=$&half RISE=1 TD=$&probe_start TARG v({pulse_generator}.wp) VAL=$&half FALL=1 TD=$&probe_start",
         "let rp_ns = rp_s * 1e9",
         "let wp_ns = wp_s * 1e9",
         'echo "rp_ns = $&rp_ns"',
         'echo "wp_ns = $&wp_ns"',
     ]
-    return lines + finish(bits)
 
 
 def sleep_deck(plan, retention):
@@ -559,8 +564,10 @@ def critical_deck(plan):
     lines = ["critical column: the far column and the replica under mismatch, both values read in pairs"] + header()
     lines += sequenced_stimulus(plan, bits, "critical_column") + [""] + critical_instance() + [cosim_model(), ""]
     lines += initial_state([f"xcol{FAR_COLUMN}", "xreplica"], "xpg") + [""]
-    lines += sequenced_control(plan, bits, "")
-    return lines + finish(bits)
+    lines += sequenced_control(plan, bits, "xpg.rp xpg.wp")
+    # The replica's read pulse moves with mismatch in every sample, even where
+    # the counts and a failing read's access do not.
+    return lines + pulse_lines(flipping_reads(plan)[0], "xpg") + finish(bits)
 
 
 def header(retention=False):
