@@ -1822,9 +1822,15 @@ Where a macro run's time goes
    dropped.
 
 CPU minutes of CI
-   The figures before are those of the last clean-clone CI runs before this
-   change (8 shared cores, ``scripts/bench_times.py``). The figures after are the
-   design runs above, or estimates where said.
+   signoff writes a run's ``.log.cmd`` file before the run waits for a free
+   core, so ``scripts/bench_times.py`` used to count that wait as CPU. It now
+   times a run from the making of its log (the file system's birth time) to the
+   log's last write. Two critical-column samples run one at a time took 527 s of
+   user and system time by GNU time, and 252 s and 274 s from their logs' births,
+   where the old count gave 252 s and 526 s. The figures before, from the last
+   clean-clone CI runs on 8 shared cores, were counted the old way and may hold
+   such waits. The figures after are runs of single benches on this machine, or
+   estimates where said.
 
    .. list-table::
       :header-rows: 1
@@ -1834,20 +1840,21 @@ CPU minutes of CI
         - after
       * - macro, 5 corners
         - 146.6 (27 to 38 a corner); 20.5 at tt on this machine
-        - 89.4 measured
+        - 89.4, measured
       * - critical_column, 10 samples
         - 62.8
-        - 34, from 3.4 measured without mismatch at tt
+        - 44, from 2 mismatch samples at tt (4.4 a sample; 3.4 without mismatch)
       * - leakage, retention
         - 22.5
-        - 14.8 measured
+        - 14.8, measured
       * - hold, generator, model, logic, flow
         - 22.7
-        - 22.7, not changed (the model bench took 6.0 at tt, the generator 1.5
-          at ss, and a hold run 6 to 13 s at ss, of 80 in the row)
+        - about 24: hold 80 runs of 5 to 7 s (at ss), generator 5 runs of about
+          1.5 (at ss), model 6.0 (at tt), flow about 2, logic under 0.1
       * - faults
         - 21.4
-        - 21.4, not changed
+        - about 20: the hold row and the generator row again (about 9 and 8),
+          the cell model twice (about 3), the logic bench
       * - the drawn column's configuration
         - about 30
         - 15, planned with a bench of its own, not measured here
@@ -1856,14 +1863,16 @@ CPU minutes of CI
         - about 1
       * - total
         - 286 to 339
-        - about 198
+        - about 208
 
-   The projected total is about 18 minutes over the 180 allowed. The macro
+   The projected total is about 28 minutes over the 180 allowed. The macro
    takes 14 of them: its cold corners take 20 and 25 minutes against the 15
-   aimed at, the pattern cycles are fixed by the rows, and the search at ss
-   and sf takes its 17 cycles. The rest is in the groups that this work did not
-   change, whose figures come from the CI runs on shared cores, where the old
-   macro took 27 to 38 minutes a corner against 20.5 at tt here.
+   aimed at, the pattern cycles are fixed by the rows, and the search at ss and
+   sf takes its 17 cycles. The critical column takes 9: its 96 pattern cycles
+   cost 2.3 s each under mismatch at tt. The hold, generator, model and fault
+   runs, which this work did not change, take about 9 more than their lines,
+   and the set-up and tests about 1 of the 5 minutes that the lines leave below
+   180.
 
    ``.ci/run`` now prints the CPU minutes of each bench and check from the run
    logs, the user and system time of each configuration's ``signoff run`` and

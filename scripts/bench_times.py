@@ -9,22 +9,39 @@ file holds one line a step, "label user_s system_s wall_s", as GNU time writes i
 with -f "label %U %S %e"."""
 
 import os
+import subprocess
 import sys
 
 class TimesError(Exception):
     pass
 
 
+def birth_time(path):
+    """When a file was made, or None where the file system does not keep it."""
+    try:
+        done = subprocess.run(["stat", "-c", "%.9W", path], capture_output=True, text=True, check=True)
+        value = float(done.stdout.strip())
+    except (OSError, subprocess.CalledProcessError, ValueError):
+        return None
+    return value if value > 0 else None
+
+
 def log_seconds(folder, name):
-    """Seconds between NAME.log.cmd, written when a step starts, and the last write of NAME.log."""
-    start = os.path.join(folder, name + ".log.cmd")
-    end = os.path.join(folder, name + ".log")
-    if not os.path.exists(end):
+    """Seconds from the making of NAME.log, when the tool starts, to its last write,
+    and whether the start had to come from NAME.log.cmd instead. signoff writes the
+    .cmd file before a run waits for a free core, so that start includes the wait."""
+    command = os.path.join(folder, name + ".log.cmd")
+    log = os.path.join(folder, name + ".log")
+    if not os.path.exists(log):
         raise TimesError(f"{folder} has {name}.log.cmd but no {name}.log")
-    seconds = os.path.getmtime(end) - os.path.getmtime(start)
+    start = birth_time(log)
+    queued = start is None
+    if queued:
+        start = os.path.getmtime(command)
+    seconds = os.path.getmtime(log) - start
     if seconds < 0:
-        raise TimesError(f"{folder}: {name}.log is older than {name}.log.cmd")
-    return seconds
+        raise TimesError(f"{folder}: {name}.log was last written before its run started")
+    return seconds, queued
 
 
 def group_of(relative):
@@ -40,18 +57,19 @@ def group_of(relative):
 def collect(root):
     if not os.path.isdir(root):
         raise TimesError(f"{root} is not a folder")
-    totals = {}
+    totals, queued = {}, 0
     for folder, _, files in os.walk(root):
         for name in sorted(files):
             if not name.endswith(".log.cmd"):
                 continue
-            seconds = log_seconds(folder, name[:-len(".log.cmd")])
+            seconds, waited = log_seconds(folder, name[:-len(".log.cmd")])
+            queued += waited
             group = group_of(os.path.relpath(folder, root))
             count, total, longest = totals.get(group, (0, 0.0, 0.0))
             totals[group] = (count + 1, total + seconds, max(longest, seconds))
     if not totals:
         raise TimesError(f"{root} holds no run logs")
-    return totals
+    return totals, queued
 
 
 def read_steps(path):
@@ -76,13 +94,16 @@ def read_steps(path):
 
 
 def print_benches(folder):
-    totals = collect(folder)
+    totals, queued = collect(folder)
     print(f"{'bench or check':40} {'runs':>5} {'CPU min':>8} {'longest min':>12}")
     for bench in sorted(totals, key=lambda name: -totals[name][1]):
         count, total, longest = totals[bench]
         print(f"{bench:40} {count:5d} {total / 60:8.1f} {longest / 60:12.1f}")
     print(f"{'all':40} {sum(c for c, _, _ in totals.values()):5d} "
           f"{sum(t for _, t, _ in totals.values()) / 60:8.1f}")
+    if queued:
+        print(f"{queued} runs are timed from their .cmd file, with any wait for a core, "
+              "because the file system keeps no birth time")
 
 
 def print_summary(path, wall):
