@@ -1758,9 +1758,10 @@ Results of the new decks
         - 0
         - 4.53; 4.53
         - 480; 64
-        - 25.3
+        - 25.3; 28.3 in a repeat, with more load on the machine
 
-   At ss and sf the worst timed bit is an unchanged read. At tt, ff and fs every
+   The repeat at sf gave the same figures to the last digit. At ss and sf the
+   worst timed bit is an unchanged read. At tt, ff and fs every
    read that finds the IOcells holding its word toggles all 16 of them, both
    values, so half of the 64 reads after the search are wrong: the unchanged
    read of each pair, and after it the next pair's first read, which then finds
