@@ -21,9 +21,9 @@ module trim_search (
         WAIT,      // hold-off after reset or sleep
         INIT,      // write 1 before the first code
         WRITE0,
-        READ0,
+        READ0,     // IOcell preset to 1 at even codes
         WRITE1,
-        READ1,
+        READ1,     // IOcell preset to 0 at odd codes
         FINISH
     } step_t;
 
@@ -131,10 +131,12 @@ module trim_search (
     // FALLING EDGE: OUTPUTS
     // Every output but the end of the preset moves here, half a cycle away
     // from the decoder's sampling edge. The replica IOcell is preset in the
-    // low half of the write ahead of each read, from the value on replica_din.
-    // Both presets of a code take the same value, 1 at even codes and 0 at odd
-    // ones, so one read of each pair flips the IOcell and the other leaves it
-    // unchanged, and the two values trade kinds from one code to the next.
+    // low half of the write ahead of a read, from the value on replica_din.
+    // replica_din takes the value opposite to the one read, which also turns the
+    // opposing path against the read. Only one read of each code's pair is
+    // preset, so that one flips the IOcell and the other finds it holding the
+    // value just written. The read of 0 flips at even codes and the read of 1 at
+    // odd codes, so the two values trade kinds from one code to the next.
     logic preset_set;          // toggles at the falling edge
     logic preset_clear;        // follows at the rising edge
 
@@ -157,11 +159,12 @@ module trim_search (
             case (plan)
                 INIT, WRITE1: replica_din <= 1'b1;
                 WRITE0:       replica_din <= 1'b0;
-                READ0, READ1: replica_din <= ~plan_code[0];
+                READ0:        replica_din <= 1'b1;
+                READ1:        replica_din <= 1'b0;
                 default:      replica_din <= replica_din;
             endcase
 
-            if ((plan == READ0) || (plan == READ1))
+            if ((plan == READ0 && !plan_code[0]) || (plan == READ1 && plan_code[0]))
                 preset_set <= ~preset_set;
         end
     end

@@ -184,7 +184,7 @@ module trim_search_tb;
 
     // CHECKERS
     realtime    t_rise, t_fall;
-    logic       write_prev, din_prev, preset_value, after_hold, tested;
+    logic       write_prev, din_prev, sleep_prev, after_hold, tested;
     logic [2:0] tested_code;
     logic [2:0] code_before = 3'd0;
     logic       preset_before_edge;
@@ -211,9 +211,8 @@ module trim_search_tb;
         if (rst_n) begin
             if (!write_prev)
                 report("preset outside a write cycle");
-            if (replica_din !== !code_read[0])
-                report($sformatf("preset %b at code %0d, not the code's kind", replica_din, code_read));
-            preset_value = replica_din;
+            if (replica_din === din_prev)
+                report("preset value equals the value just written");
         end
     end
 
@@ -272,8 +271,14 @@ module trim_search_tb;
         if (rst_n) begin
             if (preset_before_edge && write)
                 report("a write follows a preset");
-            if (preset_before_edge && replica_din !== preset_value)
+            if (preset_before_edge && replica_din !== !din_prev)
                 report("replica_din moved during the preset");
+
+            // The read of 0 flips at even codes and the read of 1 at odd ones
+            if (busy && !trim_we && write_prev && !sleep && !sleep_prev
+                && preset_before_edge !== (din_prev === code_read[0]))
+                report($sformatf("read of %b at code %0d %s", din_prev, code_read,
+                                 preset_before_edge ? "preset, so it flips" : "not preset, so it is unchanged"));
 
             if (waking && write)
                 report("write while the levels are clamped or waking");
@@ -293,6 +298,7 @@ module trim_search_tb;
 
         write_prev = write;
         din_prev   = replica_din;
+        sleep_prev = sleep;
     end
 
     // CASE SETTINGS
