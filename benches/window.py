@@ -16,18 +16,23 @@ OFFSET_STEPS = 9
 COLLAPSE_SHARE = 0.1       # t - f below this share of vdd counts as collapsed
 SIGMAS = 6
 
-# Pulses of the copy, ns. They stand in for the timing replica's own pulses.
+# Pulses of the copy, ns. They stand in for the timing replica's own pulses. A read's
+# wp is one N-rail time constant, as the rail timer is designed to give it.
 PERIOD = 10.0
 LOAD_WIDTH = 1.0
-READ_WP = 0.8
+READ_WP = {"tt": 0.78, "ff": 0.76, "fs": 1.13, "ss": 0.80, "sf": 0.80}
 READ_HOLD = 0.8            # rp open after wp closes
 WRITE_WP = 2.0
 LEAD = 0.2                 # rp opens ahead of wp
 EDGE = 0.1
 
-# Each read is done twice, so a source that loses its data fails the second.
-SEQUENCE = [("read", 1, 1), ("read", 1, 1), ("read", 0, 0), ("read", 0, 0),
-            ("write", 1, 0), ("write", 0, 1)]
+# Each row is read twice, so a source that loses its data fails the second. The IOcell
+# is preset before every read: against the value for a read that flips it, to the value
+# for one that leaves it. Writes carry no preset.
+FLIP, SAME = "flip", "same"
+SEQUENCE = [("read", 1, 1, FLIP), ("read", 1, 1, SAME), ("read", 0, 0, FLIP), ("read", 0, 0, SAME),
+            ("write", 1, 0, None), ("write", 0, 1, None)]
+READS = [entry for entry in SEQUENCE if entry[0] == "read"]
 
 
 class BenchError(Exception):
@@ -124,29 +129,40 @@ def pulse(points, start, stop, level):
                f"{stop:.3f}n {level:.4f}", f"{stop + EDGE:.3f}n 0"]
 
 
-def column_deck(prelude, vdd, read_level, write_level):
+def column_deck(prelude, vdd, read_level, write_level, wp, opposed=False):
+    """The column with its lines from bench sources. With opposed set, only the reads run,
+    each against the opposing path, as the search's replica copies do."""
+    sequence = READS if opposed else SEQUENCE
     lines = {row: ["0 0"] for row in range(ROWS)}
-    io_line, load, data = ["0 0"], ["0 0"], ["0 0"]
+    io_line, load, data, oppose = ["0 0"], ["0 0"], ["0 0"], ["0 0"]
     checks, signals = [], []
-    for step, (kind, row, value) in enumerate(SEQUENCE):
+
+    def drive(points, time, level):
+        points += [f"{time:.3f}n {float(points[-1].split()[1]):.4f}", f"{time + EDGE:.3f}n {level:.4f}"]
+
+    for step, (kind, row, value, preset) in enumerate(sequence):
         start = 1 + step * PERIOD
-        din = value if kind == "write" else 1 - value
-        data += [f"{start - 0.5:.3f}n {float(data[-1].split()[1]):.4f}", f"{start - 0.4:.3f}n {vdd * din:.4f}"]
         copy = start + LOAD_WIDTH + 0.5
         if kind == "read":
+            drive(data, start - 0.5, vdd * (1 - value if preset == FLIP else value))
             pulse(load, start, start + LOAD_WIDTH, vdd)
-            pulse(lines[row], copy, copy + LEAD + READ_WP + READ_HOLD, read_level)
-            pulse(io_line, copy + LEAD, copy + LEAD + READ_WP, write_level)
+            # After the preset, d selects the opposing path that works against the value read.
+            drive(data, start + LOAD_WIDTH + 0.1, vdd * (1 - value))
+            pulse(lines[row], copy, copy + LEAD + wp + READ_HOLD, read_level)
+            pulse(io_line, copy + LEAD, copy + LEAD + wp, write_level)
+            if opposed:
+                pulse(oppose, copy, copy + LEAD + wp + READ_HOLD, vdd)
             checks.append((f"v(xcol.xio.f)-v(xcol.xio.t)", value, start + PERIOD - 0.5))
-            signals.append((copy + LEAD + READ_WP, value))
+            signals.append((copy + LEAD + wp, value, preset))
         else:
+            drive(data, start - 0.5, vdd * value)
             # The IOcell stays loaded through the copy, as in the macro's writes.
             pulse(load, start, copy + LEAD + WRITE_WP + READ_HOLD, vdd)
             pulse(io_line, copy, copy + LEAD + WRITE_WP + READ_HOLD, read_level)
             pulse(lines[row], copy + LEAD, copy + LEAD + WRITE_WP, write_level)
             checks.append((f"v(xcol.xcell{row}.t)-v(xcol.xcell{row}.f)", value, start + PERIOD - 0.5))
-    stop = 1 + len(SEQUENCE) * PERIOD
-    written = {row for kind, row, _ in SEQUENCE if kind == "write"}
+    stop = 1 + len(sequence) * PERIOD
+    written = {row for kind, row, _, _ in sequence if kind == "write"}
 
     text = [prelude, f"Vvdd vdd 0 {vdd}"]
     for row in range(ROWS):
@@ -155,7 +171,8 @@ def column_deck(prelude, vdd, read_level, write_level):
     text += [f"Vlio lio 0 PWL({' '.join(io_line)})", "Rlio lio io_axs 200",
              f"Vwe we_s 0 PWL({' '.join(load)})", "Rwe we_s io_we 500",
              f"Vdin din_s 0 PWL({' '.join(data)})", "Rdin din_s din 1k",
-             "Vqe q_en 0 0", "Vopp oppose 0 0",
+             f"Vopp opp_s 0 PWL({' '.join(oppose)})", "Ropp opp_s oppose 1k",
+             "Vqe q_en 0 0",
              "Xload dout 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16",
              "Xcol " + " ".join(f"axs{row}" for row in range(ROWS)) +
              " io_axs io_we q_en oppose din dout vdd vdd 0 sram_column"]
@@ -168,7 +185,7 @@ def column_deck(prelude, vdd, read_level, write_level):
     for index, (expression, _, when) in enumerate(checks):
         control.append(f"let probe{index} = {expression}")
         control.append(f"meas tran check{index} FIND probe{index} AT={when:.3f}n")
-    for index, (when, _) in enumerate(signals):
+    for index, (when, _, _) in enumerate(signals):
         control.append(f"meas tran signal{index} FIND signal AT={when:.3f}n")
     for row in range(ROWS):
         if row not in written:
@@ -178,14 +195,18 @@ def column_deck(prelude, vdd, read_level, write_level):
     return "\n".join(text) + "\n", checks, signals, written
 
 
-def column_copies(prelude, vdd, read_level, write_level, folder, name):
-    text, checks, signals, written = column_deck(prelude, vdd, read_level, write_level)
+def column_copies(prelude, vdd, read_level, write_level, wp, folder, name, opposed=False):
+    """Whether every copy was right and the idle cells kept their data, and the weakest
+    copy signal at wp close of each kind of read."""
+    text, checks, signals, written = column_deck(prelude, vdd, read_level, write_level, wp, opposed)
     values = run_deck(text, folder, name)
     try:
         copies = all((values[f"check{index}"] > 0) == bool(value)
                      for index, (_, value, _) in enumerate(checks))
         kept = all((values[f"keep{row}"] > 0) == bool(row % 2) for row in range(ROWS) if row not in written)
-        signal = min(values[f"signal{index}"] * (1 if value else -1) for index, (_, value) in enumerate(signals))
+        signal = {kind: min(values[f"signal{index}"] * (1 if value else -1)
+                            for index, (_, value, preset) in enumerate(signals) if preset == kind)
+                  for kind in (FLIP, SAME)}
     except KeyError as missing:
         raise BenchError(f"{name}: measure {missing} did not run")
     return copies and kept, signal
@@ -220,10 +241,35 @@ def static_collapse(prelude, vdd, folder, block):
     return collapse_level([row[0] for row in table], [row[1] for row in table], [row[2] for row in table], vdd)
 
 
-def offset_deck(prelude, vdd, write_level, rail_signal):
+def phantom_deck(prelude, vdd, din):
+    """Operating point of an idle column with the opposing path on."""
+    states = " ".join(f"v(xcol.xcell{row}.t)={vdd * (row % 2)} v(xcol.xcell{row}.f)={vdd * (1 - row % 2)}"
+                      for row in range(ROWS))
+    return "\n".join([
+        prelude, f"Vvdd vdd 0 {vdd}", f"Vdin din 0 {vdd * din}", f"Vopp oppose 0 {vdd}",
+        "Xcol " + " ".join(["0"] * ROWS) + " 0 0 0 oppose din dout vdd vdd 0 sram_column",
+        f".nodeset {states} v(xcol.xio.t)={vdd} v(xcol.xio.f)=0",
+        ".control", "set num_threads=1", "op",
+        "let signal = v(xcol.blfp)-v(xcol.bltp)+v(xcol.blfn)-v(xcol.bltn)",
+        "echo \"phantom = $&signal\"", ".endc", ".end"]) + "\n"
+
+
+def phantom_signal(prelude, vdd, folder):
+    """The opposing path's rail signal, the smaller of its two directions. d high must
+    ask for a 1, d low for a 0."""
+    found = []
+    for din in (1, 0):
+        values = run_deck(phantom_deck(prelude, vdd, din), folder, f"phantom_{din}")
+        if "phantom" not in values:
+            raise BenchError(f"phantom {din}: the operating point printed nothing")
+        found.append(values["phantom"] * (1 if din else -1))
+    return min(found)
+
+
+def offset_deck(prelude, vdd, write_level, rail_signal, wp):
     """The IOcell alone, preset to f low, collapsed at the write level on rails that
     favour f high by rail_signal (half on bltp, half on blfn), then released."""
-    release = 0.3 + READ_WP
+    release = 0.3 + wp
     return "\n".join([
         prelude, f"Vvdd vdd 0 {vdd}",
         f"Vtp bltp 0 {vdd - rail_signal / 2:.6f}", f"Vfp blfp 0 {vdd}",
@@ -236,7 +282,7 @@ def offset_deck(prelude, vdd, write_level, rail_signal):
         ".endc", ".end"]) + "\n"
 
 
-def iocell_offset(header, netlist_text, vdd, write_level, folder, seed):
+def iocell_offset(header, netlist_text, vdd, write_level, wp, folder, seed):
     mismatch = header.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
     mismatch = re.sub(r"^\.option seed=\d+", f".option seed={seed}", mismatch, flags=re.M)
     if ".param MC_MM_SWITCH=1" not in mismatch or f".option seed={seed}" not in mismatch:
@@ -244,7 +290,7 @@ def iocell_offset(header, netlist_text, vdd, write_level, folder, seed):
     prelude = mismatch + "\n" + netlist_text
 
     def flips(rail_signal):
-        values = run_deck(offset_deck(prelude, vdd, write_level, rail_signal), folder, f"offset_{seed}")
+        values = run_deck(offset_deck(prelude, vdd, write_level, rail_signal, wp), folder, f"offset_{seed}")
         if "decided" not in values:
             raise BenchError(f"offset sample {seed}: measure did not run")
         return values["decided"] > 0
@@ -252,49 +298,73 @@ def iocell_offset(header, netlist_text, vdd, write_level, folder, seed):
     return threshold(flips, -OFFSET_SPAN, OFFSET_SPAN, OFFSET_STEPS)
 
 
+def lowest_passing(levels, passed):
+    """Lowest level that passes; None if none does."""
+    if len(levels) != len(passed) or not levels:
+        raise BenchError("search: levels and results differ in length")
+    for level, ok in zip(levels, passed):
+        if ok:
+            return level
+    return None
+
+
 def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
+        process = os.environ["SIGNOFF_PROCESS"]
         with open(os.environ["SIGNOFF_HEADER"]) as handle:
             header = handle.read()
         with open(os.environ["SIGNOFF_NETLIST"]) as handle:
             netlist_text = handle.read()
     except (KeyError, OSError, ValueError) as error:
         raise BenchError(f"signoff environment incomplete: {error}")
+    if process not in READ_WP:
+        raise BenchError(f"no read pulse for process {process}")
+    wp = READ_WP[process]
     prelude = header + "\n" + netlist_text
 
-    offsets = [iocell_offset(header, netlist_text, vdd, vdd, folder, seed)
+    offsets = [iocell_offset(header, netlist_text, vdd, vdd, wp, folder, seed)
                for seed in range(1, OFFSET_SAMPLES + 1)]
     mean, sigma = mean_sigma(offsets)
     need = abs(mean) + SIGMAS * sigma
+    phantom = phantom_signal(prelude, vdd, folder)
 
-    read_results = [column_copies(prelude, vdd, share * vdd, vdd, folder, f"read_{index}")
+    read_results = [column_copies(prelude, vdd, share * vdd, vdd, wp, folder, f"read_{index}")
                     for index, share in enumerate(READ_LEVELS)]
-    window = read_window(READ_LEVELS, [ok for ok, _ in read_results], [signal for _, signal in read_results], need)
+    weakest = [min(signal.values()) for _, signal in read_results]
+    window = read_window(READ_LEVELS, [ok for ok, _ in read_results], weakest, need)
+    opposed = [column_copies(prelude, vdd, share * vdd, vdd, wp, folder, f"opposed_{index}", opposed=True)[0]
+               for index, share in enumerate(READ_LEVELS)]
+    search_low = lowest_passing(READ_LEVELS, opposed)
     middle = (window[0] + window[1]) / 2 if window else 0.8
-    write_results = [column_copies(prelude, vdd, middle * vdd, share * vdd, folder, f"write_{index}")[0]
+    write_results = [column_copies(prelude, vdd, middle * vdd, share * vdd, wp, folder, f"write_{index}")[0]
                      for index, share in enumerate(WRITE_LEVELS)]
     write_low = lowest_passing_run(WRITE_LEVELS, write_results)
     cell_collapse = static_collapse(prelude, vdd, folder, "cell")
     iocell_collapse = static_collapse(prelude, vdd, folder, "iocell")
 
     with open(os.path.join(folder, "window.csv"), "w") as handle:
-        handle.write("read_share,copies_pass,signal_mv\n")
-        for share, (ok, signal) in zip(READ_LEVELS, read_results):
-            handle.write(f"{share:.3f},{int(ok)},{signal * 1e3:.1f}\n")
+        handle.write("read_share,copies_pass,flip_signal_mv,same_signal_mv,opposed_pass\n")
+        for share, (ok, signal), against in zip(READ_LEVELS, read_results, opposed):
+            handle.write(f"{share:.3f},{int(ok)},{signal[FLIP] * 1e3:.1f},{signal[SAME] * 1e3:.1f},{int(against)}\n")
 
+    print(f"read_wp_ns = {wp:.2f}")
     print(f"iocell_offset_mean_mv = {mean * 1e3:.2f}")
     print(f"iocell_offset_sigma_mv = {sigma * 1e3:.2f}")
     print(f"signal_need_mv = {need * 1e3:.1f}")
-    for share, (ok, signal) in zip(READ_LEVELS, read_results):
-        print(f"read_{round(share * 1000)}_signal_mv = {signal * 1e3:.1f}")
+    print(f"phantom_mv = {phantom * 1e3:.1f}")
+    for share, (ok, signal), against in zip(READ_LEVELS, read_results, opposed):
+        print(f"read_{round(share * 1000)}_flip_signal_mv = {signal[FLIP] * 1e3:.1f}")
+        print(f"read_{round(share * 1000)}_same_signal_mv = {signal[SAME] * 1e3:.1f}")
         print(f"read_{round(share * 1000)}_pass = {int(ok)}")
+        print(f"read_{round(share * 1000)}_opposed_pass = {int(against)}")
     if window:
         print(f"read_low_share = {window[0]:.3f}")
         print(f"read_high_share = {window[1]:.3f}")
     else:
         print("read_window = 0")
+    print(f"search_low_share = {search_low:.3f}" if search_low else "search_passes = 0")
     print(f"write_low_share = {write_low:.3f}" if write_low else "write_works = 0")
     print(f"cell_collapse_share = {cell_collapse / vdd:.3f}" if cell_collapse else "cell_holds_to_vdd = 1")
     print(f"iocell_collapse_share = {iocell_collapse / vdd:.3f}" if iocell_collapse else "iocell_holds_to_vdd = 1")

@@ -54,6 +54,57 @@ def test_no_write_level_when_the_top_fails():
     assert window.lowest_passing_run(LEVELS, [True] * 6 + [False]) is None
 
 
+# SEARCH
+
+def test_lowest_passing_level():
+    assert window.lowest_passing(LEVELS, [False, False, True, False, True, True, True]) == 0.70
+    assert window.lowest_passing(LEVELS, [False] * 7) is None
+    with pytest.raises(window.BenchError):
+        window.lowest_passing(LEVELS, [True] * 6)
+
+
+# COLUMN DECK
+
+def source_points(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(name + " "))
+    fields = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    return [(float(time.rstrip("n")), float(level)) for time, level in zip(fields[::2], fields[1::2])]
+
+
+def level_at(points, time):
+    return [level for when, level in points if when <= time][-1]
+
+
+def test_each_read_presets_the_iocell_for_its_kind_then_opposes_the_value():
+    text, checks, signals, _ = window.column_deck("* models", 1.8, 1.3, 1.8, 0.8)
+    din = source_points(text, "Vdin")
+    for step, (kind, _, value, preset) in enumerate(window.SEQUENCE):
+        start = 1 + step * window.PERIOD
+        if kind != "read":
+            continue
+        loaded = level_at(din, start + 0.5)
+        assert loaded == pytest.approx(1.8 * (1 - value if preset == window.FLIP else value))
+        assert level_at(din, start + window.LOAD_WIDTH + 0.4) == pytest.approx(1.8 * (1 - value))
+    assert [preset for _, _, preset in signals] == [window.FLIP, window.SAME, window.FLIP, window.SAME]
+    assert all(level == 0 for _, level in source_points(text, "Vopp"))
+
+
+def test_opposed_decks_hold_the_reads_alone_with_the_path_on():
+    text, checks, signals, written = window.column_deck("* models", 1.8, 1.3, 1.8, 0.8, opposed=True)
+    assert len(checks) == 4 and not written
+    oppose = source_points(text, "Vopp")
+    for step in range(4):
+        copy = 1 + step * window.PERIOD + window.LOAD_WIDTH + 0.5
+        assert level_at(oppose, copy + 0.5) == pytest.approx(1.8)
+        assert level_at(oppose, copy - 0.2) == 0
+
+
+def test_a_longer_pulse_moves_the_signal_sample():
+    _, _, short, _ = window.column_deck("* models", 1.8, 1.3, 1.8, 0.78)
+    _, _, long, _ = window.column_deck("* models", 1.8, 1.3, 1.8, 1.13)
+    assert long[0][0] - short[0][0] == pytest.approx(0.35)
+
+
 # BISECTION AND OFFSET
 
 def test_threshold_finds_a_known_crossing_of_either_sign():
