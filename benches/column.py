@@ -9,6 +9,9 @@ import sys
 ROWS = 16
 READ_SHARES = [0.700, 0.729, 0.757, 0.786, 0.814, 0.843, 0.871, 0.900]   # res_high_po string fractions
 PERIOD = 20.0           # ns, 50 MHz
+# A print step of 10 ps ran onto a source's breakpoint at 40.3 ns and stopped the run with a
+# time step too small, so the decks use 37 ps, which no edge time shares.
+PRINT_STEP = "37p"
 FIRST_EDGE = 10.0       # ns after the operating point, for the rails to settle
 DIN_OHM = 1000          # din is a macro pin, driven like every bench input
 DIN_EDGE = 150          # ps
@@ -33,10 +36,10 @@ DRIVERS = {
         source_rise_ps=104, source_fall_ps=120, destination_rise_ps=166, destination_fall_ps=172,
         write_source_rise_ps=213, write_destination_rise_ps=124, io_we_rise_ps=202, io_we_fall_ps=153,
         replica_io_we_rise_ps=60, replica_io_we_fall_ps=46, q_en_rise_ps=175, q_en_fall_ps=136,
-        oppose_rise_ps=110, oppose_fall_ps=80,
+        oppose_rise_ps=76, oppose_fall_ps=59,
         read_row_open_ns=1.04, read_wp_open_ns=1.02, read_wp_close_ns=1.57, read_rp_close_ns=2.73,
-        read_q_en_open_ns=2.14, read_q_en_close_ns=10.85, read_oppose_open_ns=0.73,
-        read_oppose_close_ns=2.25, write_io_we_open_ns=0.58, write_io_we_close_ns=10.74,
+        read_q_en_open_ns=2.14, read_q_en_close_ns=10.85, read_oppose_open_ns=0.72,
+        read_oppose_close_ns=2.24, write_io_we_open_ns=0.58, write_io_we_close_ns=10.74,
         write_rp_open_ns=2.23, write_wp_open_ns=2.49, write_wp_close_ns=4.66, write_rp_close_ns=5.38,
         preset_close_ns=0.54,
     ),
@@ -46,10 +49,10 @@ DRIVERS = {
         source_rise_ps=288, source_fall_ps=142, destination_rise_ps=227, destination_fall_ps=197,
         write_source_rise_ps=691, write_destination_rise_ps=164, io_we_rise_ps=288, io_we_fall_ps=174,
         replica_io_we_rise_ps=71, replica_io_we_fall_ps=50, q_en_rise_ps=257, q_en_fall_ps=162,
-        oppose_rise_ps=148, oppose_fall_ps=88,
+        oppose_rise_ps=96, oppose_fall_ps=66,
         read_row_open_ns=1.61, read_wp_open_ns=1.51, read_wp_close_ns=2.34, read_rp_close_ns=6.32,
-        read_q_en_open_ns=5.43, read_q_en_close_ns=11.29, read_oppose_open_ns=1.08,
-        read_oppose_close_ns=5.61, write_io_we_open_ns=0.85, write_io_we_close_ns=11.11,
+        read_q_en_open_ns=5.43, read_q_en_close_ns=11.29, read_oppose_open_ns=1.06,
+        read_oppose_close_ns=5.59, write_io_we_open_ns=0.85, write_io_we_close_ns=11.11,
         write_rp_open_ns=3.37, write_wp_open_ns=3.70, write_wp_close_ns=8.01, write_rp_close_ns=10.77,
         preset_close_ns=0.63,
     ),
@@ -59,10 +62,10 @@ DRIVERS = {
         source_rise_ps=78, source_fall_ps=110, destination_rise_ps=143, destination_fall_ps=159,
         write_source_rise_ps=152, write_destination_rise_ps=110, io_we_rise_ps=168, io_we_fall_ps=139,
         replica_io_we_rise_ps=55, replica_io_we_fall_ps=36, q_en_rise_ps=141, q_en_fall_ps=120,
-        oppose_rise_ps=96, oppose_fall_ps=73,
+        oppose_rise_ps=67, oppose_fall_ps=51,
         read_row_open_ns=0.79, read_wp_open_ns=0.80, read_wp_close_ns=1.22, read_rp_close_ns=2.01,
-        read_q_en_open_ns=1.55, read_q_en_close_ns=10.64, read_oppose_open_ns=0.57,
-        read_oppose_close_ns=1.63, write_io_we_open_ns=0.45, write_io_we_close_ns=10.57,
+        read_q_en_open_ns=1.55, read_q_en_close_ns=10.64, read_oppose_open_ns=0.55,
+        read_oppose_close_ns=1.62, write_io_we_open_ns=0.45, write_io_we_close_ns=10.57,
         write_rp_open_ns=1.72, write_wp_open_ns=1.93, write_wp_close_ns=3.53, write_rp_close_ns=4.01,
         preset_close_ns=0.45,
     ),
@@ -72,23 +75,23 @@ DRIVERS = {
         source_rise_ps=314, source_fall_ps=135, destination_rise_ps=230, destination_fall_ps=176,
         write_source_rise_ps=1039, write_destination_rise_ps=164, io_we_rise_ps=293, io_we_fall_ps=170,
         replica_io_we_rise_ps=69, replica_io_we_fall_ps=48, q_en_rise_ps=263, q_en_fall_ps=153,
-        oppose_rise_ps=152, oppose_fall_ps=73,
+        oppose_rise_ps=96, oppose_fall_ps=58,
         read_row_open_ns=1.44, read_wp_open_ns=1.33, read_wp_close_ns=2.06, read_rp_close_ns=4.83,
-        read_q_en_open_ns=4.08, read_q_en_close_ns=11.17, read_oppose_open_ns=0.97,
-        read_oppose_close_ns=4.19, write_io_we_open_ns=0.78, write_io_we_close_ns=11.02,
+        read_q_en_open_ns=4.08, read_q_en_close_ns=11.17, read_oppose_open_ns=0.95,
+        read_oppose_close_ns=4.18, write_io_we_open_ns=0.78, write_io_we_close_ns=11.02,
         write_rp_open_ns=3.18, write_wp_open_ns=3.41, write_wp_close_ns=7.07, write_rp_close_ns=8.84,
         preset_close_ns=0.60,
     ),
     "fs_1v62_85c": dict(
         source_ohm=863, destination_ohm=433, io_we_high_ohm=578, replica_io_we_high_ohm=1795,
-        q_en_high_ohm=579, oppose_high_ohm=2139,
+        q_en_high_ohm=579, oppose_high_ohm=2140,
         source_rise_ps=108, source_fall_ps=141, destination_rise_ps=193, destination_fall_ps=224,
         write_source_rise_ps=225, write_destination_rise_ps=142, io_we_rise_ps=215, io_we_fall_ps=179,
         replica_io_we_rise_ps=62, replica_io_we_fall_ps=52, q_en_rise_ps=184, q_en_fall_ps=156,
-        oppose_rise_ps=115, oppose_fall_ps=103,
+        oppose_rise_ps=80, oppose_fall_ps=70,
         read_row_open_ns=1.25, read_wp_open_ns=1.25, read_wp_close_ns=1.92, read_rp_close_ns=3.67,
-        read_q_en_open_ns=2.94, read_q_en_close_ns=11.01, read_oppose_open_ns=0.88,
-        read_oppose_close_ns=3.10, write_io_we_open_ns=0.69, write_io_we_close_ns=10.86,
+        read_q_en_open_ns=2.95, read_q_en_close_ns=11.01, read_oppose_open_ns=0.87,
+        read_oppose_close_ns=3.09, write_io_we_open_ns=0.69, write_io_we_close_ns=10.86,
         write_rp_open_ns=2.73, write_wp_open_ns=3.06, write_wp_close_ns=5.74, write_rp_close_ns=6.59,
         preset_close_ns=0.57,
     ),
@@ -297,7 +300,7 @@ def deck(header, netlist, figures, wp, vdd):
                "  alterparam vr_share = $&share",
                "  alterparam preset = $&preset_value",
                "  reset",
-               f"  tran 10p {search_end:.3f}n"]
+               f"  tran {PRINT_STEP} {search_end:.3f}n"]
     for index, (time, _) in enumerate(search_reads):
         control += [f"  let search{index} = -10",
                     f"  meas tran search{index} FIND v(dout) AT={time:.3f}n",
@@ -322,7 +325,7 @@ def deck(header, netlist, figures, wp, vdd):
                 "alterparam vr_share = $&share",
                 "alterparam r_io_we = {0:.0f}".format(figures["io_we_high_ohm"]),
                 "reset",
-                f"tran 10p {stop:.3f}n",
+                f"tran {PRINT_STEP} {stop:.3f}n",
                 "let bit_errors = 0"]
     for index, (time, value) in enumerate(data_reads):
         control += [f"let data{index} = -10",

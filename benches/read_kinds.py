@@ -7,8 +7,7 @@ import re
 import subprocess
 import sys
 
-from column import (READ_SHARES, READ_WP, ROWS, FIRST_EDGE, PERIOD, BenchError, Schedule, Wave,
-                    figures_of)
+from column import (PRINT_STEP, READ_SHARES, READ_WP, ROWS, PERIOD, BenchError, Schedule, figures_of)
 
 SETTLED = {"tt": 1, "ff": 1, "fs": 2, "ss": 3, "sf": 4}    # search's codes in the last sign-off run
 WP_SCALES = [1.0, 0.8]
@@ -63,7 +62,7 @@ class Run:
         lines.append(f".ic v(xcol.xio{sep}t)=0 v(xcol.xio{sep}f)={self.vdd} v(xcol.xio{sep}m)=0")
         control = [".control", "set num_threads=1", "option method=gear reltol=1e-3",
                    f"save dout v(xcol.xio{sep}t) v(xcol.xio{sep}f)",
-                   f"tran 10p {s.edge:.3f}n",
+                   f"tran {PRINT_STEP} {s.edge:.3f}n",
                    f"let split = v(xcol.xio{sep}f) - v(xcol.xio{sep}t)",
                    "let gap = abs(split)"]
         for index, (opened, closed) in enumerate(self.collapses):
