@@ -9,7 +9,10 @@ import sys
 
 from column import (PRINT_STEP, READ_SHARES, READ_WP, ROWS, PERIOD, BenchError, Schedule, figures_of)
 
-SETTLED = {"tt": 1, "ff": 1, "fs": 2, "ss": 3, "sf": 4}    # search's codes in the last sign-off run
+# The search's codes in the last sign-off run (tt 1, ff 1, fs 2, ss 3, sf 4) and in the column
+# bench on the drawn column with this IOcell (tt 3, ff 3, fs 7, ss 4, sf 1), with a code either side.
+READ_CODES = {"tt": range(0, 5), "ff": range(0, 5), "fs": range(1, 8), "ss": range(2, 6), "sf": range(0, 6)}
+MISMATCH_CODES = {"tt": (1, 3)}
 WP_SCALES = [1.0, 0.8]
 MEET = 0.010            # V, t and f this close count as collapsed
 READS = [(1, 1), (1, 1), (0, 0), (0, 0)]    # (row, value): the IOcell starts at 0, so flip, same, flip, same
@@ -111,10 +114,6 @@ def run_deck(text, folder, name):
     return values
 
 
-def codes_around(settled):
-    return [code for code in (settled - 1, settled, settled + 1) if 0 <= code <= 7]
-
-
 def mismatch_header(header, seed):
     changed = header.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
     changed = re.sub(r"^\.option seed=\d+", f".option seed={seed}", changed, flags=re.M)
@@ -144,9 +143,11 @@ def main(arguments):
     worst_close = math.inf
     worst_collapse = 0.0
     if samples:
-        cases = [(SETTLED[process], 1.0, seed) for seed in range(1, samples + 1)]
+        if process not in MISMATCH_CODES:
+            raise BenchError(f"no mismatch codes for process {process}")
+        cases = [(code, 1.0, seed) for code in MISMATCH_CODES[process] for seed in range(1, samples + 1)]
     else:
-        cases = [(code, scale, None) for code in codes_around(SETTLED[process]) for scale in WP_SCALES]
+        cases = [(code, scale, None) for code in READ_CODES[process] for scale in WP_SCALES]
     for code, scale, seed in cases:
         run = Run(figures, READ_WP[process] * scale, code, vdd)
         name = f"code{code}_wp{round(scale * 100)}" + (f"_seed{seed}" if seed else "")

@@ -55,10 +55,10 @@ def test_a_missing_measure_fails():
         read_kinds.results(values, run, 1.8)
 
 
-def test_codes_around_the_settled_code_stay_in_range():
-    assert read_kinds.codes_around(0) == [0, 1]
-    assert read_kinds.codes_around(3) == [2, 3, 4]
-    assert read_kinds.codes_around(7) == [6, 7]
+def test_codes_cover_both_settled_codes_and_stay_in_range():
+    for codes in read_kinds.READ_CODES.values():
+        assert all(0 <= code <= 7 for code in codes)
+    assert {1, 3} <= set(read_kinds.READ_CODES["tt"]) and {2, 7} <= set(read_kinds.READ_CODES["fs"])
 
 
 def test_mismatch_needs_a_switch_and_a_seed_in_the_header():
