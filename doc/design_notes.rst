@@ -1645,3 +1645,432 @@ stronger XAX than the core now holds, and the replica's opposing path set again
 for the weaker help a flipping copy then gets. A read timer that follows the
 rails' own settling instead of gate delays, and an IOcell core redrawn with a
 second access device, are the next things to try.
+
+IOcell core and the drawn column's bench
+----------------------------------------
+
+The IOcell's access device is now twice as strong as before on less gate area, and the
+write clamps are narrower. The cross-coupled pair is unchanged. Sizes now in use, with
+the old ones beside them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - old W/L, um
+     - W/L, um
+     - reason
+   * - XAX
+     - 3.0/0.3
+     - 4.0/0.2
+     - collapses the core at fs, 85 C within the pulse; L 0.2 keeps the gate on io_axs at
+       0.8 um2 (0.9 before), and L 0.15 regenerated later at ss, -40 C
+   * - XWF, XWT
+     - 3.0/0.15
+     - 2.0/0.15
+     - their drains load t and f in every read; 2 um still keeps the IOcell apart as a
+       write source at the top read code
+   * - XPT, XPF
+     - 3.5/0.25
+     - 3.5/0.25
+     - wider pull-ups lower the offset but regenerate later at ss, -40 C (below)
+   * - XNT, XNF
+     - 3.5/0.15
+     - 3.5/0.15
+     - width or length of the pull-downs moved the offset by less than 0.3 mV
+   * - XOAE, XOBE (column driver)
+     - 0.42/4
+     - 0.42/2
+     - the search's phantom source, set again for both kinds of read (below)
+
+The timing replica's destination in ``cells/pulse_generator.spice`` copies the new core,
+its load and dummy clamps (XDHF, XDHT at 2.0/0.15) and the three quarter-line access gates
+(XDS1 to XDS3 at 4.0/0.2).
+
+Collapse and regeneration
+   ``benches/read_kinds.py`` (``signoff sim benches/design.toml read_kinds``, schematic
+   column) first pulses io_axs alone, with the product's edge and wp, on settled rails.
+   t and f meet within 10 mV 0.23 ns after io_axs reaches half of vw at fs, 85 C (0.27 ns
+   at tt and ff, 0.19 and 0.17 ns at ss and sf). What remains at wp close is the IOcell
+   following its own push on the rails, of the sign opposite to the value it held:
+   22 mV at fs with wp of 1.13 ns, and 63 mV with wp 20% shorter. In a design run of a
+   deck with io_axs alone through 200 ohm and a 0.1 ns edge, the old core stood 46 mV
+   apart at 1.0 and 1.2 ns at fs, its higher gain there amplifying the same push, and this
+   core 7.5 and 5.2 mV.
+
+   The timing replica's regeneration sets rp and q_en. The drivers bench below opens q_en
+   5.43 ns after the clock at ss, -40 C with this core and 5.50 ns with the old one (the
+   same deck with the old iocell and replica block, a design run), so the read access at
+   ss does not grow.
+
+Design failures met on the way, each withdrawn:
+
+- XAX at 6.0/0.3 with 4.5 um pull-ups (for the offset) collapsed at fs, but the drivers
+  bench opened q_en 6.12 ns after the clock at ss, -40 C, 0.62 ns later than the old core.
+  At fs the quarter line of the replica, loaded by three 6 um gates, rose too late for the
+  present two-gate timer: the replica's dt stopped at 0.89 V, just above the collapse
+  detector's trip, so q_en never opened. The rail timer, which holds wp until the replica
+  has collapsed, removes that hazard. With this core the drivers bench at fs sees the
+  collapse and opens q_en 2.95 ns after the clock with the present timer.
+- XAX at 4.5/0.3 or 5.0/0.25 with 4.5 um pull-ups left 12 to 18 mV at 1.0 to 1.2 ns at fs
+  in the deck with io_axs alone, and opened the replica's q_en at ss about 0.3 ns later
+  than the old core. At 3.0/0.15 it opened 0.1 ns later. These two comparisons were made
+  in design runs of the drivers deck without signoff's start-up file (last item).
+- Narrow write clamps weaken the IOcell as a write source, because it is pulled further
+  together at vr. In an operating point of one column with io_we high and io_axs at 0.8
+  of the supply (design run), the IOcell's rail signal at sf, -40 C fell from 129 to 83 mV
+  (90 mV with 3 um clamps). The write still works at the top write code at every corner and
+  crossing (table below). Against the old table the lowest working write level rose by up
+  to two steps of 0.025 and fell by one at fs, -40 C.
+- A first settled deck set only the two rows it read and left fourteen cells to the
+  operating point, where they sat metastable and drew current from the rails: bltn stood
+  91 mV high when the first read began at ss, and every first read failed. Every deck here
+  sets every cell with ``.ic``.
+- The drivers bench stopped at 75 ns with a time step too small, where a control edge fell
+  on the clock's edge, and the column deck at 40.3 ns, where a din point fell on its 10 ps
+  print step. The clock now starts at 4.925 ns and the decks print every 37 ps.
+- Design runs of plain ngspice without signoff's start-up file (``set ngbehavior=hsa``)
+  gave offsets 3.7 mV lower at ss and a replica 0.1 ns faster. Nominal column decks gave
+  the same figures either way. Every offset and replica time quoted here as a value comes
+  from runs with that file.
+
+Offset
+   The window bench's 20 fixed-seed samples give an offset sigma of 11.9 mV at tt, 10.4 at
+   ff and 10.7 at fs, and 18.2 at ss and 18.1 at sf, -40 C, where the old core gave 18.2
+   and 18.0. The 15 mV budget is therefore still missed at the cold corners. There the
+   pull-ups set it: in design runs of the bench's offset deck at ss (signoff's settings,
+   the same 20 seeds), 4.5 um pull-ups gave 15.8 mV and 5.5 um gave 14.1 mV, while 4.5 um
+   or 0.18 um pull-downs gave 17.9 and 18.1 mV. The 5.5 um pull-ups opened the replica's
+   q_en 0.44 ns later at ss (5.87 ns) and left 41 mV at wp close at fs, so they would cost
+   the read access row at ss. We kept 3.5 um.
+
+Reads of both kinds
+   ``read_kinds`` reads row 1 (a 1) twice and row 0 (a 0) twice with the IOcell holding 0
+   at the start, so each value is read once flipping the IOcell and once leaving it. The
+   lines come from bench sources with the output resistance and edges of the product's
+   drivers (the figures of the column bench below), wp as the rail timer will give it, and
+   also wp 20% shorter. Every read was right at every code listed (schematic column):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - codes
+        - wp, ns
+        - weakest split at wp close, mV, wp / 0.8 wp
+        - t and f within 10 mV after, ns
+      * - tt, 1.8 V, 25 C
+        - 0 to 4
+        - 0.78
+        - 41 / 31
+        - 0.27
+      * - ff, 1.98 V, 85 C
+        - 0 to 4
+        - 0.76
+        - 131 / 116
+        - 0.28
+      * - fs, 1.62 V, 85 C
+        - 1 to 7
+        - 1.13
+        - 94 / 49
+        - 0.23
+      * - ss, 1.62 V, -40 C
+        - 2 to 5
+        - 0.80
+        - 0.5 / 1.5 towards the other value
+        - 0.19
+      * - sf, 1.62 V, -40 C
+        - 0 to 5
+        - 0.80
+        - 2.7 / 0.5
+        - 0.17
+
+   At the cold corners the read is decided after wp closes, while the source still
+   conducts, so the split at wp close is a few millivolts either way. Ten fixed-seed
+   mismatch samples at tt (``read_kinds_mismatch``, codes 1 and 3) read every value right,
+   with the weakest split 33 mV and t and f meeting within 0.29 ns.
+
+The opposing path
+   The window bench now also reads against the opposing path, as the search does, with
+   both kinds of read. With XOAE and XOBE at L 4 the search passed from 0.650 of the supply
+   at ff, 0.675 at tt, 0.700 at fs and sf and 0.725 at ss, one to five steps of 0.025 below
+   the level where a data column's copy signal holds 6 sigma of its offset (window bench
+   before the change), so the search would have settled below the data columns' margin at
+   ff, fs and ss. The phantom's static rail signal, 75 to 112 mV then, was larger than
+   the signal these copies had at wp close; we did not trace why they still passed. At L 2
+   the search passes from 0.725 to 0.825 of the supply (table below), at or above the data
+   columns' 6-sigma level at every corner but fs, where it is 0.025 below and the guard
+   step lifts the code above it.
+
+Read window and write level with both kinds of read
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim benches/design.toml window`` and ``benches/crossings.toml`` (schematic) at
+the IOcell and opposing path above, wp as the rail timer will give it (0.78 ns at tt,
+0.76 at ff, 1.13 at fs, 0.80 at ss and sf, the same for each process at the crossings).
+Each level is read with both kinds: the IOcell is preset against the value for one read of
+each value and to the value for the other. The read window's foot is the lowest level
+where the weakest copy signal at wp close, over both kinds, holds the offset's mean plus
+6 sigma. The search column gives the lowest level at which both kinds pass against the
+opposing path. Codes are counted at the read taps' nominal shares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - IOcell offset sigma, mean (mV)
+     - signal needed (mV)
+     - phantom (mV)
+     - read window, both kinds
+     - read codes inside
+     - search passes from (settles at)
+     - lowest write level (top write code = 1.0)
+   * - tt, 1.8 V, 25 C
+     - 11.9, -0.8
+     - 72
+     - 167
+     - 0.725 to 0.950
+     - 7 (1 to 7)
+     - 0.775 (code 4)
+     - 0.900
+   * - ss, 1.62 V, -40 C
+     - 18.2, -2.2
+     - 111
+     - 137
+     - 0.775 to 0.950
+     - 5 (3 to 7)
+     - 0.825 (code 6)
+     - 0.900
+   * - ff, 1.98 V, 85 C
+     - 10.4, 0.2
+     - 63
+     - 200
+     - 0.750 to 0.950
+     - 6 (2 to 7)
+     - 0.775 (code 4)
+     - 0.950
+   * - sf, 1.62 V, -40 C
+     - 18.1, -3.1
+     - 112
+     - 111
+     - 0.725 to 0.900
+     - 7 (1 to 7)
+     - 0.725 (code 2)
+     - 0.825
+   * - fs, 1.62 V, 85 C
+     - 10.7, 0.3
+     - 64
+     - 130
+     - 0.825 to 0.950
+     - 3 (5 to 7)
+     - 0.800 (code 5)
+     - 1.000
+   * - ss, 1.62 V, 85 C
+     - 12.0, -0.5
+     - 73
+     - 128
+     - 0.800 to 0.950
+     - 4 (4 to 7)
+     - 0.775 (code 4)
+     - 0.950
+   * - sf, 1.62 V, 85 C
+     - 12.6, -1.9
+     - 77
+     - 155
+     - 0.750 to 0.950
+     - 6 (2 to 7)
+     - 0.775 (code 4)
+     - 0.875
+   * - fs, 1.62 V, -40 C
+     - 15.7, -1.6
+     - 96
+     - 138
+     - 0.750 to 0.950
+     - 6 (2 to 7)
+     - 0.800 (code 5)
+     - 0.925
+   * - ff, 1.62 V, 85 C
+     - 11.1, -0.5
+     - 67
+     - 155
+     - 0.775 to 0.950
+     - 5 (3 to 7)
+     - 0.800 (code 5)
+     - 0.925
+   * - ff, 1.98 V, -40 C
+     - 11.3, -0.8
+     - 69
+     - 193
+     - 0.650 to 0.950
+     - 8 (0 to 7)
+     - 0.775 (code 4)
+     - 0.825
+   * - sf, 1.98 V, -40 C
+     - 13.3, -2.3
+     - 82
+     - 169
+     - 0.650 to 0.925
+     - 8 (0 to 7)
+     - 0.725 (code 2)
+     - 0.800
+   * - ss, 1.62 V, -40 C, res and cap low
+     - 18.2, -2.2
+     - 111
+     - 137
+     - 0.775 to 0.950
+     - 5 (3 to 7)
+     - 0.825 (code 6)
+     - 0.900
+   * - ff, 1.98 V, 85 C, res and cap high
+     - 10.4, 0.2
+     - 63
+     - 200
+     - 0.750 to 0.950
+     - 6 (2 to 7)
+     - 0.775 (code 4)
+     - 0.950
+
+The settled code in brackets is the first tap at or above the search's foot plus the guard
+step. It lies inside the read window in every case. The offset misses the 15 mV budget at
+ss and sf, -40 C and just misses it at fs, -40 C (15.7 mV). Only the top write code, which
+joins vw to VDDP, writes at every case; fs, 85 C needs it.
+
+The table asks for the read taps to move up by one step (0.029 of the supply). Code 0
+(0.700) lies below the window in every case but the two at 1.98 V, -40 C, while the windows
+reach 0.950 above the top code (0.900) everywhere except sf, -40 C. fs, 85 C holds only three
+codes (0.843 to 0.900), and in the column bench on the extracted column its search passed
+first at 0.871 and settled at the top code. With the taps one step higher, every case holds
+at least four codes, fs, 85 C four (0.843 to 0.929), and sf, -40 C keeps seven below its top
+at 0.900. The taps in ``cells/vaxs_generator.spice`` are unchanged.
+
+Drawn column
+   The core was redrawn around the 4 um access bar. The pull-downs' drains run on 1 um
+   beyond their 3.5 um gates, 0.075 um from the pull-down poly, and XAX's gate contact sits
+   between them above the bar as before. One column of drain contacts, 0.31 um from the
+   centre, serves both the pull-down and XAX. Every row under the core moved down by the
+   1 um that it grew. The write clamps are 2 um tall, and the opposing paths' gates 2 um
+   long, with their switches moved up under them and d and db carried up on li. The column
+   is 3.68 by 91.8 um, 337.81 um2 in LVS (334.13 before). ``signoff run
+   signoff/sram_column.toml --only drc,lvs`` passed DRC (KLayout and Magic) and LVS. The
+   extraction (``signoff extract``, capacitance only) puts 7.37 fF of wiring on the IOcell's
+   t and 7.08 fF on f (7.05 and 6.76 before, the drain straps being longer), 17.7 fF on each
+   P rail and 18.5 fF on each N rail, 139 fF in all. The layout fault
+   ``tests/faults/layout_rail_load.patch`` still applies and failed LVS in a design run.
+   ``doc/sram_column.png`` is drawn at 560 by 660 pixels to stay near 100 KB.
+
+The drawn column's own bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The configuration of the drawn column now lists the column alone, and its bench
+``benches/column.py`` (bench ``column`` of ``signoff/sram_column.toml``) holds the
+extracted column and its 20 fF dout load, nothing else. The script types out one deck for
+the corner and runs it. Its sixteen row lines, io_axs, io_we, q_en and oppose come from
+bench sources through the output resistance and with the 10 to 90% edges of the
+product's drivers, and din through 1 kohm with 150 ps edges like every bench input. The
+figures come from ``benches/drivers.sp`` (``signoff sim benches/design.toml drivers``,
+schematic periphery, read code 3, top write code, every line and control loaded by
+seventeen columns) and are typed into the script beside their source. Each resistance was
+found by a 20 uA step into the node halfway through its pulse, so a row line's includes the
+generator's follower behind the switch. Lines sit at the read taps' nominal shares of the
+supply and the top write code. wp is the rail timer's design figure (0.78 ns at tt, 0.76 at
+ff, 1.13 at fs, 0.80 at ss and sf) until the rail timer lands, and rp stays open after wp
+for as long as the timed replica took to regenerate in the drivers bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - row line at vr: ohm, rise ps
+     - io_axs at vw: ohm, rise ps
+     - io_we: ohm, data / replica
+     - q_en, oppose: ohm
+     - wp opens, ns after the clock
+     - rp after wp closes, ns
+   * - tt
+     - 640, 104
+     - 362, 166
+     - 549 / 1712
+     - 543, 2050
+     - 1.02
+     - 1.16
+   * - ff
+     - 493, 78
+     - 307, 143
+     - 466 / 1456
+     - 466, 1737
+     - 0.80
+     - 0.79
+   * - fs
+     - 863, 108
+     - 433, 193
+     - 578 / 1795
+     - 579, 2140
+     - 1.25
+     - 1.75
+   * - ss
+     - 2787, 288
+     - 488, 227
+     - 678 / 2159
+     - 681, 2586
+     - 1.51
+     - 3.98
+   * - sf
+     - 2392, 314
+     - 488, 230
+     - 686 / 2182
+     - 688, 2616
+     - 1.33
+     - 2.77
+
+The search runs in the deck's control loop. For each read code from 0 up, a transient from
+the operating point writes 0 into row 0 and reads it, then writes 1 and reads it, with the
+opposing path on while each copy's source conducts. The IOcell is preset from din in the
+low half of each write, to 1 at even codes and to 0 at odd ones, so one read of the pair
+flips it and the other leaves it, and the two values trade kinds from one code to the
+next. After the preset din turns against the value about to be read, because it selects
+the phantom's direction. The first code whose two reads are right, plus one guard step and
+saturating at 7, is the settled code. With the opposing path off, a last transient at that
+code writes alternating values into the sixteen cells and reads each cell twice, then
+writes each cell's other value and reads it twice straight after the write: 64 reads, the
+first read of each cell in the first pass flipping the IOcell and every other leaving it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first passing code
+     - settled code
+     - column.bit_errors
+     - run, s
+   * - tt, 1.8 V, 25 C
+     - 2
+     - 3
+     - 0
+     - 57
+   * - ff, 1.98 V, 85 C
+     - 2
+     - 3
+     - 0
+     - 52
+   * - fs, 1.62 V, 85 C
+     - 6
+     - 7
+     - 0
+     - 59
+   * - ss, 1.62 V, -40 C
+     - 3
+     - 4
+     - 0
+     - 51
+   * - sf, 1.62 V, -40 C
+     - 0
+     - 1
+     - 0
+     - 46
+
+These are ``signoff sim signoff/sram_column.toml column --corner C`` on the extracted
+column, one corner at a time. At fs, 85 C the flipping read passed against the opposing
+path from code 1, but the read that leaves the IOcell failed up to code 5, so the search
+settled at the top code, one step from trim_fail. The window bench, on the schematic
+column with its own line timing, put the same foot at 0.800 of the supply; we did not trace
+the difference.
