@@ -1802,6 +1802,13 @@ The opposing path
    columns' 6-sigma level at every corner but fs, where it is 0.025 below and the guard
    step lifts the code above it.
 
+Leakage and hold
+   ``signoff sim benches/design.toml iocell_leak`` at ff, 1.98 V, 85 C gives 0.45 nA for the
+   IOcell with its output stages (0.48 nA before). ``signoff sim signoff/portless_sram.toml
+   hold --corner sf_1v62_m40c`` (schematic, its mismatch samples at -40 and 85 C) gave a
+   hold margin of at least 425 mV and lost no row in the static read or in the static write
+   with the IOcell as the source. The hold row was not run at the other corners.
+
 Read window and write level with both kinds of read
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
