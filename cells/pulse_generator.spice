@@ -113,24 +113,46 @@ Xcw2 cw1 cw2 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
 Xcw3 cw2 cw3 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
 Xcw4 cw3 cw4 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
 Xcw5 cw4 col_late_n vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
-Xcs1 we_n col_q read_stop_n vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.15
-Xcs2 read_stop_n col_late_n time_n stop vddp vss pg_nand3
-
-* READ TIMER
-* At ss, -40 C the collapsed replica sits near 0.66 V, where the detector's pfet
-* has almost no drive, and the collapse is seen 1.5 ns late. Two slow gates
-* after wp opens close a read's wp whatever the detector says: wp is then open
-* about 0.8 ns at ss, and the IOcells collapse within 0.55 ns of its opening.
-Xt1 go_w tm1 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
-Xt2 tm1 tm2 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
-Xt3 we_n tm2 time_n vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.15
+Xcs2 col_late_n stop vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
 Xcs3 stop stop_n vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
 
+* RAIL TIMER, a read's wp from a copy of the N-rail load
+* rt is precharged through an nfet to a threshold below vddp, so its swing, and
+* the timer, shrink at 1.62 V and -40 C and grow at ff. It starts with wp, since
+* the line's rise scales like a gate delay and would lengthen wp at ss.
+XTP vddp g1 rt vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ source follower, rt to about vddp - Vt within the clock's low half
+XTW rt we_n ta vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94       $ reads only; on top, so that a write shares no charge off rt
+XTS ta go_w tx vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94       $ start with wp, a fifth of the load's resistance
+XTL tx vddp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ copy of the column's XLTN, so the timer follows the N-rail resistance
+XTC rt vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                      $ about 100 fF, wp of 0.84 ns at tt; ss is held by the collapse floor
+XTK rt td tk vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ keeper, pulls rt down once tripped, so wp cannot reopen
+XTH tk go_w vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     $ keeper off between accesses, so the precharge wins
+XDU td g1 du vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ detector load, on in reads only
+XDV du we_q vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ detector load, on in reads only
+XDN td rt vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98         $ wide, so td trips near the nfet threshold; at 2.52 um the fast pfet tripped it early at fs
+Xtb td t_busy vddp vss pg_inv wp=1.68 wn=0.84 l=0.15
+
+* REPLICA COLLAPSE, the floor under a read's wp
+* An inverter on dt sees the collapse late at ss, -40 C, where the collapsed
+* level leaves its pfet almost off. XRC compares the two nodes instead and turns
+* off once the split is below an nfet threshold at any common level. c_busy is
+* latched low until the access ends, so a replica that falls back to its preset
+* cannot reopen wp.
+XRC cd dt df vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum, a small load on the replica's nodes
+XRU cd g1 vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ weak against XRC at fs; a stronger one slowed the replica at ss
+XRR cd g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ clears cd between accesses
+XBN c_busy cd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94     $ fast fall, the floor's path to wp at ss
+XBS c_busy seen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds c_busy low once seen
+XBP c_busy cd cp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ reset only, between accesses
+XBQ cp seen vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     $ reset only, between accesses
+Xcb2 c_busy g1 seen vddp vss pg_nor2
+
 * PULSES, rp for the source line and wp for the destination line
+* A read's wp closes when both the rail timer and the replica's collapse are done.
 Xp1 go reg_q_n rp_n vddp vss pg_nand2 wp=0.84 wn=0.84 l=0.15
 Xp2 rp_n rp vddp vss pg_inv wp=1.68 wn=0.84 l=0.15
-Xq1 go_w stop_n go wp_n vddp vss pg_nand3
-Xq2 wp_n wp vddp vss pg_inv wp=1.68 wn=0.84 l=0.15
+Xq1 go_w stop_n go t_busy c_busy wp_n vddp vss pg_close
+Xq2 wp_n wp vddp vss pg_inv wp=2.52 wn=1.26 l=0.15
 
 * ROW AND IOCELL ENABLES
 * A read takes the source pulse to the rows and the destination pulse to the
@@ -183,6 +205,20 @@ XNA y a x1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 
 XNB x1 b x2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNC x2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends pg_nand3
+
+* y = not (a and b and c and (d or e))
+.subckt pg_close a b c d e y vddp vss
+XPA y a vddp vddp sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XPB y b vddp vddp sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XPC y c vddp vddp sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XPD y d pde vddp sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XPE pde e vddp vddp sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XNA y a x1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNB x1 b x2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNC x2 c x3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XND x3 d vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNE x3 e vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends pg_close
 
 .subckt pg_tg a y on on_n vddp vss
 XN y on a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
