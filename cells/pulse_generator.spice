@@ -41,6 +41,9 @@ Xs4 ok ck start go_n vddp vss pg_nand3
 Xs5 go_n go vddp vss pg_inv wp=1.68 wn=0.84 l=0.15
 Xs6 go g1 vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
 Xs7 g1 go_w vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
+* The timers take go from buffers of their own, off the path that opens wp.
+Xs8 go g2 vddp vss pg_inv wp=1.68 wn=0.84 l=0.15
+Xs9 g2 go_t vddp vss pg_inv wp=1.68 wn=0.84 l=0.15
 
 * TIMING REPLICA LINES, a quarter of a line each at a quarter of the driver
 * Three idle cells with every rail at vss stand in for the rest of the row line's
@@ -113,45 +116,41 @@ Xcw2 cw1 cw2 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
 Xcw3 cw2 cw3 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
 Xcw4 cw3 cw4 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
 Xcw5 cw4 col_late_n vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
-Xcs2 col_late_n stop vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
+Xcs2 col_late_n stop vddp vss pg_inv wp=0.42 wn=0.42 l=0.35     $ slow, keeps the write's wp within 50 ps of the first landing's
 Xcs3 stop stop_n vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
 
 * RAIL TIMER, a read's wp from a copy of the N-rail load
 * rt is precharged through an nfet to a threshold below vddp, so its swing, and
 * the timer, shrink at 1.62 V and -40 C and grow at ff. It starts with wp, since
 * the line's rise scales like a gate delay and would lengthen wp at ss.
-XTP vddp g1 rt vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ source follower, rt to about vddp - Vt within the clock's low half
+XTP vddp g2 rt vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ source follower, rt to about vddp - Vt within the clock's low half
 XTW rt we_n ta vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94       $ reads only; on top, so that a write shares no charge off rt
-XTS ta go_w tx vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94       $ start with wp, a fifth of the load's resistance
+XTS ta go_t tx vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94       $ start with wp, a fifth of the load's resistance
 XTL tx vddp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ copy of the column's XLTN, so the timer follows the N-rail resistance
-XTC rt vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                      $ about 100 fF, wp of 0.84 ns at tt; ss is held by the collapse floor
+XTC rt vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                      $ about 100 fF, wp of 0.82 ns at tt and 0.92 at ff
 XTK rt td tk vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ keeper, pulls rt down once tripped, so wp cannot reopen
-XTH tk go_w vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     $ keeper off between accesses, so the precharge wins
-XDU td g1 du vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ detector load, on in reads only
+XTH tk go_t vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     $ keeper off between accesses, so that the precharge wins
+XDU td g2 du vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ detector load, on in reads only
 XDV du we_q vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ detector load, on in reads only
 XDN td rt vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98         $ wide, so td trips near the nfet threshold; at 2.52 um the fast pfet tripped it early at fs
 Xtb td t_busy vddp vss pg_inv wp=1.68 wn=0.84 l=0.15
 
-* REPLICA COLLAPSE, the floor under a read's wp
-* An inverter on dt sees the collapse late at ss, -40 C, where the collapsed
-* level leaves its pfet almost off. XRC compares the two nodes instead and turns
-* off once the split is below an nfet threshold at any common level. c_busy is
-* latched low until the access ends, so a replica that falls back to its preset
-* cannot reopen wp.
-XRC cd dt df vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum, a small load on the replica's nodes
-XRU cd g1 vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ weak against XRC at fs; a stronger one slowed the replica at ss
-XRR cd g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ clears cd between accesses
-XBN c_busy cd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94     $ fast fall, the floor's path to wp at ss
-XBS c_busy seen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds c_busy low once seen
-XBP c_busy cd cp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ reset only, between accesses
-XBQ cp seen vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     $ reset only, between accesses
-Xcb2 c_busy g1 seen vddp vss pg_nor2
+* READ TIMER, the floor under a read's wp
+* The first landing's two slow gates, kept as the floor because they close wp
+* after the replica has collapsed at every corner and match its wp at ss, where
+* a wp 40 ps longer let the search settle a code lower. A detector on the
+* replica's nodes was tried as the floor and dropped (see the design notes).
+Xt1 go_t tm1 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
+Xt2 tm1 tm2 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
+Xt3 we_n tm2 time_n vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.15
+Xt4 time_n time_d vddp vss pg_inv wp=0.42 wn=0.42 l=0.2     $ L sets wp at ss equal to the first landing's, 0.81 ns
+Xt5 time_d g_busy vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
 
 * PULSES, rp for the source line and wp for the destination line
-* A read's wp closes when both the rail timer and the replica's collapse are done.
+* A read's wp closes when both the rail timer and the read timer have run.
 Xp1 go reg_q_n rp_n vddp vss pg_nand2 wp=0.84 wn=0.84 l=0.15
 Xp2 rp_n rp vddp vss pg_inv wp=1.68 wn=0.84 l=0.15
-Xq1 go_w stop_n go t_busy c_busy wp_n vddp vss pg_close
+Xq1 go_w stop_n go t_busy g_busy wp_n vddp vss pg_close
 Xq2 wp_n wp vddp vss pg_inv wp=2.52 wn=1.26 l=0.15
 
 * ROW AND IOCELL ENABLES
