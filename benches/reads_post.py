@@ -91,23 +91,23 @@ def measure_read(trace, access, previous, vdd):
         raise TraceError(f"no rising clock edge near {edge:.4e} s")
     wp_open, wp_close = pulse(trace, "wp", clock, stop, vdd)
     _, release = pulse(trace, "io_axs", clock, stop, vdd)
+    # A read whose q_en never opens is ended by the falling clock and counted, not refused.
     q_en = crossing(trace, "q_en", release, stop, vdd / 2, True)
-    if q_en is None:
-        raise TraceError(f"q_en does not open after {release:.4e} s")
     got = read_word(trace, stop, vdd)
     result = {
         "errors": bin(got ^ access["word"]).count("1"),
+        "no_q_en": int(q_en is None),
         "wp_ns": (wp_close - wp_open) * 1e9,
         "split_mv": min(signed_split(trace, bit, release, access["word"]) for bit in range(BITS)) * 1e3,
     }
     right = [bit for bit in range(BITS) if not (got ^ access["word"]) >> bit & 1]
     # An IOcell still undecided at the sampling time counts as regenerated then.
     times = [regenerated(trace, bit, release, stop, access["word"], vdd) or stop for bit in right]
-    if times:
+    if times and q_en is not None:
         result["qen_margin_ns"] = (q_en - max(times)) * 1e9
     changed = [bit for bit in range(BITS) if (previous ^ access["word"]) >> bit & 1]
-    # A bit that holds its value on dout must not cross half the supply on the way.
-    result["glitches"] = sum(1 for bit in range(BITS) if bit not in changed
+    # A bit that holds its right value on dout must not cross half the supply on the way.
+    result["glitches"] = sum(1 for bit in right if bit not in changed
                              and crossing(trace, f"dout{bit}", clock, stop, vdd / 2, not access["word"] >> bit & 1) is not None)
     if changed:
         delays = []
@@ -138,6 +138,7 @@ def report(results):
         lines.append(f"errors_{kind} = {sum(result['errors'] for _, read, result in results if read == kind)}")
     lines.append(f"bit_errors = {sum(result['errors'] for _, _, result in results)}")
     lines.append(f"dout_glitches = {sum(result['glitches'] for _, _, result in results)}")
+    lines.append(f"reads_without_q_en = {sum(result['no_q_en'] for _, _, result in results)}")
     for kind in KINDS:
         splits = [result["split_mv"] for _, read, result in results if read == kind]
         if splits:

@@ -153,3 +153,14 @@ def test_glitch_on_a_held_bit_is_counted():
     assert result["errors"] == 0
     clean = trace([EDGE], start_word=0x0001, splits=splits)
     assert reads_post.measure_read(clean, read(0x0001, "repeat"), 0x0001, VDD)["glitches"] == 0
+
+
+def test_read_without_q_en_is_counted():
+    # q_en never opens, so dout keeps the other word and both bits are wrong
+    data = trace([EDGE], q_en=30.0, splits=settled(0x0003))
+    result = reads_post.measure_read(data, read(0x0003), 0x0000, VDD)
+    assert result["no_q_en"] == 1
+    assert result["errors"] == 2
+    assert "qen_margin_ns" not in result
+    lines = reads_post.report([(3, "flip", result)])
+    assert "reads_without_q_en = 1" in lines
