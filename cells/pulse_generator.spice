@@ -138,8 +138,9 @@ Xtb td t_busy vddp vss pg_inv wp=1.68 wn=0.84 l=0.15
 * READ TIMER, the floor under a read's wp
 * The first landing's two slow gates, kept as the floor. They close wp after the
 * replica has collapsed at every corner but fs, where it stalls, and give the
-* first landing's wp at ss, where a wp 40 ps longer let the search settle a code
-* lower. A detector on the replica's nodes was tried as the floor and dropped.
+* first landing's wp at ss, where read access has 2% of margin. A detector on
+* the replica's nodes was tried as the floor and dropped, since its load slowed
+* the replica.
 Xt1 go_t tm1 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
 Xt2 tm1 tm2 vddp vss pg_inv wp=0.42 wn=0.42 l=0.6
 Xt3 we_n tm2 time_n vddp vss pg_nand2 wp=0.42 wn=0.42 l=0.15

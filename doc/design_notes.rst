@@ -1645,3 +1645,316 @@ stronger XAX than the core now holds, and the replica's opposing path set again
 for the weaker help a flipping copy then gets. A read timer that follows the
 rails' own settling instead of gate delays, and an IOcell core redrawn with a
 second access device, are the next things to try.
+
+Rail timer
+----------
+
+A read's destination pulse wp now closes when two timers have both run: a rail
+timer built from a copy of the column's N-rail load, and the first landing's
+read timer of two slow gates, which stays as the floor. The falling clock edge
+still ends every access, and a write's wp keeps its hold of five slow gates.
+
+The rail timer is a node rt with a 100 fF MIM capacitor. Between accesses an
+nfet source follower precharges it to about vddp - Vt. In a read, wp's opening
+connects rt to a copy of the column's XLTN (0.84/1.0 um, gate at vddp), and a
+wide nfet detector trips near its own threshold once rt has fallen. A keeper
+then holds rt low until the access ends, so wp cannot reopen. A write never
+discharges rt. The two timers take go from buffers of their own (``g2``,
+``go_t``), so the gate that opens wp carries no extra load, and wp opens within
+15 ps of the first landing at every corner.
+
+Design choices that the runs below forced:
+
+- The precharge level sets how well the timer follows the rails. Precharged to
+  vddp, the same load and capacitor gave 1.25 times its tt delay at ss and 0.82
+  times at ff (a deck of the timer alone, schematic). Precharged to vddp - Vt,
+  the swing is small at 1.62 V and -40 C, and the delay at ss fell below tt.
+- The timer starts with wp, not when the destination line reaches vw. The line's
+  rise and the detector's gates scale like gate delays (1.9 times ff at ss), and
+  started at the line the timer gave 1.8 times its ff wp at ss.
+- wp at ss is held at the first landing's 0.81 ns by the floor. A macro run at
+  ss, 1.62 V, -40 C with an intermediate version (a collapse detector on the
+  replica's nodes, wp 0.847 ns in the macro, extracted column) let the search
+  settle at code 2 instead of 3 and read in 6.04 ns against 6.0. The final cell
+  (wp 0.843 ns there) settles at 3, so the search at ss sits close to the step
+  between the two codes.
+
+Failures met on the way, each in a copy of the cell run in the pulse and reads
+benches:
+
+- A differential collapse detector on the replica (an nfet with its gate on dt
+  and its source on df, which turns off once the split is below a threshold at
+  any common level) saw the collapse at ss in time, but its pull-up current ran
+  into df and its gate loaded dt. At 0.84 um it delayed the replica's
+  regeneration, and q_en, by 0.4 ns at ss, and at 0.42 um by about 0.1 ns. At fs
+  it tripped while the replica was still 300 mV short of collapse, wp closed
+  after 0.6 ns, the replica fell back to its preset and q_en never opened, and
+  without a latch its release reopened wp. The detector was dropped, and the
+  two slow gates are the floor. They close wp after the replica's split has come
+  within a tenth of the supply at every corner but fs (below).
+- The keeper held rt low between accesses at fs, 85 C, against the precharge
+  follower, so the next read closed wp at once. The keeper now has a series
+  device on ``go_t``.
+- With the read-only switch below the start switch, a write shared rt's charge
+  with the nodes below it, and at ss rt fell to the detector's trip. The switch
+  on ``we_n`` is now next to rt.
+- With an inverter as detector, rt's precharge level at 1.62 V (0.82 to 0.90 V)
+  lay close to the trip, and at fs the fast pfet tripped it before the access.
+  The detector is now a 4.2 um nfet against two 0.42 um pfets that are on in
+  reads only, so it trips near the nfet threshold.
+- The gate that merges the timers took two gates out of the write's path and
+  shortened a write's wp by 150 ps at ss. A slow inverter (``Xcs2``, L 0.35 um)
+  puts it back within 60 ps of the first landing.
+
+Pulse bench
+~~~~~~~~~~~
+
+``signoff sim benches/design.toml pulse`` (schematic, bench levels with vr at
+0.68 of the supply) and ``benches/crossings.toml pulse``. The first landing's wp
+comes from the same bench on its cell. The N-rail time constants at the five
+corners are the model's block runs (extracted column); at the crossings the
+bench prints the load's resistance with 50 mV across it, and the estimate takes
+the tt rail capacitance of 155 fF from the model. The collapse margin is the
+time from the replica's split falling within a tenth of the supply to wp
+closing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - wp, ns
+     - first landing wp, ns
+     - N-rail time constant, ns
+     - collapse margin, ns
+   * - tt, 1.8 V, 25 C
+     - 0.82
+     - 0.52
+     - 0.78
+     - 0.48
+   * - ss, 1.62 V, -40 C
+     - 0.81
+     - 0.81
+     - 0.80
+     - 0.33
+   * - ff, 1.98 V, 85 C
+     - 0.92
+     - 0.39
+     - 0.76
+     - 0.64
+   * - sf, 1.62 V, -40 C
+     - 1.01
+     - 0.70
+     - 0.68
+     - 0.62
+   * - fs, 1.62 V, 85 C
+     - 0.69
+     - 0.66
+     - 1.13
+     - 0.14
+   * - ss, 1.62 V, 85 C, res and cap high
+     - 1.07
+     - 0.81
+     - 1.21 (estimate)
+     - 0.54
+   * - ff, 1.62 V, 85 C, low
+     - 0.88
+     - 0.54
+     - 1.02 (estimate)
+     - 0.50
+   * - sf, 1.62 V, 85 C, high
+     - 1.32
+     - 0.65
+     - 1.06 (estimate)
+     - 0.91
+   * - fs, 1.62 V, -40 C, low
+     - 0.64
+     - 0.63
+     - 0.70 (estimate)
+     - 0.19
+   * - ss, 1.62 V, -40 C, low
+     - 0.81
+     - 0.81
+     - 0.73 (estimate)
+     - 0.33
+   * - ff, 1.98 V, 85 C, high
+     - 1.10
+     - 0.39
+     - 0.83 (estimate)
+     - 0.82
+   * - ff, 1.98 V, -40 C
+     - 0.59
+     - 0.36
+     - 0.50 (estimate)
+     - 0.36
+   * - sf, 1.98 V, -40 C
+     - 0.85
+     - 0.43
+     - 0.52 (estimate)
+     - 0.58
+
+The floor sets wp at ss and fs. In the reads bench at fs, 85 C, where the
+IOcell stalls, wp closes between 80 ps before and the moment the replica's split
+comes within a tenth of the supply; at the other corners it closes 0.15 to
+0.58 ns after. At fs the rail timer is short because rt's
+precharge level is low at 1.62 V, where the fs corner needs the longest pulse
+of all (below). At sf and at the hot 1.62 V crossings wp is longer than the
+rail time constant, which costs access at sf only (4.64 ns in the reads bench, against 4.40).
+Each bench order check holds, except the write at ss, 1.62 V, -40 C that the
+crossings section above lists.
+
+Reads bench
+~~~~~~~~~~~
+
+``benches/reads.sp`` is typed out by ``scripts/gen_reads_bench.py`` and run as
+``signoff sim benches/reads.toml reads --corner C --at code_read=N``, with the
+column extracted and the rest schematic, at the code that each corner's search
+settled at in the last sign-off run (tt 1, ff 1, fs 2, ss 3, sf 4). The deck
+starts from an operating point with every cell and IOcell set, and lets the
+rails settle for 85 ns before the first access. Rows 0 and 1 hold a word
+and its inverse, so every column reads both values in each kind of read:
+
+#. write row 0, write row 1
+#. read row 0 (flips the IOcells), read row 0 again (repeat)
+#. read row 1 (flip), read row 1 again (repeat)
+#. write row 0, read row 0 (after its own write, with dout holding row 1's word)
+#. write row 1, read row 1 (after its own write)
+#. read row 0 (flip), read row 0 again (repeat)
+
+``benches/reads_post.py`` prints the bit errors of each kind of read, wp, the
+worst IOcell split f - t (signed towards the value read) as the IOcell line
+falls through half the supply, read access over the bits that change on dout,
+dout glitches on bits that keep their value, and the q_en margin: the time from
+the last data IOcell's split reaching half the supply to q_en opening, over the
+reads that leave the IOcells unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, code
+     - first landing: errors (flip / repeat / after write), wp (ns)
+     - rail timer: errors, wp (ns)
+     - unchanged split, mV
+     - q_en margin, ns
+     - read access of flips, ns
+   * - tt, 1
+     - 0 / 24 / 16, 0.54
+     - 0 / 0 / 0, 0.79 to 0.84
+     - 44 (first landing -77)
+     - 0.20
+     - 2.77 (2.48)
+   * - ff, 1
+     - 0 / 24 / 16, 0.41
+     - 0 / 0 / 0, 0.87 to 0.91
+     - 159 (-650)
+     - 0.14
+     - 2.23 (1.77)
+   * - fs, 2
+     - 0 / 24 / 16, 0.70
+     - 0 / 24 / 16, 0.69 to 0.72
+     - -150 (-124)
+     - 0.30
+     - 3.40 (3.30)
+   * - ss, 3
+     - 0 / 0 / 0, 0.82
+     - 0 / 0 / 0, 0.79 to 0.85
+     - -8 (-6)
+     - -1.15 (-1.09)
+     - 5.89 (5.83)
+   * - sf, 4
+     - 0 / 0 / 0, 0.70
+     - 0 / 0 / 0, 0.98 to 1.07
+     - 5 (2)
+     - -0.46 (-0.47)
+     - 4.64 (4.40)
+
+In the first landing every 0 of an unchanged read came back as 1 at tt, ff and
+fs, and dout glitched on the 1s that were held. With the rail timer the
+unchanged reads are right at tt, ff, ss and sf and no dout glitches. They still
+fail at fs, where wp is set by the floor at 0.69 ns and the IOcell stalls short
+of collapse, so its old value wins. The settled column deck in the
+architecture needed about 1.1 ns at fs, and the rail timer cannot give it there
+without lengthening wp at ss, because its precharge level is set by the supply
+and both corners run at 1.62 V.
+
+At ss the unchanged IOcells are released with a split of a few millivolts, as
+in the first landing, and regenerate 1.1 ns after q_en has opened. The latch is
+transparent until the clock falls, and every bit was read right with no glitch
+on dout, because the slow IOcells are the 0s, whose collapsed level reads as 0
+through the sense inverter. Reads after a write, which are timed, took 6.04 and
+6.07 ns there, against 5.84 and 5.89 in the first landing. These IOcells
+regenerate for about 3 ns from a near-balanced start, and their access moved by
+up to 0.4 ns between copies of the cell whose wp differed by 20 ps, so it is not
+a figure of the timer. The macro bench times flipping reads only. Delaying q_en
+by the 1.1 ns that the run asks for at ss would put every flip's dout behind
+it, so q_en is unchanged.
+
+With mismatch at tt (``--samples 10``, fixed seeds, extracted column) every
+read of all ten samples was right, with no dout glitch. The worst split of an
+unchanged IOcell as the line fell was 14 mV towards the right value (19 to 37 mV
+per sample), the q_en margin at least 0.07 ns, wp 0.76 to 0.89 ns and read
+access 2.77 to 2.86 ns.
+
+Access and energy
+~~~~~~~~~~~~~~~~~
+
+From ``signoff sim benches/design.toml access_breakdown`` (schematic column,
+code 1 at tt, ``--at code_read=3`` at ss), clock edge to each event, with the
+first landing's run of the same deck in brackets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - ns at tt
+     - ns at ss, 1.62 V, -40 C, code 3
+   * - wp opens
+     - 0.72 (0.71)
+     - 1.14 (1.14)
+   * - source line at 90% of vr
+     - 1.12 (1.08)
+     - 1.77 (1.76)
+   * - wp closes
+     - 1.53 (1.25)
+     - 1.96 (1.97)
+   * - rp closes
+     - 2.41 (2.15)
+     - 5.06 (5.28)
+   * - q_en opens
+     - 2.37 (2.11)
+     - 4.97 (5.20)
+   * - dout at half the supply
+     - 2.63 (2.37)
+     - 5.42 (5.63)
+
+At tt the longer wp moves dout by 0.26 ns, over the 2.5 ns budget line. The
+macro bench at ss, 1.62 V, -40 C (``signoff sim signoff/portless_sram.toml macro
+--corner ss_1v62_m40c``, extracted column) settled at code 3 in 17 cycles,
+read every bit right and gave read_access_ns 5.91 (5.86 in the last sign-off
+run), with wp 0.84 ns and read_energy_pj 6.58. The macro was not run at the
+other corners with the rail timer.
+
+The timer costs energy in every read. The pulse bench's supply, over one read
+cycle with its loads, takes 1.76 pJ at tt against 1.38 pJ for the first
+landing's cell (1.40 against 1.14 at ss, 2.43 against 1.83 at ff), and a write
+1.72 against 1.66 pJ. About 0.19 pJ of the read's share is rt's capacitor
+(100 fF charged to 1.08 V from 1.8 V), the rest is the detector's current while
+rt falls, the wider closing gate and buffers, and the replica copy's longer
+pulse. In ``access_breakdown`` at tt the pulse generator takes 1.69 pJ (1.31)
+and the data columns' copies 2.25 pJ (2.00), because the collapsed IOcells draw
+crowbar current for as long as wp is open; the total is 7.03 pJ against 6.37.
+No rail equalizer was added, since no run showed a case that one would repair.
+
+A faster IOcell collapse
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A redrawn IOcell core with a stronger access device, with the replica's
+destination following it, would collapse the IOcells and the replica earlier
+in the pulse. The floor does not look at the collapse, so it would not move,
+but its collapse margin (0.14 ns at fs, 0.33 at ss) would grow by the time
+saved. The IOcell's own push on the rails would start earlier and, with a
+stronger access device, be larger, so the time the rail timer must leave after
+the collapse would not shrink by itself. At fs, where the floor sets wp and the
+IOcell now stalls, a full collapse within the pulse is what would let the
+unchanged reads pass; if they still fail there, the rail timer needs a longer
+pulse at 1.62 V and 85 C without lengthening it at ss, which its present
+precharge cannot give.
