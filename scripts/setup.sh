@@ -4,7 +4,7 @@ set -euo pipefail
 
 if command -v apt-get >/dev/null 2>&1 && [ "$(id -u)" = 0 ]; then
     apt-get update -qq
-    apt-get install -y -qq --no-install-recommends make python3-pip >/dev/null
+    apt-get install -y -qq --no-install-recommends make python3-pip time >/dev/null
 fi
 python3 -m pip install -q --disable-pip-version-check pytest numpy
 
