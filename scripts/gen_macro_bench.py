@@ -719,7 +719,7 @@ def breakdown_deck(plan):
     return lines
 
 
-MODEL_SEARCH_CYCLES = 21   # the search settling at code 3 or below
+MODEL_SEARCH_CYCLES = SEARCH_CYCLES   # the search's worst case, whatever code it settles at
 MODEL_ROW = 5
 
 
@@ -728,8 +728,7 @@ def model_plan():
     row read twice in a row and row 6 straight after its second write, while dout
     holds row 5's word. The run drives its inputs at fixed times, because the
     model bench places only the search's image beside its run, so the search is
-    given the cycles of a settled code of 3 or below and the bench checks that it
-    ended in time."""
+    given the cycles of its worst case and the bench checks that it ended in time."""
     plan = Plan()
     plan.search_start = plan.cycle
     plan.cycle += MODEL_SEARCH_CYCLES
