@@ -8,10 +8,10 @@ XLFN blfn vdda vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.2436 as=0.2436 
 * OPPOSING PATHS, a phantom source against the value being copied
 * Path a draws from bltp while d is high, path b from blfp while it is low.
 XOAP bltp vss oa1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ pull-up side of the phantom source, on while its path conducts
-XOAE oa1 oppose oa2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ long nfet sets the phantom; at L 2 the search passes no lower than a data column's 6-sigma read at any corner
+XOAE oa1 oppose oa2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ long nfet sets 75 to 110 mV of phantom signal over the corners, tracks the IOcell offset
 XOAD oa2 d blfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38       $ switch, minimum
 XOBP blfp vss ob1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ twin of XOAP
-XOBE ob1 oppose ob2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin of XOAE
+XOBE ob1 oppose ob2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin of XOAE
 XOBD ob2 db bltn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38      $ twin of XOAD
 
 * DIN DRIVERS, d follows din

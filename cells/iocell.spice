@@ -1,16 +1,16 @@
 .subckt iocell io_axs io_we d db q_en dout bltp bltn blfp blfn vdda vddp vss
 * CORE
-XPT t f bltp vdda sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58   $ L at the leakage floor; wider sets the offset lower but regenerates later at ss, -40 C
+XPT t f bltp vdda sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58   $ L at the leakage floor, for gain at the collapsed level at ss, -40 C
 XNT t f bltn vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58    $ short, regenerates from the collapsed level in about 1 ns at ss, -40 C; width for a 15 mV offset sigma
 XPF f t blfp vdda sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58   $ mirror of XPT
 XNF f t blfn vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58    $ mirror of XNT
-XAX t io_axs f vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ twice the old 3.0/0.3 conductance on less gate: collapses within 0.25 ns at fs, 85 C; L 0.15 regenerates later at ss
+XAX t io_axs f vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58       $ strong, erases the preset within wp against the short pull-downs at fs, 85 C
 
 * LOAD AND WRITE CLAMP
 * io_we stays high through a write's copy, so the IOcell cannot collapse as the
 * source however strong its access device is.
-XWF f io_we d vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ keeps f apart from t at the top read code; narrower than XAX, since its drain slows the read's regeneration
-XWT t io_we db vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ twin of XWF keeps both nodes equally loaded
+XWF f io_we d vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58       $ holds f against XAX at the top read code at fs, 85 C
+XWT t io_we db vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ twin of XWF keeps both nodes equally loaded
 
 * SENSE
 XSP fb f vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38 $ small gate load on the node

@@ -68,12 +68,12 @@ XDPT dt df rtp vddp sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.
 XDNT dt df rtn vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58      $ IOcell core device
 XDPF df dt rfp vddp sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58     $ IOcell core device
 XDNF df dt rfn vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58      $ IOcell core device
-XDAX dt line_d df vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ IOcell core device
-XDHF df preset vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ as the IOcell load device
-XDHT dt vss vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ dummy, balances XDHF
-XDS1 vss line_d vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ IOcell access gate, quarter line
-XDS2 vss line_d vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ IOcell access gate, quarter line
-XDS3 vss line_d vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ IOcell access gate, quarter line
+XDAX dt line_d df vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ IOcell core device
+XDHF df preset vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ as the IOcell load device
+XDHT dt vss vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58       $ dummy, balances XDHF
+XDS1 vss line_d vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ IOcell access gate, quarter line
+XDS2 vss line_d vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ IOcell access gate, quarter line
+XDS3 vss line_d vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ IOcell access gate, quarter line
 Xpr0 ck_read ck_read_n vddp vss pg_inv wp=0.84 wn=0.42 l=0.15
 Xpr1 ck_read_n en clk_low_n vddp vss pg_nand2n
 Xpr2 clk_low_n preset vddp vss pg_inv wp=0.84 wn=0.42 l=0.15

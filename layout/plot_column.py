@@ -9,7 +9,7 @@ import klayout.lay as lay
 SHOWN = [(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20)]
 PIECES = 4      # the column is cut into this many lengths, set side by side from the foot
 GAP = 1.5       # um between the lengths
-PIXELS = (560, 660)     # about 100 KB with the kit's stipples
+PIXELS = (760, 900)
 
 
 def side_by_side(path, top):

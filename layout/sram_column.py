@@ -36,12 +36,12 @@ CELL_P = (1260, 250)        # XPT, XPF
 CELL_AX = (420, 800)
 CORE_N = (3500, 150)        # IOcell XNT, XNF
 CORE_P = (3500, 250)        # IOcell XPT, XPF
-CORE_AX = (4000, 200)
-CLAMP = (2000, 150)         # XWF, XWT
+CORE_AX = (3000, 300)
+CLAMP = (3000, 150)         # XWF, XWT
 LOAD_N = (840, 1000)        # XLTN, XLFN
 LOAD_P = (2500, 350)        # XLTP, XLFP
 PULL_UP = (420, 250)        # XOAP, XOBP
-OPPOSE = (420, 2000)        # XOAE, XOBE
+OPPOSE = (420, 4000)        # XOAE, XOBE
 SWITCH = (420, 150)         # XOAD, XOBD
 GATE = 150                  # every periphery gate below
 DRIVER_FINGER = 1680        # XI2, XI3 as two fingers each, XI1P
@@ -253,10 +253,8 @@ def portless_cell(layout):
 
 CORE_TOP = -1835            # the core is drawn like the array cell and placed mirrored from here
 CORE_P_BAND = 260
-CORE_GAP = CORE_P_BAND + CORE_AX[0] + 500   # the drains run on past XAX's bar to hold its gate contact
-CORE_N_BAND = CORE_GAP + 595
+CORE_N_BAND = 4355
 IO_AXS_Y = CORE_P_BAND + CORE_AX[0] + 275   # XAX's gate contact, 0.19 past its diffusion
-BELOW_CORE = 7855 - CORE_N_BAND - CORE_P[0]  # the rows under the core sit as drawn for a core 7.855 um tall
 
 
 def load_nfets(sheet):
@@ -287,75 +285,68 @@ def iocell_core(sheet):
     """XNT and XNF either side of XAX's bar, XPT and XPF in the n band, in the array cell's frame.
 
     Each side's nfet and pfet share one poly line, which steps from the nfet's length to the
-    pfet's at a pad in the gap. XAX is wider than the pull-downs, so their drains run on beside
-    its bar, 0.075 from the pull-down gates, and its gate is contacted between them.
+    pfet's at a pad in the gap. XAX is narrower than the pull-downs, and its gate is contacted
+    between their drains.
     """
     c = Frame(sheet, CORE_TOP, mirror=True)
     p_band = CORE_P_BAND
     p_top = p_band + CORE_N[0]
     bar_top = p_band + CORE_AX[0]
-    gap = CORE_GAP
     n_top = CORE_N_BAND + CORE_P[0]
     inner = 540
 
     # DIFFUSION AND POLY
     c.box(DIFF, -275, p_band, 275, bar_top)
     c.both(DIFF, 275, p_band, 1175, p_top)
-    c.both(DIFF, 275, p_top, inner - 75, gap)
     c.both(DIFF, 255, CORE_N_BAND, 1175, n_top)
     c.box(POLY, -CORE_AX[1] // 2, p_band - 130, CORE_AX[1] // 2, bar_top + 130)
     c.box(POLY, -165, bar_top + 130, 165, IO_AXS_Y + 135)
-    c.both(POLY, inner, p_band - 130, inner + CORE_N[1], gap + 110)
-    c.both(POLY, inner, gap + 110, 905, gap + 440)          # gate pads
-    c.both(POLY, inner, gap + 440, inner + CORE_P[1], n_top + 130)
-    c.box(POLY, -inner, gap + 140, 30, gap + 290)           # f's branch across the gap
-    c.box(POLY, 0, gap + 140, 330, gap + 410)
+    c.both(POLY, inner, p_band - 130, inner + CORE_N[1], 3870)
+    c.both(POLY, inner, 3870, 905, 4200)                    # gate pads
+    c.both(POLY, inner, 4200, inner + CORE_P[1], n_top + 130)
+    c.box(POLY, -inner, 3900, 30, 4050)                     # f's branch across the gap
+    c.box(POLY, 0, 3900, 330, 4170)
     # one npc for both poly contacts, which sit closer than its spacing
-    c.region(NPC, rect(-185, IO_AXS_Y - 185, 185, gap + 460) + rect(185, gap + 90, 925, gap + 460))
+    c.region(NPC, rect(-185, IO_AXS_Y - 185, 185, 4220) + rect(185, 3850, 925, 4220))
 
     # CONTACTS AND INTERCONNECT
-    for x in (-1030, 1030):
-        low, high = c.column(LICON, x, p_band, p_top)
-    for x in (-310, 310):
-        d_low, d_high = c.column(LICON, x, p_band, bar_top)
     for x in (-1030, -400, 400, 1030):
-        p_low, p_high = c.column(LICON, x, CORE_N_BAND, n_top)
-    c.box(LI, -485, d_low - 80, -315, n_top - 55)           # t, drain to drain
-    c.box(LI, 315, d_low - 80, 485, n_top - 55)
-    c.both(LI, 225, d_low - 80, 395, d_high + 80)
-    c.box(LI, 45, gap + 110, 485, gap + 440)
-    for x, y in ((0, IO_AXS_Y), (165, gap + 275), (740, gap + 275)):
+        low, high = c.column(LICON, x, p_band, p_top)
+        c.column(LICON, x, CORE_N_BAND, n_top)
+    c.box(LI, -485, low - 80, -315, n_top - 55)             # t, drain to drain
+    c.box(LI, 315, low - 80, 485, n_top - 55)
+    c.box(LI, 45, 3870, 485, 4200)
+    for x, y in ((0, IO_AXS_Y), (165, 4035), (740, 4035)):
         c.square(LICON, x, y, 170)
     c.box(LI, -85, IO_AXS_Y - 165, 85, IO_AXS_Y + 165)
-    c.box(LI, 655, gap + 110, 825, gap + 440)
+    c.box(LI, 655, 3870, 825, 4200)
     c.both(LI, -1270, low - 80, -945, high + 80)            # sources out to the rails
-    c.both(LI, -1640, p_low - 80, -945, p_high + 80)
+    c.both(LI, -1640, n_top - (high - p_band) - 80, -945, n_top - (low - p_band) + 80)
     for x in (-1185, 1185):
         c.column(MCON, x, p_band, p_top, space=190)
     for x in (-1555, 1555):
         c.column(MCON, x, CORE_N_BAND, n_top, space=190)
 
     # t ACROSS THE GAP, io_axs UP TO ITS LINE
-    c.square(MCON, -400, gap + 275, 170)
-    c.square(MCON, 740, gap + 275, 170)
-    c.box(MET1, -515, gap + 130, 855, gap + 420)
+    c.square(MCON, -400, 4035, 170)
+    c.square(MCON, 740, 4035, 170)
+    c.box(MET1, -515, 3890, 855, 4180)
     c.square(MCON, 0, IO_AXS_Y, 170)
     c.box(MET1, -160, IO_AXS_Y - 145, 160, IO_AXS_Y + 145)
     c.square(VIA1, 0, IO_AXS_Y, 150)
     c.box(MET2, -HALF_WIDTH, IO_AXS_Y - 130, HALF_WIDTH, IO_AXS_Y + 130)
 
     # f AND t DOWN TO THE SENSE ROW ON MET3
-    via = CORE_N_BAND + 1815
-    c.both(MCON, 315, via - 85, 485, via + 85)
-    c.both(MET1, 270, via - 165, 530, via + 165)
-    c.both(VIA1, 325, via - 75, 475, via + 75)
-    c.both(MET2, 240, via - 140, 1660, via + 140)
-    c.both(VIA2, LINE_X - 100, via - 100, LINE_X + 100, via + 100)
+    c.both(MCON, 315, 6085, 485, 6255)
+    c.both(MET1, 270, 6005, 530, 6335)
+    c.both(VIA1, 325, 6095, 475, 6245)
+    c.both(MET2, 240, 6030, 1660, 6310)
+    c.both(VIA2, LINE_X - 100, 6070, LINE_X + 100, 6270)
 
 
 def load_pfets(sheet):
     """XLTP, XLFP and the pull-ups XOAP, XOBP in the core's n-well, under its ntap row."""
-    c = Frame(sheet, BELOW_CORE)
+    c = Frame(sheet)
 
     # NTAP ROW, vdda
     c.box(TAP, -1415, -10250, 1415, -9960)
@@ -396,18 +387,13 @@ def load_pfets(sheet):
     c.square(VIA2, (VSS_X[0] + VSS_X[1]) // 2, -14030, 200)
 
 
-OPPOSE_GATE_TOP = -14785
-OPPOSE_SWITCH_TOP = OPPOSE_GATE_TOP - OPPOSE[1] - 280
-OPPOSE_PIN_Y = OPPOSE_GATE_TOP - OPPOSE[1] // 2
-
-
 def opposing_paths(sheet):
     """XOAE, XOBE as vertical strips under one oppose gate, each ending in its switch and rail.
 
     The left strip is path b and the right one path a, so the paths cross once, above the
     strips: oa1 on li, ob1 on met1.
     """
-    c = Frame(sheet, BELOW_CORE)
+    c = Frame(sheet)
     c.both(LI, 315, -13665, 485, -13335)
     c.box(LI, -485, -14535, -315, -13335)
     c.box(LI, -485, -14535, 875, -14365)
@@ -418,37 +404,35 @@ def opposing_paths(sheet):
     c.square(MCON, -790, -14645, 170)
     c.box(LI, -875, -14810, -705, -14480)
 
-    # STRIPS: oa1, oppose, oa2, d, blfn from the top
-    gate_top = OPPOSE_GATE_TOP
-    gate_bottom = gate_top - OPPOSE[1]
-    switch_top = OPPOSE_SWITCH_TOP
-    pin = OPPOSE_PIN_Y
+    # STRIPS: oa1, oppose, oa2, d, blfn from the top, and the mirror for path b
+    gate_top = -14785
+    switch_top = gate_top - OPPOSE[1] - 280
     c.both(DIFF, 1000 - OPPOSE[0], switch_top - SWITCH[1] - 285, 1000, gate_top + 285)
-    c.box(POLY, -1130, gate_bottom, 1130, gate_top)
+    c.box(POLY, -1130, gate_top - OPPOSE[1], 1130, gate_top)
     c.both(LICON, 705, -14730, 875, -14560)
-    c.square(LICON, 0, pin, 170)
-    c.box(NPC, -185, pin - 185, 185, pin + 185)
-    c.box(LI, -85, pin - 165, 85, pin + 165)
-    c.square(MCON, 0, pin, 170)
-    c.box(MET1, -160, pin - 145, 160, pin + 145)
-    c.square(VIA1, 0, pin, 150)
-    c.box(MET2, -185, pin - 160, 185, pin + 160)
-    c.square(VIA2, 0, pin, 200)
-    c.box(MET3, -300, pin - 215, 300, pin + 215)            # oppose pin
+    c.square(LICON, 0, -16785, 170)
+    c.box(NPC, -185, -16970, 185, -16600)
+    c.box(LI, -85, -16950, 85, -16620)
+    c.square(MCON, 0, -16785, 170)
+    c.box(MET1, -160, -16930, 160, -16640)
+    c.square(VIA1, 0, -16785, 150)
+    c.box(MET2, -185, -16945, 185, -16625)
+    c.square(VIA2, 0, -16785, 200)
+    c.box(MET3, -300, -17000, 300, -16570)                  # oppose pin
 
     # SWITCHES, gates d and db contacted toward the centre
     c.both(POLY, 450, switch_top - SWITCH[1], 1130, switch_top)
-    c.both(POLY, 140, switch_top - 210, 470, switch_top + 60)
-    c.both(LICON, 220, switch_top - 160, 390, switch_top + 10)
-    c.box(NPC, -490, switch_top - 260, 490, switch_top + 110)
-    c.both(LICON, 705, switch_top - 375, 875, switch_top - 205)
-    c.both(LI, 705, switch_top - 455, 1270, switch_top - 125)     # blfn, bltn to the rails
-    c.both(MCON, 1100, switch_top - 375, 1270, switch_top - 205)
+    c.both(POLY, 140, -19275, 470, -19005)
+    c.both(LICON, 220, -19225, 390, -19055)
+    c.box(NPC, -490, -19325, 490, -18955)
+    c.both(LICON, 705, -19440, 875, -19270)
+    c.both(LI, 705, -19520, 1270, -19190)                   # blfn, bltn to the rails
+    c.both(MCON, 1100, -19440, 1270, -19270)
 
 
 def write_clamps(sheet):
     """XWF (f to d) and XWT (t to db) on one io_we gate, and the ptap before the drivers."""
-    c = Frame(sheet, BELOW_CORE)
+    c = Frame(sheet)
     top = -19770
     c.both(DIFF, 440, top - CLAMP[0], 1160, top)
     c.both(POLY, 725, -23050, 725 + CLAMP[1], top + 130)
@@ -473,7 +457,7 @@ def write_clamps(sheet):
     c.both(VIA2, LINE_X - 100, -20100, LINE_X + 100, -19900)
 
     # d AND db: switch gate, clamp and driver
-    c.both(LI, 220, -19870, 390, OPPOSE_SWITCH_TOP + 90)
+    c.both(LI, 220, -19870, 390, -18975)
     c.both(LI, 220, -19870, 665, -19700)
     c.both(LI, 495, -23930, 665, -19700)
 
@@ -507,7 +491,7 @@ LOW = -45                   # the latch and buffer rows move down so their outer
 
 def din_drivers(sheet):
     """XI1 (din to dinb), then XI2 (dinb to d) and XI3 (d to db) in two fingers each."""
-    c = Frame(sheet, BELOW_CORE)
+    c = Frame(sheet)
     sides = [285, 280, 280, 280, 340, 285]
     gates, sd = strip(c, -1250, sides, [DRIVER_FINGER] * 4 + [DIN_N], DRIVER_N, True, cuts=[4, 5, 4, 5, 4, 2])
     _, p_sd = strip(c, -1250, sides, [DRIVER_FINGER] * 5, DRIVER_P, False)
@@ -580,7 +564,7 @@ def din_drivers(sheet):
 
 def sense_row(sheet):
     """XEN/XEM (q_en to q_enb), the dummy pair on t, and XSP/XSN (f to fb)."""
-    c = Frame(sheet, BELOW_CORE)
+    c = Frame(sheet)
     sides = [285, 400, 400, 285]
     gates, sd = strip(c, -910, sides, [LOGIC] * 3, SENSE_N, False, cuts=[1] * 4)
     strip(c, -910, sides, [LOGIC] * 3, SENSE_P, True, cuts=[1] * 4)
@@ -640,7 +624,7 @@ def sense_row(sheet):
 
 def latch_row(sheet):
     """The transmission gate, the clocked keeper and XLP/XLN; q_enb crosses the gap in poly."""
-    c = Frame(sheet, LOW + BELOW_CORE)
+    c = Frame(sheet, LOW)
     sides = [285, 400, 280, 330, 285]
     gates, sd = strip(c, -1090, sides, [LOGIC] * 4, LATCH_N, True, cuts=[1, 1, 0, 1, 1])
     strip(c, -1090, sides, [LOGIC] * 4, LATCH_P, False, cuts=[1, 1, 0, 1, 1])
@@ -704,7 +688,7 @@ def latch_row(sheet):
 
 def buffer_row(sheet):
     """XBP1/XBN1 (mb to ob) and XBP2/XBN2 (ob to dout)."""
-    c = Frame(sheet, LOW + BELOW_CORE)
+    c = Frame(sheet, LOW)
     sides = [285, 525, 280, 285]
     gates, sd = strip(c, -1100, sides, [BUFFER_1[0]] + [BUFFER_2[0]] * 2, BUFFER_P, True)
     _, n_sd = strip(c, -1100, sides, [BUFFER_1[1]] + [BUFFER_2[1]] * 2, BUFFER_N, False)
@@ -749,11 +733,12 @@ def buffer_row(sheet):
 def foot_wells(c):
     """n-wells and implants of the foot, as bands across the column from the array down."""
     core_well = CORE_TOP - CORE_N_BAND + 180
-    bands = [(NSDM, -330, 0, 1305), (NSDM, core_well, -330, HALF_WIDTH)]
-    below = [
-        (NWELL, -13890, None, HALF_WIDTH),
-        (PSDM, -9835, None, HALF_WIDTH), (NSDM, -10375, -9835, HALF_WIDTH), (PSDM, -13890, -10375, HALF_WIDTH),
-        (NSDM, -23235, -13890, HALF_WIDTH), (PSDM, -23775, -23235, 330),
+    well_bottom = -13890
+    bands = [
+        (NSDM, -330, 0, 1305), (NSDM, core_well, -330, HALF_WIDTH),
+        (NWELL, well_bottom, core_well, HALF_WIDTH),
+        (PSDM, -9835, core_well, HALF_WIDTH), (NSDM, -10375, -9835, HALF_WIDTH), (PSDM, well_bottom, -10375, HALF_WIDTH),
+        (NSDM, -23235, well_bottom, HALF_WIDTH), (PSDM, -23775, -23235, 330),
         (NSDM, DRIVER_P + 180, -23775, HALF_WIDTH),
         (NWELL, SENSE_P - 180, DRIVER_P + 180, HALF_WIDTH),
         (PSDM, DRIVER_TAP + 270, DRIVER_P + 180, HALF_WIDTH), (NSDM, DRIVER_TAP - 270, DRIVER_TAP + 270, HALF_WIDTH),
@@ -767,14 +752,11 @@ def foot_wells(c):
         (NSDM, BOTTOM_TAP_Y + 270 + LOW, BUFFER_P - 180 + LOW, HALF_WIDTH),
         (PSDM, BOTTOM + LOW, BOTTOM_TAP_Y + 270 + LOW, HALF_WIDTH),
     ]
-    # The core's n-well and the p implant over its pull-ups reach up to the core, which stays put.
-    for layer, y0, y1, half in below:
-        bands.append((layer, y0 + BELOW_CORE, core_well if y1 is None else y1 + BELOW_CORE, half))
     for layer, y0, y1, half in bands:
         c.box(layer, -half, y0, half, y1)
     # the clamp row's ptap is narrow, so implant either side of it stays n
-    c.box(NSDM, -HALF_WIDTH, -23775 + BELOW_CORE, -330, -23235 + BELOW_CORE)
-    c.box(NSDM, 330, -23775 + BELOW_CORE, HALF_WIDTH, -23235 + BELOW_CORE)
+    c.box(NSDM, -HALF_WIDTH, -23775, -330, -23235)
+    c.box(NSDM, 330, -23775, HALF_WIDTH, -23235)
 
 
 def column(layout):
@@ -798,16 +780,15 @@ def column(layout):
     # FOOT WELLS, RAILS AND STRAPS
     c = Frame(top)
     foot_wells(c)
-    c.both(MET1, BLTP_X[0], -13700 + BELOW_CORE, BLTP_X[1], 0)
-    c.both(MET1, BLTN_X[0], -19550 + BELOW_CORE, BLTN_X[1], 0)
+    c.both(MET1, BLTP_X[0], -13700, BLTP_X[1], 0)
+    c.both(MET1, BLTN_X[0], -19550, BLTN_X[1], 0)
     height = ROWS * CELL_HEIGHT + 300
-    c.box(MET3, VSS_X[0], BOTTOM + LOW + BELOW_CORE, VSS_X[1], height)
+    c.box(MET3, VSS_X[0], BOTTOM + LOW, VSS_X[1], height)
     # vdda runs on beside f as far as vss runs beside t, so the IOcell's two nodes see equal wiring
-    c.box(MET3, VDDA_X[0], -29615 + BELOW_CORE, VDDA_X[1], height)
-    line_top = CORE_TOP - CORE_N_BAND - 1645
-    c.box(MET3, LINE_X - 165, -29615 + BELOW_CORE, LINE_X + 165, line_top)
-    c.box(MET3, -LINE_X - 165, -30095 + BELOW_CORE, -LINE_X + 165, line_top)
-    c.box(MET3, -165, NTAP_Y - 200 + LOW + BELOW_CORE, 165, DRIVER_TAP + 300 + BELOW_CORE)
+    c.box(MET3, VDDA_X[0], -29615, VDDA_X[1], height)
+    c.box(MET3, LINE_X - 165, -29615, LINE_X + 165, CORE_TOP - 6000)
+    c.box(MET3, -LINE_X - 165, -30095, -LINE_X + 165, CORE_TOP - 6000)
+    c.box(MET3, -165, NTAP_Y - 200 + LOW, 165, DRIVER_TAP + 300)
 
     # PORTS
     for row in range(ROWS):
@@ -815,14 +796,14 @@ def column(layout):
         y = pair + 955 if row % 2 == 0 else pair + 2 * CELL_HEIGHT - 955
         top.label(MET2, f"axs{row}", -HALF_WIDTH + 100, y)
     top.label(MET2, "io_axs", -HALF_WIDTH + 100, CORE_TOP - IO_AXS_Y)
-    top.label(MET2, "io_we", -HALF_WIDTH + 100, -22975 + BELOW_CORE)
-    top.label(MET2, "q_en", -HALF_WIDTH + 100, -31520 + BELOW_CORE)
-    top.label(MET3, "oppose", 0, OPPOSE_PIN_Y + BELOW_CORE)
-    top.label(MET2, "din", 790, -24485 + BELOW_CORE)
-    top.label(MET2, "dout", 150, -36915 + LOW + BELOW_CORE)
+    top.label(MET2, "io_we", -HALF_WIDTH + 100, -22975)
+    top.label(MET2, "q_en", -HALF_WIDTH + 100, -31520)
+    top.label(MET3, "oppose", 0, -16785)
+    top.label(MET2, "din", 790, -24485)
+    top.label(MET2, "dout", 150, -36915 + LOW)
     top.label(MET3, "vdda", (VDDA_X[0] + VDDA_X[1]) // 2, ROWS * CELL_HEIGHT + 200)
     top.label(MET3, "vss", (VSS_X[0] + VSS_X[1]) // 2, ROWS * CELL_HEIGHT + 200)
-    top.label(MET3, "vddp", 0, NTAP_Y + LOW + BELOW_CORE)
+    top.label(MET3, "vddp", 0, NTAP_Y + LOW)
     return top
 
 
