@@ -18,82 +18,82 @@ DIN_EDGE = 150          # ps
 DIN_DELAY = 0.3         # ns after the falling edge, as the search logic moves replica_din
 OPPOSED_DIN_DELAY = 0.1     # ns after a preset ends
 
-# Destination pulse of a read, ns: one N-rail time constant, from the rail timer's
-# design figures. The pulse generator in this tree times wp with gates; these
-# stand in for it until the rail timer lands.
-READ_WP = {"tt": 0.78, "ff": 0.76, "fs": 1.13, "ss": 0.80, "sf": 0.80}
+# Destination pulse of a read, ns: the product's own wp, read_wp_close_ns - read_wp_open_ns
+# of the drivers runs below before rounding (the rail timer, or its floor of two slow gates).
+READ_WP = {"tt_1v80_25c": 0.83, "ss_1v62_m40c": 0.84, "ff_1v98_85c": 0.93, "sf_1v62_m40c": 1.01, "fs_1v62_85c": 0.67}
 
 # PRODUCT DRIVERS
-# signoff sim benches/design.toml drivers --corner C (schematic periphery, read code 3,
+# signoff sim benches/design.toml drivers --corner C -j 1 (schematic periphery with the
+# rail timer and the 3.0/0.3 IOcell core, read code 1, --at code_read=3 at ss and sf,
 # top write code, every line and control loaded by seventeen columns). Resistances in
 # ohm, edges 10 to 90% in ps, times in ns from the clock's rising edge at half supply.
 # The read's wp close and rp close follow the rail timer: rp stays open after wp for
 # as long as the timed replica took to regenerate in that run.
 DRIVERS = {
     "tt_1v80_25c": dict(
-        source_ohm=640, destination_ohm=362, io_we_high_ohm=549, replica_io_we_high_ohm=1712,
+        source_ohm=743, destination_ohm=395, io_we_high_ohm=563, replica_io_we_high_ohm=1712,
         q_en_high_ohm=543, oppose_high_ohm=2050,
-        source_rise_ps=104, source_fall_ps=120, destination_rise_ps=166, destination_fall_ps=172,
-        write_source_rise_ps=213, write_destination_rise_ps=124, io_we_rise_ps=202, io_we_fall_ps=153,
-        replica_io_we_rise_ps=60, replica_io_we_fall_ps=46, q_en_rise_ps=175, q_en_fall_ps=136,
-        oppose_rise_ps=76, oppose_fall_ps=59,
-        read_row_open_ns=1.04, read_wp_open_ns=1.02, read_wp_close_ns=1.57, read_rp_close_ns=2.73,
-        read_q_en_open_ns=2.14, read_q_en_close_ns=10.85, read_oppose_open_ns=0.72,
-        read_oppose_close_ns=2.24, write_io_we_open_ns=0.58, write_io_we_close_ns=10.74,
-        write_rp_open_ns=2.23, write_wp_open_ns=2.49, write_wp_close_ns=4.66, write_rp_close_ns=5.38,
-        preset_close_ns=0.54,
+        source_rise_ps=121, source_fall_ps=115, destination_rise_ps=177, destination_fall_ps=165,
+        write_source_rise_ps=259, write_destination_rise_ps=125, io_we_rise_ps=263, io_we_fall_ps=187,
+        replica_io_we_rise_ps=68, replica_io_we_fall_ps=51, q_en_rise_ps=176, q_en_fall_ps=136,
+        oppose_rise_ps=110, oppose_fall_ps=80,
+        read_row_open_ns=1.07, read_wp_open_ns=1.03, read_wp_close_ns=1.85, read_rp_close_ns=3.01,
+        read_q_en_open_ns=2.43, read_q_en_close_ns=10.85, read_oppose_open_ns=0.75,
+        read_oppose_close_ns=2.54, write_io_we_open_ns=0.61, write_io_we_close_ns=10.77,
+        write_rp_open_ns=2.26, write_wp_open_ns=2.49, write_wp_close_ns=4.71, write_rp_close_ns=5.43,
+        preset_close_ns=0.55,
     ),
     "ss_1v62_m40c": dict(
-        source_ohm=2787, destination_ohm=488, io_we_high_ohm=678, replica_io_we_high_ohm=2159,
+        source_ohm=2919, destination_ohm=478, io_we_high_ohm=678, replica_io_we_high_ohm=2159,
         q_en_high_ohm=681, oppose_high_ohm=2586,
-        source_rise_ps=288, source_fall_ps=142, destination_rise_ps=227, destination_fall_ps=197,
-        write_source_rise_ps=691, write_destination_rise_ps=164, io_we_rise_ps=288, io_we_fall_ps=174,
-        replica_io_we_rise_ps=71, replica_io_we_fall_ps=50, q_en_rise_ps=257, q_en_fall_ps=162,
-        oppose_rise_ps=96, oppose_fall_ps=66,
-        read_row_open_ns=1.61, read_wp_open_ns=1.51, read_wp_close_ns=2.34, read_rp_close_ns=6.32,
-        read_q_en_open_ns=5.43, read_q_en_close_ns=11.29, read_oppose_open_ns=1.06,
-        read_oppose_close_ns=5.59, write_io_we_open_ns=0.85, write_io_we_close_ns=11.11,
-        write_rp_open_ns=3.37, write_wp_open_ns=3.70, write_wp_close_ns=8.01, write_rp_close_ns=10.77,
+        source_rise_ps=288, source_fall_ps=142, destination_rise_ps=234, destination_fall_ps=190,
+        write_source_rise_ps=677, write_destination_rise_ps=163, io_we_rise_ps=376, io_we_fall_ps=209,
+        replica_io_we_rise_ps=85, replica_io_we_fall_ps=56, q_en_rise_ps=256, q_en_fall_ps=162,
+        oppose_rise_ps=148, oppose_fall_ps=89,
+        read_row_open_ns=1.64, read_wp_open_ns=1.51, read_wp_close_ns=2.35, read_rp_close_ns=6.39,
+        read_q_en_open_ns=5.50, read_q_en_close_ns=11.29, read_oppose_open_ns=1.11,
+        read_oppose_close_ns=5.67, write_io_we_open_ns=0.90, write_io_we_close_ns=11.15,
+        write_rp_open_ns=3.39, write_wp_open_ns=3.70, write_wp_close_ns=7.97, write_rp_close_ns=10.85,
         preset_close_ns=0.63,
     ),
     "ff_1v98_85c": dict(
-        source_ohm=493, destination_ohm=307, io_we_high_ohm=466, replica_io_we_high_ohm=1456,
+        source_ohm=628, destination_ohm=372, io_we_high_ohm=466, replica_io_we_high_ohm=1456,
         q_en_high_ohm=466, oppose_high_ohm=1737,
-        source_rise_ps=78, source_fall_ps=110, destination_rise_ps=143, destination_fall_ps=159,
-        write_source_rise_ps=152, write_destination_rise_ps=110, io_we_rise_ps=168, io_we_fall_ps=139,
-        replica_io_we_rise_ps=55, replica_io_we_fall_ps=36, q_en_rise_ps=141, q_en_fall_ps=120,
-        oppose_rise_ps=67, oppose_fall_ps=51,
-        read_row_open_ns=0.79, read_wp_open_ns=0.80, read_wp_close_ns=1.22, read_rp_close_ns=2.01,
-        read_q_en_open_ns=1.55, read_q_en_close_ns=10.64, read_oppose_open_ns=0.55,
-        read_oppose_close_ns=1.62, write_io_we_open_ns=0.45, write_io_we_close_ns=10.57,
-        write_rp_open_ns=1.72, write_wp_open_ns=1.93, write_wp_close_ns=3.53, write_rp_close_ns=4.01,
-        preset_close_ns=0.45,
+        source_rise_ps=82, source_fall_ps=107, destination_rise_ps=159, destination_fall_ps=153,
+        write_source_rise_ps=166, write_destination_rise_ps=110, io_we_rise_ps=219, io_we_fall_ps=169,
+        replica_io_we_rise_ps=63, replica_io_we_fall_ps=43, q_en_rise_ps=141, q_en_fall_ps=120,
+        oppose_rise_ps=97, oppose_fall_ps=74,
+        read_row_open_ns=0.82, read_wp_open_ns=0.80, read_wp_close_ns=1.73, read_rp_close_ns=2.52,
+        read_q_en_open_ns=2.06, read_q_en_close_ns=10.64, read_oppose_open_ns=0.58,
+        read_oppose_close_ns=2.15, write_io_we_open_ns=0.48, write_io_we_close_ns=10.59,
+        write_rp_open_ns=1.75, write_wp_open_ns=1.93, write_wp_close_ns=3.58, write_rp_close_ns=4.06,
+        preset_close_ns=0.46,
     ),
     "sf_1v62_m40c": dict(
-        source_ohm=2392, destination_ohm=488, io_we_high_ohm=686, replica_io_we_high_ohm=2182,
+        source_ohm=2634, destination_ohm=502, io_we_high_ohm=686, replica_io_we_high_ohm=2182,
         q_en_high_ohm=688, oppose_high_ohm=2616,
-        source_rise_ps=314, source_fall_ps=135, destination_rise_ps=230, destination_fall_ps=176,
-        write_source_rise_ps=1039, write_destination_rise_ps=164, io_we_rise_ps=293, io_we_fall_ps=170,
-        replica_io_we_rise_ps=69, replica_io_we_fall_ps=48, q_en_rise_ps=263, q_en_fall_ps=153,
-        oppose_rise_ps=96, oppose_fall_ps=58,
-        read_row_open_ns=1.44, read_wp_open_ns=1.33, read_wp_close_ns=2.06, read_rp_close_ns=4.83,
-        read_q_en_open_ns=4.08, read_q_en_close_ns=11.17, read_oppose_open_ns=0.95,
-        read_oppose_close_ns=4.18, write_io_we_open_ns=0.78, write_io_we_close_ns=11.02,
-        write_rp_open_ns=3.18, write_wp_open_ns=3.41, write_wp_close_ns=7.07, write_rp_close_ns=8.84,
-        preset_close_ns=0.60,
+        source_rise_ps=314, source_fall_ps=136, destination_rise_ps=229, destination_fall_ps=170,
+        write_source_rise_ps=1032, write_destination_rise_ps=163, io_we_rise_ps=386, io_we_fall_ps=202,
+        replica_io_we_rise_ps=84, replica_io_we_fall_ps=52, q_en_rise_ps=261, q_en_fall_ps=153,
+        oppose_rise_ps=153, oppose_fall_ps=73,
+        read_row_open_ns=1.47, read_wp_open_ns=1.34, read_wp_close_ns=2.35, read_rp_close_ns=5.06,
+        read_q_en_open_ns=4.31, read_q_en_close_ns=11.17, read_oppose_open_ns=1.00,
+        read_oppose_close_ns=4.42, write_io_we_open_ns=0.82, write_io_we_close_ns=11.04,
+        write_rp_open_ns=3.20, write_wp_open_ns=3.42, write_wp_close_ns=7.09, write_rp_close_ns=8.91,
+        preset_close_ns=0.61,
     ),
     "fs_1v62_85c": dict(
-        source_ohm=863, destination_ohm=433, io_we_high_ohm=578, replica_io_we_high_ohm=1795,
-        q_en_high_ohm=579, oppose_high_ohm=2140,
-        source_rise_ps=108, source_fall_ps=141, destination_rise_ps=193, destination_fall_ps=224,
-        write_source_rise_ps=225, write_destination_rise_ps=142, io_we_rise_ps=215, io_we_fall_ps=179,
-        replica_io_we_rise_ps=62, replica_io_we_fall_ps=52, q_en_rise_ps=184, q_en_fall_ps=156,
-        oppose_rise_ps=80, oppose_fall_ps=70,
-        read_row_open_ns=1.25, read_wp_open_ns=1.25, read_wp_close_ns=1.92, read_rp_close_ns=3.67,
-        read_q_en_open_ns=2.95, read_q_en_close_ns=11.01, read_oppose_open_ns=0.87,
-        read_oppose_close_ns=3.09, write_io_we_open_ns=0.69, write_io_we_close_ns=10.86,
-        write_rp_open_ns=2.73, write_wp_open_ns=3.06, write_wp_close_ns=5.74, write_rp_close_ns=6.59,
-        preset_close_ns=0.57,
+        source_ohm=797, destination_ohm=384, io_we_high_ohm=573, replica_io_we_high_ohm=1794,
+        q_en_high_ohm=579, oppose_high_ohm=2139,
+        source_rise_ps=120, source_fall_ps=135, destination_rise_ps=209, destination_fall_ps=219,
+        write_source_rise_ps=248, write_destination_rise_ps=144, io_we_rise_ps=276, io_we_fall_ps=226,
+        replica_io_we_rise_ps=74, replica_io_we_fall_ps=58, q_en_rise_ps=183, q_en_fall_ps=156,
+        oppose_rise_ps=115, oppose_fall_ps=104,
+        read_row_open_ns=1.28, read_wp_open_ns=1.26, read_wp_close_ns=1.93, read_rp_close_ns=3.28,
+        read_q_en_open_ns=2.57, read_q_en_close_ns=11.01, read_oppose_open_ns=0.91,
+        read_oppose_close_ns=2.73, write_io_we_open_ns=0.72, write_io_we_close_ns=10.90,
+        write_rp_open_ns=2.77, write_wp_open_ns=3.07, write_wp_close_ns=5.86, write_rp_close_ns=6.65,
+        preset_close_ns=0.58,
     ),
 }
 FIGURES = [
@@ -334,11 +334,31 @@ def deck(header, netlist, figures, wp, vdd):
                     "  let measure_failures = measure_failures + 1",
                     "end",
                     f"let bit_errors = bit_errors + ((data{index} gt half) ne {value})"]
+
+    # Reads that change dout are timed from their clock edge; the first read of the
+    # transient is not, because dout starts from the operating point.
+    control += ["let access_flip = 0", "let access_written = 0"]
+    for index in range(1, len(data_reads)):
+        time, value = data_reads[index]
+        if value == data_reads[index - 1][1]:
+            continue
+        edge = time + 0.5 - PERIOD
+        worst = "access_flip" if index < 2 * ROWS else "access_written"
+        control += [f"let access{index} = -1",
+                    f"meas tran access{index} WHEN v(dout)={vdd / 2} CROSS=1 TD={edge:.3f}n",
+                    f"let access{index} = (access{index} - {edge:.3f}e-9) * 1e9",
+                    f"if access{index} gt 0 and access{index} lt {PERIOD}",
+                    f"  if access{index} gt {worst}",
+                    f"    let {worst} = access{index}",
+                    "  end",
+                    "end"]
     control += [f"echo \"reads = {len(data_reads)}\"",
                 "echo \"trim_code = $&settled\"",
                 "echo \"trim_fail = $&trim_fail\"",
                 "echo \"bit_errors = $&bit_errors\"",
                 "echo \"measure_failures = $&measure_failures\"",
+                "echo \"read_access_ns = $&access_flip\"",
+                "echo \"read_access_written_ns = $&access_written\"",
                 ".endc", ".end"]
     return "\n".join(lines + control) + "\n", len(data_reads)
 
@@ -352,7 +372,8 @@ def figures_printed(log, reads):
         match = re.match(r"^(\w+) = ([-+0-9.eE]+)\s*$", line.strip())
         if match:
             values[match.group(1)] = float(match.group(2))
-    for name in ("reads", "trim_code", "trim_fail", "bit_errors", "measure_failures"):
+    for name in ("reads", "trim_code", "trim_fail", "bit_errors", "measure_failures",
+                 "read_access_ns", "read_access_written_ns"):
         if name not in values:
             raise BenchError(f"the deck printed no {name}")
     if values["measure_failures"] != 0:
@@ -369,17 +390,16 @@ def main():
         folder = os.environ["SIGNOFF_DIR"]
         corner = os.environ["SIGNOFF_CORNER"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-        process = os.environ["SIGNOFF_PROCESS"]
         with open(os.environ["SIGNOFF_HEADER"]) as handle:
             header = handle.read()
         with open(os.environ["SIGNOFF_NETLIST"]) as handle:
             netlist = handle.read()
     except (KeyError, OSError, ValueError) as error:
         raise BenchError(f"signoff environment incomplete: {error}")
-    if process not in READ_WP:
-        raise BenchError(f"no read pulse for process {process}")
+    if corner not in READ_WP:
+        raise BenchError(f"no read pulse for corner {corner}")
 
-    text, reads = deck(header, netlist, figures_of(corner), READ_WP[process], vdd)
+    text, reads = deck(header, netlist, figures_of(corner), READ_WP[corner], vdd)
     path = os.path.join(folder, "column.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -397,6 +417,8 @@ def main():
     print(f"trim_code = {values['trim_code']:.0f}")
     print(f"trim_fail = {values['trim_fail']:.0f}")
     print(f"bit_errors = {values['bit_errors']:.0f}")
+    print(f"read_access_ns = {values['read_access_ns']:.2f}")
+    print(f"read_access_written_ns = {values['read_access_written_ns']:.2f}")
     return 0
 
 

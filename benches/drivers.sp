@@ -4,7 +4,9 @@ drivers: output resistance and edges of the line drivers and the pulse generator
 * latch enables and wire. The cells and IOcells sit on ideal rails, which changes the
 * gate loads little and keeps the deck short.
 .option method=gear reltol=1e-3
-.param code_read=3
+* Read code 1 is where the macro's search settles at tt, ff and fs. Run ss and sf
+* with --at code_read=3, near the code that it settled at there.
+.param code_read=1
 .param probe=0
 
 * SUPPLIES

@@ -135,8 +135,8 @@ def main(arguments):
             netlist = handle.read()
     except (KeyError, OSError, ValueError) as error:
         raise BenchError(f"signoff environment incomplete: {error}")
-    if process not in READ_WP:
-        raise BenchError(f"no read pulse for process {process}")
+    if corner not in READ_WP:
+        raise BenchError(f"no read pulse for corner {corner}")
     figures = figures_of(corner)
 
     errors = 0
@@ -149,7 +149,7 @@ def main(arguments):
     else:
         cases = [(code, scale, None) for code in READ_CODES[process] for scale in WP_SCALES]
     for code, scale, seed in cases:
-        run = Run(figures, READ_WP[process] * scale, code, vdd)
+        run = Run(figures, READ_WP[corner] * scale, code, vdd)
         name = f"code{code}_wp{round(scale * 100)}" + (f"_seed{seed}" if seed else "")
         text = run.deck(mismatch_header(header, seed) if seed else header, netlist,
                         f"read kinds: code {code}, wp {run.wp:.3f} ns")

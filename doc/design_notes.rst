@@ -2243,14 +2243,17 @@ extracted column and its 20 fF dout load, nothing else. The script types out one
 the corner and runs it. Its sixteen row lines, io_axs, io_we, q_en and oppose come from
 bench sources through the output resistance and with the 10 to 90% edges of the
 product's drivers, and din through 1 kohm with 150 ps edges like every bench input. The
-figures come from ``benches/drivers.sp`` (``signoff sim benches/design.toml drivers``,
-schematic periphery, read code 3, top write code, every line and control loaded by
-seventeen columns) and are typed into the script beside their source. Each resistance was
-found by a 20 uA step into the node halfway through its pulse, so a row line's includes the
-generator's follower behind the switch. Lines sit at the read taps' nominal shares of the
-supply and the top write code. wp is the rail timer's design figure (0.78 ns at tt, 0.76 at
-ff, 1.13 at fs, 0.80 at ss and sf) until the rail timer lands, and rp stays open after wp
-for as long as the timed replica took to regenerate in the drivers bench.
+figures come from ``benches/drivers.sp`` (``signoff sim benches/design.toml drivers
+--corner C -j 1``, schematic periphery with the rail timer and the 3.0/0.3 IOcell core,
+top write code, every line and control loaded by seventeen columns) and are typed into the
+script beside their source. The deck reads at code 1, where the macro's search settles at
+tt, ff and fs, and ss and sf were run with ``--at code_read=3``, near the code that the
+macro settled at there. Each resistance was found by a 20 uA step into the node halfway
+through its pulse, so a row line's includes the generator's follower behind the switch.
+Lines sit at the read taps' nominal shares of the supply and the top write code. wp is the
+product's own, from wp opening to wp closing in the same drivers run, so the rail timer or
+its floor sets it at each corner, and rp stays open after wp for as long as the timed
+replica took to regenerate in that run.
 
 .. list-table::
    :header-rows: 1
@@ -2261,42 +2264,48 @@ for as long as the timed replica took to regenerate in the drivers bench.
      - io_we: ohm, data / replica
      - q_en, oppose: ohm
      - wp opens, ns after the clock
+     - wp, ns
      - rp after wp closes, ns
    * - tt
-     - 640, 104
-     - 362, 166
-     - 549 / 1712
+     - 743, 121
+     - 395, 177
+     - 563 / 1712
      - 543, 2050
-     - 1.02
-     - 1.16
+     - 1.03
+     - 0.83
+     - 1.15
    * - ff
-     - 493, 78
-     - 307, 143
+     - 628, 82
+     - 372, 159
      - 466 / 1456
      - 466, 1737
      - 0.80
+     - 0.93
      - 0.79
    * - fs
-     - 863, 108
-     - 433, 193
-     - 578 / 1795
-     - 579, 2140
-     - 1.25
-     - 1.75
-   * - ss
-     - 2787, 288
-     - 488, 227
+     - 797, 120
+     - 384, 209
+     - 573 / 1794
+     - 579, 2139
+     - 1.26
+     - 0.67
+     - 1.36
+   * - ss, code 3
+     - 2919, 288
+     - 478, 234
      - 678 / 2159
      - 681, 2586
      - 1.51
-     - 3.98
-   * - sf
-     - 2392, 314
-     - 488, 230
+     - 0.84
+     - 4.04
+   * - sf, code 3
+     - 2634, 314
+     - 502, 229
      - 686 / 2182
      - 688, 2616
-     - 1.33
-     - 2.77
+     - 1.34
+     - 1.01
+     - 2.71
 
 The search runs in the deck's control loop. For each read code from 0 up, a transient from
 the operating point writes 0 into row 0 and reads it, then writes 1 and reads it, with the
@@ -2309,6 +2318,10 @@ saturating at 7, is the settled code. With the opposing path off, a last transie
 code writes alternating values into the sixteen cells and reads each cell twice, then
 writes each cell's other value and reads it twice straight after the write: 64 reads, the
 first read of each cell in the first pass flipping the IOcell and every other leaving it.
+Read access is the latest time from the clock edge to dout at half the supply over the
+reads that change dout, the fifteen flips of the first pass and the fifteen reads after a
+write of the second. q_en opens where the drivers run put it, so the figure is the
+schematic periphery's timing with the drawn column's latch and dout added.
 
 .. list-table::
    :header-rows: 1
@@ -2317,39 +2330,47 @@ first read of each cell in the first pass flipping the IOcell and every other le
      - first passing code
      - settled code
      - column.bit_errors
+     - read access, ns: flip / after a write
      - run, s
    * - tt, 1.8 V, 25 C
-     - 2
-     - 3
      - 0
-     - 57
+     - 1
+     - 0
+     - 2.78 / 2.78
+     - 53
    * - ff, 1.98 V, 85 C
-     - 2
-     - 3
      - 0
-     - 52
+     - 1
+     - 0
+     - 2.30 / 2.30
+     - 55
    * - fs, 1.62 V, 85 C
-     - 6
-     - 7
-     - 0
-     - 59
-   * - ss, 1.62 V, -40 C
-     - 3
      - 4
+     - 5
      - 0
-     - 51
+     - 3.00 / 3.00
+     - 61
+   * - ss, 1.62 V, -40 C
+     - 0
+     - 1
+     - 0
+     - 6.08 / 6.12
+     - 52
    * - sf, 1.62 V, -40 C
      - 0
      - 1
      - 0
-     - 46
+     - 4.78 / 4.79
+     - 52
 
-These are ``signoff sim signoff/sram_column.toml column --corner C`` on the extracted
-column, one corner at a time. At fs, 85 C the flipping read passed against the opposing
-path from code 1, but the read that leaves the IOcell failed up to code 5, so the search
-settled at the top code, one step from trim_fail. The window bench, on the schematic
-column with its own line timing, put the same foot at 0.800 of the supply; we did not trace
-the difference.
+These are ``signoff sim signoff/sram_column.toml column --corner C -j 1`` on the extracted
+column, one corner at a time, and each met column_function. At tt and ff the search
+settled at code 1, as the macro's does. At ss and sf it also passed from code 0, below the
+code 3 of the drivers runs there. At fs, 85 C the read that flips the IOcell passed from
+code 0, but up to code 3 the read that leaves it came back with the opposing path's value,
+so the search passed first at code 4 and settled at 5, four codes above the macro's. wp at
+fs is the floor's 0.67 ns, the shortest of the five. We did not trace the difference from
+the macro.
 
 Rail timer
 ----------

@@ -64,6 +64,15 @@ def test_a_longer_wp_moves_rp_and_q_en_by_the_same_amount():
     assert long["oppose_close"] == pytest.approx(2.3 + 0.6)
 
 
+def test_every_corner_reads_with_the_wp_of_its_own_drivers_run():
+    assert sorted(column.READ_WP) == sorted(column.DRIVERS)
+    for corner, wp in column.READ_WP.items():
+        figures = column.DRIVERS[corner]
+        # Both are rounded to 10 ps from the same run.
+        assert wp == pytest.approx(figures["read_wp_close_ns"] - figures["read_wp_open_ns"], abs=0.015)
+        assert column.read_timing(figures, wp)["rp_close"] == pytest.approx(figures["read_rp_close_ns"], abs=0.015)
+
+
 def test_missing_or_incomplete_figures_fail():
     with pytest.raises(column.BenchError):
         column.figures_of("xx_1v00_0c")
@@ -129,14 +138,25 @@ def test_the_deck_names_an_extracted_column_by_its_flat_nodes():
     assert len(re.findall(r"^meas tran data\d", text, re.M)) == 4 * column.ROWS
 
 
+def test_only_the_reads_that_change_dout_are_timed():
+    text, _ = column.deck("* header", ".subckt sram_column\nXcell0 a b\n.ends", figures(), 0.8, 1.8)
+    timed = [int(index) for index in re.findall(r"^meas tran access(\d+) WHEN", text, re.M)]
+    # The first read of each cell changes dout in both passes, but for the first read of
+    # the transient and row 0 after its write, which follows a read of the same value.
+    assert timed == [2 * row for row in range(1, column.ROWS)] + [2 * column.ROWS + 2 * row for row in range(1, column.ROWS)]
+    assert "v(dout)=0.9 CROSS=1" in text
+
+
 # RESULTS
 
-GOOD_LOG = "reads = 64\ntrim_code = 3\ntrim_fail = 0\nbit_errors = 0\nmeasure_failures = 0\n"
+GOOD_LOG = ("reads = 64\ntrim_code = 3\ntrim_fail = 0\nbit_errors = 0\nmeasure_failures = 0\n"
+            "read_access_ns = 2.71\nread_access_written_ns = 2.65\n")
 
 
 def test_the_printed_figures_are_read_back():
     values = column.figures_printed(GOOD_LOG, 64)
     assert values["trim_code"] == 3 and values["bit_errors"] == 0
+    assert values["read_access_ns"] == pytest.approx(2.71)
 
 
 def test_missing_garbled_or_failed_results_fail():
@@ -148,6 +168,8 @@ def test_missing_garbled_or_failed_results_fail():
         column.figures_printed(GOOD_LOG.replace("measure_failures = 0", "measure_failures = 2"), 64)
     with pytest.raises(column.BenchError):
         column.figures_printed(GOOD_LOG, 32)
+    with pytest.raises(column.BenchError):
+        column.figures_printed(GOOD_LOG.replace("read_access_ns = 2.71\n", ""), 64)
     with pytest.raises(column.BenchError):
         column.figures_printed(GOOD_LOG.replace("trim_code = 3", "trim_code = 9"), 64)
 
