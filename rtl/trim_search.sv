@@ -129,16 +129,25 @@ module trim_search (
     end
 
     // FALLING EDGE: OUTPUTS
-    // Every output but the end of the preset moves here, half a cycle away
-    // from the decoder's sampling edge. The replica IOcell is preset in the
-    // low half of the write ahead of a read, from the value on replica_din.
-    // replica_din takes the value opposite to the one read, which also turns the
-    // opposing path against the read. Only one read of each code's pair is
-    // preset, so that one flips the IOcell and the other finds it holding the
-    // value just written. The read of 0 flips at even codes and the read of 1 at
-    // odd codes, so the two values trade kinds from one code to the next.
+    // Every output but the end of the preset and the unchanged read's din moves
+    // here, half a cycle away from the decoder's sampling edge. The replica
+    // IOcell is preset in the low half of the write ahead of a read, from the
+    // value on replica_din. replica_din takes the value opposite to the one read,
+    // which also turns the opposing path against the read. Only one read of each
+    // code's pair is preset, so that one flips the IOcell and the other finds it
+    // holding the value just written. The read of 0 flips at even codes and the
+    // read of 1 at odd codes, so the two values trade kinds from one code to the
+    // next.
+    // The write's load holds the IOcell to din for up to a nanosecond after the
+    // falling edge, so before the unchanged read din keeps the written value
+    // until the read's rising edge, or the load would preset the IOcell too.
     logic preset_set;          // toggles at the falling edge
     logic preset_clear;        // follows at the rising edge
+    logic din_fall;            // replica_din as the falling edge plans it
+    logic late_set;            // toggles at the rising edge of an unchanged read
+    logic late_clear;          // follows at the falling edge
+    logic unchanged_read;
+    assign unchanged_read = (plan == READ0 && plan_code[0]) || (plan == READ1 && !plan_code[0]);
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -147,8 +156,9 @@ module trim_search (
             done        <= 1'b0;
             fail        <= 1'b0;
             trim_we     <= 1'b0;
-            replica_din <= 1'b0;
+            din_fall    <= 1'b0;
             preset_set  <= 1'b0;
+            late_clear  <= 1'b0;
         end else begin
             code_read <= plan_code;
             busy      <= (plan != FINISH) && enabled;
@@ -156,12 +166,13 @@ module trim_search (
             fail      <= plan_fail;
             trim_we   <= (plan == INIT) || (plan == WRITE0) || (plan == WRITE1);
 
+            late_clear <= late_set;
             case (plan)
-                INIT, WRITE1: replica_din <= 1'b1;
-                WRITE0:       replica_din <= 1'b0;
-                READ0:        replica_din <= 1'b1;
-                READ1:        replica_din <= 1'b0;
-                default:      replica_din <= replica_din;
+                INIT, WRITE1: din_fall <= 1'b1;
+                WRITE0:       din_fall <= 1'b0;
+                READ0:        din_fall <= unchanged_read ? 1'b0 : 1'b1;
+                READ1:        din_fall <= unchanged_read ? 1'b1 : 1'b0;
+                default:      din_fall <= din_fall;
             endcase
 
             if ((plan == READ0 && !plan_code[0]) || (plan == READ1 && plan_code[0]))
@@ -170,13 +181,18 @@ module trim_search (
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             preset_clear <= 1'b0;
-        else
+            late_set     <= 1'b0;
+        end else begin
             preset_clear <= preset_set;
+            if (unchanged_read && !sleep && !held)
+                late_set <= ~late_set;
+        end
     end
 
     assign replica_preset = preset_set ^ preset_clear;
+    assign replica_din    = din_fall ^ late_set ^ late_clear;
     assign trim_addr      = 4'd0;
 
 endmodule

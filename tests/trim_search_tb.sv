@@ -192,10 +192,25 @@ module trim_search_tb;
     always @(posedge clk) t_rise = $realtime;
     always @(negedge clk) t_fall = $realtime;
 
-    // Every output but the end of the preset moves at a falling edge
-    always @(code_read or replica_din or busy or done or fail or trim_we) begin
+    // Every output but the end of the preset and the unchanged read's din moves
+    // at a falling edge
+    always @(code_read or busy or done or fail or trim_we) begin
         if (rst_n && reset_seen && $realtime != t_fall)
             report("output changed away from a falling edge");
+    end
+
+    always @(replica_din) begin
+        if (rst_n && reset_seen && $realtime != t_fall && $realtime != t_rise)
+            report("replica_din changed away from a clock edge");
+    end
+
+    // Before an unchanged read din keeps the written value past the falling
+    // edge, while the write's load still holds the IOcell, and turns against
+    // the read at the read's rising edge
+    logic din_after_fall;
+
+    always @(negedge clk) begin
+        #0.5 din_after_fall = replica_din;
     end
 
     always @(replica_preset) begin
@@ -279,6 +294,12 @@ module trim_search_tb;
                 && preset_before_edge !== (din_prev === code_read[0]))
                 report($sformatf("read of %b at code %0d %s", din_prev, code_read,
                                  preset_before_edge ? "preset, so it flips" : "not preset, so it is unchanged"));
+            if (busy && !trim_we && write_prev && !sleep && !sleep_prev && !preset_before_edge) begin
+                if (din_after_fall !== din_prev)
+                    report("replica_din moved at the falling edge before an unchanged read");
+                #1 if (replica_din !== !din_prev)
+                    report("replica_din not against the unchanged read after its rising edge");
+            end
 
             if (waking && write)
                 report("write while the levels are clamped or waking");
