@@ -108,13 +108,18 @@ Operation
 Read
    With we low at a rising edge, the addressed row is the source and the IOcell
    line the destination. The pulse generator opens the source pulse, then the
-   destination pulse inside it, and closes them from a timing replica. The output
-   latch opens once the copy has regenerated, and dout changes within the read
-   access time. dout then holds the word until the next read.
+   destination pulse inside it. A rail timer, a copy of a column's N-rail load
+   discharging a capacitor, closes the destination pulse after about one rail
+   time constant, and never before two slow gates have run (0.80 ns at tt, 0.81
+   at ss, 0.92 at ff, 1.01 at sf, 0.69 at fs). The timing replica closes the
+   source pulse and opens the output latch once its copy has regenerated, and
+   dout changes within the read access time. dout then holds the word until the
+   next read.
 
-   A read whose value equals what the IOcell already holds (the same word read
-   twice in a row, or a word read straight after it was written) fails on the
-   drawn column at tt, ff and fs. See "Limits not met and open points".
+   A read is right whatever the IOcells held before it at tt, ff, ss and sf: the
+   same word read twice in a row, a word read straight after its own write, and
+   a word read after another. At fs, 1.62 V, 85 C every read toggles the IOcells
+   and the macro does not read. See "Limits not met and open points".
 
 Write
    With we high at a rising edge, din is loaded into the IOcells, then the IOcell
@@ -136,11 +141,14 @@ Reset and search
    code_read at 0. After rst_n is released the pulse generator holds off for two
    rising edges. If trim_en is high, the search then takes over the decoder. If it
    is low, the macro reads and writes at code 0 until a rising edge sees trim_en
-   high, and the search starts from there with two wait cycles. For each read code from 0 upwards it writes 0 into the replica cell,
-   reads it with the replica IOcell preset to 1, writes 1 and reads it with the
-   IOcell preset to 0. It stops at the first code that passes all four copies,
-   adds one guard step (saturating at 7) and raises trim_done. While the search
-   runs it owns we and addr, and the user's accesses are ignored.
+   high, and the search starts from there with two wait cycles. For each read code
+   from 0 upwards it writes 0 into the replica cell and reads it, then writes 1
+   and reads it, with the replica's opposing path against each read. One read of
+   the pair finds the replica IOcell preset to the other value and flips it, and
+   the other finds it holding the value just written; the read of 0 flips at even
+   codes and the read of 1 at odd codes. It stops at the first code that passes
+   all four copies, adds one guard step (saturating at 7) and raises trim_done.
+   While the search runs it owns we and addr, and the user's accesses are ignored.
 
    The search uses row 0 of the array, so row 0 holds no user data once the
    search has run. dout is not valid during the search. A re-trim, for example
@@ -167,7 +175,7 @@ Reset and search
      - unchanged
    * - search
      - ignored
-     - 37 at most (9 to 25 at the corners run, hold-off included)
+     - 37 at most (9 to 17 at the corners run, hold-off included)
      - not valid
    * - sleep
      - ignored
@@ -646,40 +654,30 @@ Limits not met and open points
 
 These stand in ``signoff/pending``:
 
-- Energy per read is 7.19 pJ at tt against 4.0, after three recorded attempts
-  (8.4, 7.68 and 7.19 pJ). The copies in the 16 columns take 2.0 pJ and the pulse
-  generator 1.3 pJ, each over its budget line. The 1.5 pJ stretch row is missed
-  too.
-- A read whose value equals what the IOcell already holds fails on the drawn
-  column at tt, ff and fs: the same word read twice in a row, or a word read straight after
-  it was written. The model bench's short macro run counted 16 such bits wrong
-  out of 32 (same_value_errors_macro), and the macro bench's idle reads of one
-  row toggle dout at every cycle. The function rows, whose checkerboard changes
-  every bit at every read, are met, but the macro is not fit for general data
-  until this is repaired. With the schematic column the same reads were right
-  at tt, and at ss and sf they pass. Three repairs were tried in design runs and
-  withdrawn. A longer read pulse repaired tt and ff but pushed the read access
-  at ss past 6 ns. An IOcell access device of twice the conductance repaired tt,
-  but the search at ss then settled at code 7, where the reads failed. Both
-  together repaired tt and ff and again read in 6.3 ns at ss. fs needs a pulse
-  of about 1.2 ns or an access device that the IOcell core cannot hold as drawn
-  (design notes, "Reads that leave the IOcell unchanged").
-- The drawn column's own row gave 0 bit errors at all five corners but is not
-  counted by sign-off, because its configuration counts a row only when every block
-  in the deck is drawn, and the periphery around the column stays schematic.
+- At fs, 1.62 V, 85 C the macro does not read: every read toggles the IOcells,
+  whose collapse stalls within the 0.69 ns destination pulse there, and 496 of
+  the function bench's bits are wrong. No read is timed there, so read access is
+  open at fs too. Six attempts are recorded in the design notes ("fs, 1.62 V,
+  85 C"). Every other corner reads every bit right, in reads of both kinds.
+- Energy per read is 7.81 pJ at tt against 4.0, after three recorded attempts
+  (8.4, 7.68 and 7.19 pJ) and the rail timer added since. The copies in the 16
+  columns take 2.0 pJ and the pulse generator 1.3 pJ, each over its budget line.
+  The 1.5 pJ stretch row is missed too.
 
 Open points that no row catches:
 
-- The model agrees with the macro at tt and ff only. At ss and sf it is slow and
-  pessimistic, at fs it finds no read, and its replica table lets the search pass
-  at code 0 almost everywhere, so the logic bench's corner cases all settle at
-  code 1.
-- At sf, 1.62 V, -40 C the hold bench's static copy kept its source only at read
-  codes 0 to 4. The macro's search settled at code 4 there in run ci_7f28fe2,
-  but at code 5 in the run before it, above the codes at which the margin was
-  measured.
+- The model agrees with the macro at tt and ff only (within 9%). At ss its read
+  access is 35% long, and at sf it finds no code at which a read that leaves the
+  IOcell unchanged passes, where the macro reads every bit right. ``.ci/run``
+  prints the model's access beside the macro's at every corner.
+- The search at ss settles at code 2, and its read access of 5.90 ns keeps 2%
+  of margin against 6 ns. A design bench of single reads at ss, code 3 took 6.04
+  and 6.07 ns for reads straight after a write.
+- At ss, 1.62 V, -40 C the IOcells that a read leaves unchanged regenerate about
+  1.1 ns after the output latch has opened (reads bench, code 3). The latch is
+  transparent until the clock falls, so dout is right and moves only where a
+  write came between, but q_en has no margin for these reads there.
 - The read code step of the generator takes 20.9 ns at ss against a 10 ns design
   target, and the read line rises in up to 2.5 ns at the low codes at sf against
   0.6 ns.
-- The column bench's search fails at fs, 1.62 V, 85 C, as described above.
 - Setup and hold times have not been characterised, and only 50 MHz has been run.

@@ -911,12 +911,14 @@ Block simulations
           timing replica's decision to q_en, and the output latch delay
 
    The noise figure is an estimate from ``.noise``, not a transient noise run.
-   The dc point at the top write level can be a deeper collapse than the
-   destination reaches within wp (at ss and sf, -40 C its transimpedance is 5 to
-   12 ohm, against about 150 ohm in the transient at wp closing), and noise
-   referred through so small a gain reads hundreds of millivolts. The model
-   therefore takes the run whose transimpedance is nearest the transient's at wp
-   closing, and leaves the noise out only if none is within a factor of 4.
+   The split noise of the collapsed destination at the top write level, where
+   every copy is made, is the collapsed nodes' own noise, which the latch carries
+   on exactly as it carries a split that the copy made. The model therefore refers
+   it to rail signal through the decision's whole gain, the collapsed gain at wp
+   closing plus the drive after release (g_w + g_h). Referred through the dc
+   transimpedance of the deep collapse at the top level, it read 48 mV at ss and
+   106 mV at sf, -40 C, more than the source gives, where the collapsed gain is a
+   few hundredths.
 
 Bench
    ``signoff sim signoff/portless_sram.toml model --corner tt_1v80_25c`` runs the
@@ -1067,13 +1069,14 @@ Results
      every level is within 0.5 mV of its settled value at tt and ss.
    - At fs the periphery run at read code 3 never opens q_en, so the detection
      delay and the read access are missing there.
-   - The noise estimate at the matching dc point is still large at ss and sf (48
-     and 106 mV) and makes the 6-sigma signal 301 and 640 mV, more than the
-     source gives, while the macro and the column read without error. The
-     output noise from 100 kHz to 100 GHz is referred through the transimpedance
-     at 1 MHz, which is too small a gain for the destination's own wideband noise;
-     a band set by wp, or a transient noise run, is needed before these figures
-     mean anything.
+   - Referred through the dc transimpedance, the noise estimate was 48 and 106 mV
+     at ss and sf and made the 6-sigma signal 301 and 640 mV, while the macro and
+     the column read without error. Referred through the decision's gain (above),
+     it is 1.7 mV at tt, 1.0 at ss, 1.6 at ff, 4.9 at fs and 34 mV at sf (``make
+     model-sweep`` on the present design, model/results/parameters.csv). At sf and
+     fs the fit of the regeneration gives no drive after release (drive_gain 0,
+     since the fit keeps it at 0 or above), so the noise there is referred
+     through the collapsed gain alone and sf's stays large.
 
 What did not work
    - The short macro run of the model bench read 0xffff in every read after
@@ -2610,7 +2613,10 @@ through the sense inverter. Reads after a write, which are timed, took 6.04 and
 6.07 ns there, against 5.84 and 5.89 in the first landing. These IOcells
 regenerate for about 3 ns from a near-balanced start, and their access moved by
 up to 0.4 ns between copies of the cell whose wp differed by 20 ps, so it is not
-a figure of the timer. The macro bench times flipping reads only. Delaying q_en
+a figure of the timer. The macro bench now times such reads as well, and in the
+macro at ss they took 5.90 ns (code 2, with the search of "The replica's unchanged
+read" below). The reads bench's 6.04 and 6.07 ns lie over the 6 ns limit, and we did
+not trace why the two benches differ there. Delaying q_en
 by the 1.1 ns that the run asks for at ss would put every flip's dout behind
 it, so q_en is unchanged.
 
@@ -2684,3 +2690,271 @@ IOcell now stalls, a full collapse within the pulse is what would let the
 unchanged reads pass; if they still fail there, the rail timer needs a longer
 pulse at 1.62 V and 85 C without lengthening it at ss, which its present
 precharge cannot give.
+
+Reads in pairs in the macro
+---------------------------
+
+The macro now carries the rail timer with its floor of two slow gates, the 3.0/0.3 IOcell
+core, and a search whose pair of reads at each code holds one that flips the replica IOcell
+and one that leaves it. Every access bench reads each row twice in a row and reads the rows
+written last straight after their own write. The figures below are design runs on this
+machine (``signoff sim`` or ``signoff run``, extracted column in every column's place,
+periphery schematic) unless a section says otherwise.
+
+The redrawn IOcell core in the macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core of "IOcell core and the drawn column's bench" above (XAX 4.0/0.2 um, write clamps
+2.0 um, opposing paths at L 2) went into the macro with the rail timer. The clean-clone CI
+run of that design read every bit right at tt, ff and sf, but the macro at ss, 1.62 V,
+-40 C read 144 bits wrong from code 6, fs, 1.62 V, 85 C read 512 wrong, and the hold bench
+at ff, 1.98 V, 85 C gave 0 mV in one of its ten samples.
+
+Runs that followed, each on a copy of the tree:
+
+- The critical column at ss, -40 C without mismatch (``--samples 0 --schematic``) settled
+  at code 7 and read 20 bits wrong. Rows written 0 over a 1 read back 1 in both reads of
+  their pair, and one row read straight after its write was wrong, so the writes had
+  failed, not the reads.
+- The same run with the write clamps at 3.0 um (the replica destination's load with them)
+  settled at code 5 and read 18 bits wrong in the same way.
+- The same run with the earlier core (XAX 3.0/0.3, clamps 3.0 um, opposing paths at L 4)
+  and the rail timer settled at code 2, read every bit right and read in 5.56 ns.
+- The hold bench at ff, 85 C (20 runs, design run) lost up to 5 rows in the write copy of
+  one sample. The N rail on the IOcell's T side rose 242 to 251 mV during that copy, against
+  10 to 27 mV at -40 C. With the earlier core the worst margin was 518 mV there.
+
+A write makes the IOcell the source with XAX on at the write level. The stronger XAX pulls
+the two nodes together against the clamps, so the IOcell drives the cell with less than
+its full split. At ss, -40 C that lost writes of 0 over 1, and at ff, 85 C the source's
+rails moved far enough to upset unselected cells. The core is back at the earlier devices
+(``cells/iocell.spice``, the replica destination in ``cells/pulse_generator.spice``, the
+opposing paths in ``cells/column_driver.spice``), and the drawn column with it: DRC and
+LVS clean in ``signoff run signoff/sram_column.toml --only drc,lvs``, 334.13 um2. The
+collapse at fs, 85 C that the stronger device was meant to repair stays as it was (see
+below). Clamps at 3.0 um with the 4.0/0.2 device also drew DRC and LVS clean (337.81 um2),
+but lost the writes as above.
+
+The read-window table above was run on the stronger core and was not run again on the
+earlier one. Its cases and method hold; its figures are those of the core that was
+dropped.
+
+The replica's unchanged read
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the macro at fs the search passed at code 0 and settled at code 1 in 9 cycles, while
+every read of the data columns there toggled the IOcells. A trace of the critical column
+at fs (``--samples 0``, extracted column, replica_din, replica_io_we and replica_q saved)
+showed why. The search moved replica_din at the falling edge that ends a write, about
+0.45 ns after the clock fell, while the write's load held replica_io_we high until about
+0.9 ns after it. For those 0.45 ns the din drivers wrote the new value, the one opposite to
+the read, into the replica IOcell through its clamps. The read meant to leave the IOcell
+unchanged therefore found it holding the other value, and flipped it. The replica tested
+two flipping reads at every code, and never the read that fails.
+
+The search now keeps replica_din at the written value across that falling edge and turns
+it against the read at the read's own rising edge, where the IOcell is no longer loaded and
+the opposing path, which follows din, has until the source opens (0.8 ns at ff) to turn.
+The flipping read's din still moves at the falling edge, since its preset loads the IOcell
+from din in that low half. ``tests/trim_search_tb.sv`` checks that replica_din keeps its
+value for 0.5 ns after the falling edge before an unchanged read and has turned 1 ns after
+the rising edge; the search as it was fails that check. The logic bench passes on the
+model's table and on the stand-in tables, with the worst case still 37 cycles.
+
+The macro bench with the new search (design runs, extracted column):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - before: code, cycles, bit errors
+     - now: code, cycles, bit errors
+     - read access; of unchanged reads (ns)
+   * - tt, 1.8 V, 25 C
+     - 1, 9, 0
+     - 1, 9, 0
+     - 2.78; 2.76
+   * - ss, 1.62 V, -40 C
+     - 3, 17, 0
+     - 2, 13, 0
+     - 5.90; 5.90 (5.78 before)
+   * - ff, 1.98 V, 85 C
+     - 1, 9, 0
+     - 1, 9, 0
+     - 2.26; 2.26
+   * - sf, 1.62 V, -40 C
+     - 2, 13, 0
+     - 2, 13, 0
+     - 4.70; 4.70
+   * - fs, 1.62 V, 85 C
+     - 1, 9, 512
+     - 3, 17, 496
+     - none timed
+
+At ss the unchanged read is the easier kind, so the replica that tests it for real passes a
+code lower, and the access there is 0.12 ns longer. At fs the search now settles two codes
+higher, but the data columns still toggle at code 3. The replica with its opposing path at
+L 4 passes the unchanged read at code 2 there, while the column bench's own search, whose
+unchanged read is a preset to the written value, first passed at code 4 and read every bit
+right at 5.
+
+fs, 1.62 V, 85 C
+~~~~~~~~~~~~~~~~
+
+The function row is still missed at fs. In the macro (extracted column) every read there
+toggles the IOcells whatever the cells hold: a row read twice gives its word and then the
+inverse, a row read straight after its own write gives the inverse, and a flipping read
+that follows an unchanged one then finds the IOcells on its own word and toggles them too.
+At wp 0.69 ns, set by the floor, the IOcell stalls short of collapse and its own push
+decides the copy. The attempts, each a recorded run:
+
+#. The rail timer as built. In the reads bench at fs, code 2, the flipping reads were right
+   and 24 repeat and 16 after-write bits wrong; the macro read 512 bits wrong at code 1.
+#. The rail timer with twice the capacitor, in a deck of the pulse generator alone
+   (schematic): wp 1.04 ns at fs, but 1.80 at tt, 2.49 at ff and 1.67 at sf, and the reads
+   bench at fs still read the reads after a write wrong.
+#. The floor's slow gates at L 1.2 um: wp 1.33 ns at fs, and the reads bench at fs read
+   every bit right at code 4 (8 after-write bits wrong at code 2; at L 1.8, wp 2.2 ns, every
+   bit right). The same floor gave wp 1.48 ns at ss and read access 6.20 ns in the reads
+   bench there, against the 6 ns limit.
+#. The stronger IOcell core, above.
+#. The pfet-limited timer and floor of the table below.
+#. The replica's unchanged read made real (above): the macro settles at code 3 and reads
+   496 bits wrong.
+
+The row stays in signoff/pending with its best figure, 496 bits at fs. A repair needs a wp
+at fs about 1.6 times the one at ss from an element that no run here has shown, or a
+replica whose test of the unchanged read is as hard as the data columns' at fs, so that the
+search settles at code 4 or above there. The column bench, whose search is a deck's own
+control loop on the extracted column, settles at 5 at fs and reads every bit right with the
+same 0.67 ns wp.
+
+A longer pulse at fs alone
+   Two more elements were tried for a wp that grows at fs, 1.62 V, 85 C without
+   growing at ss, 1.62 V, -40 C, where wp sets read access. Each ran in a copy of the
+   pulse generator in the pulse bench (``signoff sim benches/design.toml pulse``,
+   schematic) at the five corners.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - element
+        - wp at tt, ss, ff, sf, fs (ns)
+      * - the pulse generator as built
+        - 0.82, 0.81, 0.92, 1.01, 0.69
+      * - a second timer, 100 fF discharged by a mirror of a long pfet (W 2, 4 and
+          8 um, L 1 um), on its own in reads
+        - 2.80, 1.91, 2.65, 4.67, 1.79 (W 2); 2.21, 1.89, 2.04, 3.71, 1.64 (W 8)
+      * - the floor's second gate with its pfet alone long (L 1.2, 1.5, 2.0 um)
+        - 0.82, 1.13, 0.92, 1.03, 0.94 (L 1.2); 0.82, 1.39, 0.91, 1.19, 1.12 (L 2.0)
+
+   A pfet is slow at fs and at ss alike, and at -40 C its threshold rises as much as
+   its mobility gains, so neither element gave wp at fs 1.6 times its wp at ss, which
+   fs needs (about 1.35 ns at fs with 0.85 ns or less at ss). The mirrored timer also
+   ran longest at sf, where its current falls with the nfet mirror's headroom.
+
+CPU of CI
+~~~~~~~~~
+
+The last clean-clone CI run before this work took 283.2 CPU minutes (the macro's
+configuration 278.0, the column's 5.0) and 46.3 minutes on 8 cores, with the macro failing
+at ss and fs. Two faults ran their whole row: the cell hold fault all 80 hold runs, and the
+generator slip the generator bench at five corners. Each now runs its bench at the one
+corner that its patch names, through ``signoff sim`` with ``-j 1``, which exits non-zero
+when the row is missed there: the hold bench at ss, -40 C with two samples (33 s, and 0 mV
+with the fault planted), and the generator at ss (2.2 minutes, 35.7 degrees with the fault
+planted).
+
+A whole ``signoff run signoff/portless_sram.toml`` of the design before the search's last
+change, on 8 cores shared with up to five other simulations, took 242.3 CPU minutes by
+``scripts/bench_times.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench or check
+     - runs
+     - CPU min
+   * - macro, five corners
+     - 5
+     - 130.2 (31.6 the longest)
+   * - critical_column, ten samples
+     - 10
+     - 54.9
+   * - hold, 80 runs
+     - 80
+     - 14.0
+   * - generator, five corners
+     - 5
+     - 10.3
+   * - leakage, retention, model
+     - 3
+     - 26.8
+   * - faults
+     - 4
+     - 4.5
+   * - flow, logic
+     - 2
+     - 1.5
+
+Single runs of the macro took 15 to 25 CPU minutes a corner on a quiet machine, so about a
+third of the macro's figure above is the machine's load. The clean-clone run's figure is in
+the README. The total stays over the 180 CPU minutes aimed at: the five macro runs and the
+ten critical-column samples alone take about 135 on a quiet machine, and their cycle counts
+are set by the patterns.
+
+The model at the cold corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-sweep`` on the present design (block simulations at the five corners,
+extracted column, model) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - noise sigma, mV
+     - regeneration time constant, ps
+     - drive gain after release
+     - model: settled code, read access (ns)
+     - macro: settled code, read access (ns)
+   * - tt, 1.8 V, 25 C
+     - 1.69
+     - 122
+     - 0.239
+     - 3, 2.56
+     - 1, 2.78
+   * - ss, 1.62 V, -40 C
+     - 0.96
+     - 1580
+     - 0.426
+     - 3, 7.80
+     - 2, 5.90
+   * - ff, 1.98 V, 85 C
+     - 1.59
+     - 65
+     - 0.386
+     - 1, 2.08
+     - 1, 2.26
+   * - sf, 1.62 V, -40 C
+     - 34.3
+     - 743
+     - 0
+     - 7 with trim_fail, none
+     - 2, 4.70
+   * - fs, 1.62 V, 85 C
+     - 4.87
+     - 156
+     - 0
+     - 7 with trim_fail, none
+     - 3, none timed (496 bits wrong)
+
+The noise is referred through the decision's whole gain now ("Model", "Block simulations" above). The model still does not hold at
+-40 C in two ways. Its regeneration is one time constant fitted to the collapse trace, and
+at ss the fit (1.58 ns) is slower than the latch that the macro times, so the model's
+access at ss is 35% long. At sf the fit finds no drive after release, the unchanged read's
+split is left to the collapsed gain of a few hundredths, and the model passes no code for
+that kind, where the macro reads every bit right. At fs the model too finds no code at which
+the unchanged read passes, which is what the macro's data columns show. ``.ci/run`` prints
+the model's access beside the macro's at every corner (``scripts/model_beside_macro.py``);
+model_read_access judges tt alone, 7.8% in the sign-off run.

@@ -6,7 +6,9 @@ with hand estimates from the kit's model cards. The table keeps each finding as 
 restate it, the fix that the design carries, and the run that covers it. A second
 reading of the plan added cases 11 to 13. Cases 14 to 22 come from a reading of the
 first cut as built, with short ngspice checks on the kit's models, and case 23 from
-the corner work that followed.
+the corner work that followed. Cases 25 to 38 come from a reading of the design with
+reads that leave the IOcell unchanged, with short column decks started from an
+operating point at the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -200,3 +202,116 @@ the corner work that followed.
      - read_access at every corner; the pulse bench's order checks at the
        crossings; ``access_breakdown`` at tt and ss; trim_code in the column
        bench of ``signoff/sram_column.toml``
+   * - 25
+     - A read whose value the IOcell already holds fails at tt, ff and fs: as the
+       IOcell collapses it pushes its rails towards the other value for about
+       0.5 ns, and wp from two slow gates closed after 0.52 ns at tt and 0.35 ns
+       at ff.
+     - blocks the specification in use
+     - A rail timer (a copy of a column's N-rail load discharging 100 fF, started
+       with wp) closes a read's wp together with the two slow gates, which stay
+       as its floor. wp is 0.80 ns at tt, 0.92 at ff, 0.81 at ss and 1.01 at sf
+       in the macro, and every read of both kinds is right there. Not repaired at
+       fs, 1.62 V, 85 C: wp is the floor's 0.69 ns and every read toggles the
+       IOcells; function stays open there after the attempts in
+       doc/design_notes.rst, "Reads in pairs in the macro".
+     - function, function_typical, critical_column_mismatch, column_function;
+       the reads bench (``benches/reads.toml``)
+   * - 26
+     - No sign-off bench made a read that leaves the IOcell unchanged, because
+       the checkerboard read in row order flips every IOcell.
+     - likely misses the function rows in use
+     - Every access bench reads each row twice in a row and reads the rows
+       written last straight after their own write, in the same number of cycles.
+     - the schedules of the macro, critical-column, column and model benches;
+       tests/test_macro_post.py
+   * - 27
+     - The drawn column's row was held to the schematic, because its bench ran
+       the undrawn periphery.
+     - likely misses column_function
+     - ``benches/column.py`` holds the extracted column alone, driven through the
+       output resistance and edges of the product's drivers measured at each
+       corner, with its own search over the taps' nominal levels. The 'tool:'
+       row is gone.
+     - column_function at five corners in ``signoff/sram_column.toml``
+   * - 28
+     - The IOcell stalls 130 to 170 mV short of collapse at fs, 1.62 V, 85 C.
+     - likely misses the function rows
+     - Not repaired. A core with XAX at 4.0/0.2 um was drawn (DRC and LVS clean)
+       and run in the macro, where it lost writes at ss, -40 C and hold margin at
+       ff, 85 C, so the 3.0/0.3 core stays.
+     - function and read_access at fs; the column bench at fs
+   * - 29
+     - CI took 286 to 339 CPU minutes, too much for a 2-core machine.
+     - blocks landing on 2 cores
+     - The patterns start at trim_done, the pass at code 0 is 6 cycles, the
+       generator and cell hold faults run their bench at one corner, and
+       ``.ci/run`` prints the CPU of each bench and the whole. The total is still
+       over 180 CPU minutes (doc/design_notes.rst, "CPU of CI").
+     - the CPU and wall time that ``.ci/run`` prints
+   * - 30
+     - Read energy is 7.19 pJ against 4.0, with the pulse generator and the
+       copies each over their budget line.
+     - blocks read_energy
+     - Not repaired in this work; the rail timer adds about 0.4 pJ a read. The row
+       stays open with its figure.
+     - read_energy; the access breakdown's energy by block
+   * - 31
+     - Read access at ss, -40 C has 2% of margin.
+     - costs margin
+     - The floor keeps wp at 0.81 ns at ss, so the access there is held near the
+       first landing's. The margin stays about 2%.
+     - read_access; the access breakdown at tt and ss
+   * - 32
+     - The equalizers' evidence came from a deck started with uic, and an
+       equalizer ended at the collapse ends while the push is still on.
+     - blocks the specification at ff
+     - No equalizer was added, since no run showed a case that one would
+       repair. The reads bench and the column decks start from an operating
+       point, and the reads bench runs ten mismatch samples at tt.
+     - the reads bench at the five corners and under mismatch
+   * - 33
+     - Two rail time constants of settling break the access budget, and gate
+       delays do not follow the rails.
+     - likely misses read_access at ss or function at ff
+     - One rail timer of about one N-rail time constant with the gates as its
+       floor; at ss the floor sets wp.
+     - read_access at every corner; the pulse bench beside the rail time constants
+   * - 34
+     - The plan's CI budget did not fit 2 cores even when met.
+     - blocks landing on 2 cores
+     - As case 29.
+     - the CPU total that ``.ci/run`` prints
+   * - 35
+     - The energy budget had no line for equalizers and no room for extraction.
+     - likely misses read_energy
+     - No equalizers were added, so no line is needed for them; the rail timer's
+       energy is counted in the pulse bench (1.76 pJ a read cycle at tt against
+       1.38 for the two gates alone).
+     - read_energy
+   * - 36
+     - The search tested flipping reads only.
+     - likely misses a function row at ff
+     - Each code's pair has one read that flips the replica IOcell and one that
+       leaves it, the values trading kinds from code to code. The unchanged read's
+       din now turns against it at the read's own rising edge, since a din that
+       moved at the falling edge was loaded into the IOcell by the write's last
+       nanosecond of io_we, and the read then flipped it.
+     - the logic bench and its replica table; trim_cycles at every corner
+   * - 37
+     - The model's noise at the cold corners was 48 and 106 mV, and its access at
+       ss 8.4 ns where the macro reads in 5.86.
+     - costs the model's meaning
+     - The split noise is referred through the decision's whole gain (1.0 mV at
+       ss). The single time constant of regeneration stays too slow at -40 C, so
+       the model's access at ss is 35% long and it finds no passing code at sf;
+       ``.ci/run`` prints the model's access beside the macro's at every corner.
+     - model_read_access at tt; the printed table
+   * - 38
+     - No bench timed a read that leaves the IOcell unchanged, and at ss such
+       reads were over the access row.
+     - blocks read_access
+     - Each pattern reads the rows written last straight after their own write
+       while dout holds the other word, and ``benches/macro_post.py`` times them
+       apart as read_access_unchanged_ns.
+     - read_access at every corner
