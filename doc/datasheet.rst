@@ -23,13 +23,13 @@ Features
 --------
 
 - 16 x 16 bits, one access per rising clock edge at 50 MHz
-- read access at most 6 ns from the clock edge at every corner (5.86 ns worst,
-  at ss, 1.62 V, -40 C)
+- read access at most 6 ns from the clock edge at tt, ff, ss and sf (5.90 ns
+  worst, at ss, 1.62 V, -40 C); the macro does not read at fs, 1.62 V, 85 C
 - 1.62 to 1.98 V, -40 to 85 C, separate array (VDDA) and periphery (VDDP) supplies
 - no sense amplifier, no precharge, array rails held at the supplies
 - read level trimmed at start-up by an on-chip search in at most 37 cycles,
-  21 at the slowest corner run
-- sleep mode with data kept on VDDA, 17.5 nA array leakage at ff, 1.98 V, 85 C
+  17 at the slowest corner run
+- sleep mode with data kept on VDDA, 17.8 nA array leakage at ff, 1.98 V, 85 C
 - 16 data columns and one replica column, each 3.68 by 90.8 um as drawn
 
 Pins
@@ -196,7 +196,7 @@ Timing
      - the only frequency run
    * - read access, clk rising to dout at half the supply
      - 6.0 ns max
-     - 1.77 to 5.86 ns over the corners, see below
+     - 2.26 to 5.90 ns at tt, ff, ss and sf, see below
    * - setup and hold of we, addr, din
      - not characterised
      - every bench changes these inputs at the falling edge, 10 ns from the
@@ -255,12 +255,11 @@ every dout bit was loaded with a 20 fF MIM capacitor.
 Electrical characteristics
 --------------------------
 
-Every figure in this section is from run ci_7f28fe2, the ``.ci/run`` of both
-configurations on a clean clone of commit 7f28fe2 (tables in ``doc/data/``,
-written by ``scripts/collect_runs.py``). It is the first whole run with the
-search's trim_en input, the model bench and the logic bench. Against the
-earlier run ci_7f28fe2 the search settled one code lower at sf (code 4 in 21
-cycles against 5 in 25), and the read access moved by at most 0.035 ns.
+Every figure in this section is from run ci_fb84eac, the ``.ci/run`` of both
+configurations on a clean clone of commit fb84eac (tables in ``doc/data/``,
+written by ``scripts/collect_runs.py``). It is the first whole run in which the
+access benches read each row twice and read rows straight after their own write,
+with the rail timer and the search's two kinds of read.
 
 Sign-off labels the macro's rows "schematic", but the decks show what was
 simulated: the macro, critical-column, leakage and retention benches had the
@@ -289,25 +288,25 @@ extracted column with schematic periphery.
      - 0
      - 0
      - 0
-     - 0
+     - 496
      - extracted
-     - met
-   * - read access, ns, worst of 1008 timed bits
+     - missed at fs
+   * - read access, ns, worst of 480 timed bits
      - 6.0
-     - 2.51
-     - 5.86
-     - 1.77
-     - 4.53
-     - 3.34
+     - 2.78
+     - 5.90
+     - 2.26
+     - 4.70
+     - none timed
      - extracted
-     - met
+     - missed at fs
    * - search length, cycles
      - 40
      - 9
-     - 17
-     - 9
-     - 21
      - 13
+     - 9
+     - 13
+     - 17
      - extracted
      - met
    * - bit errors of the critical column, 10 mismatch samples
@@ -330,7 +329,7 @@ extracted column with schematic periphery.
      - met
    * - energy per 16-bit read at 50 MHz, pJ
      - 4.0
-     - 7.19
+     - 7.80
      -
      -
      -
@@ -339,7 +338,7 @@ extracted column with schematic periphery.
      - missed
    * - energy per read, stretch, pJ
      - 1.5
-     - 7.19
+     - 7.80
      -
      -
      -
@@ -350,7 +349,7 @@ extracted column with schematic periphery.
      - 500
      -
      -
-     - 17.5
+     - 17.8
      -
      -
      - extracted
@@ -384,7 +383,7 @@ extracted column with schematic periphery.
      - met
    * - model read access against the macro, %
      - 15
-     - 6.65 (2.325 against 2.491 ns)
+     - 7.78 (2.557 against 2.773 ns)
      -
      -
      -
@@ -420,7 +419,7 @@ extracted column with schematic periphery.
      - met
    * - search logic, worst slack at the slow and fast Liberty corners, ns
      - 0 min
-     - 0.877 and 0.102
+     - 0.865 and 0.104
      -
      -
      -
@@ -434,8 +433,8 @@ extracted column with schematic periphery.
      - 0
      - 0
      - 0
-     - extracted
-     - met, not counted by sign-off
+     - extracted column alone
+     - met
 
 The function row is judged twice, at tt alone and at every corner, with the same
 figures. The flow rows are at the flow's own Liberty corners (ss, 1.60 V, 100 C
@@ -455,22 +454,28 @@ Figures of the macro bench at each corner, beside the rows above:
      - fs
    * - read code the search settled at
      - 1
-     - 3
-     - 1
-     - 4
      - 2
-   * - bit errors at code 0 before the search (256 bits, read once)
+     - 1
+     - 2
+     - 3
+   * - bit errors at code 0 before the search (64 bits, rows 0 and 1 read twice)
      - 0
      - 0
      - 0
      - 0
-     - 0
-   * - bit errors after the search (1024 bits)
-     - 0
-     - 0
+     - 24
+   * - bit errors after the search (1088 bits)
      - 0
      - 0
      - 0
+     - 0
+     - 496
+   * - read access of reads that leave the IOcells unchanged, ns
+     - 2.76
+     - 5.90
+     - 2.26
+     - 4.70
+     - none timed
    * - write code
      - 7
      - 7
@@ -478,23 +483,23 @@ Figures of the macro bench at each corner, beside the rows above:
      - 7
      - 7
    * - energy per read, pJ (VDDA + VDDP)
-     - 7.19 (2.22 + 4.97)
-     - 6.40 (2.50 + 3.90)
-     - 10.30 (3.03 + 7.27)
-     - 6.43 (2.51 + 3.92)
-     - 5.76 (1.77 + 3.99)
+     - 7.80 (2.49 + 5.31)
+     - 6.35 (2.27 + 4.08)
+     - 12.46 (4.21 + 8.24)
+     - 6.44 (2.30 + 4.15)
+     - 6.12 (1.89 + 4.23)
    * - source pulse rp, ns
+     - 1.74
+     - 3.63
      - 1.51
-     - 4.04
-     - 1.02
-     - 2.99
-     - 2.09
+     - 3.26
+     - 1.94
    * - destination pulse wp, ns
-     - 0.53
+     - 0.80
      - 0.81
-     - 0.41
-     - 0.74
-     - 0.71
+     - 0.92
+     - 1.01
+     - 0.69
    * - generator current, uA (generator bench)
      - 15.8
      - 9.8
@@ -502,20 +507,18 @@ Figures of the macro bench at each corner, beside the rows above:
      - 11.2
      - 15.2
 
-The macro bench holds trim_en low for its first 34 cycles, so the pass before
-the search runs at code_read 0 with the write code at 7 and the array in the
-user's hands. Code 0 wrote and read the
-checkerboard with no error at every corner. It does so without the margin that
-the search guarantees, because at ss, sf and fs code 0 failed the replica's
-opposed copy.
+The macro bench holds trim_en low for its first cycles, so the pass before the
+search runs at code_read 0 with the write code at 7 and the array in the user's
+hands: rows 0 and 1 are written, row 1 is read twice straight after its write,
+then row 0 twice. Code 0 read every bit right at tt, ff, ss and sf, without the
+margin that the search guarantees.
 
-The drawn column alone (``signoff/sram_column.toml``, the column bench with its
-own replica and schematic periphery) settled at codes 1, 2, 1 and 4 at tt, ss, ff
-and sf, with read access of 2.37, 5.72, 1.68 and 4.36 ns. At fs, 1.62 V, 85 C its
-search ended at code 7 with trim_fail, because that bench's replica IOcell does
-not collapse within the 0.6 ns read pulse, yet the column wrote and read all its
-cells at code 7 with 3.14 ns access. In the macro the search settled at code 2
-there.
+The drawn column alone (``signoff/sram_column.toml``, the extracted column driven
+through the output resistance and edges of the product's drivers, with its own
+search in the deck) settled at code 1 at tt, ss, ff and sf, with read access of
+2.78, 6.08, 2.30 and 4.78 ns (printed, not a row). At fs, 1.62 V, 85 C its search
+passed first at code 4 and settled at 5, where the column read all its cells right
+in both kinds of read with 3.00 ns access, two codes above the macro's code 3.
 
 Levels and write code
 ---------------------
@@ -523,7 +526,7 @@ Levels and write code
 .. figure:: levels.png
 
    Read and write level at the line for each code and corner, generator bench
-   (schematic), run ci_7f28fe2. Squares mark the code the macro's search settled at.
+   (schematic), run ci_fb84eac. Squares mark the code the macro's search settled at.
 
 Only write code 7, which joins vw to VDDP, has been run in the macro, and it
 wrote with no error at every corner. We recommend tying code_write to 7. The table
@@ -567,21 +570,24 @@ Read access against code
 
    Model read access against read code at each corner (lines, from
    ``model/results/access_vs_code.csv``, written by ``make model-sweep``) with the
-   macro's worst trimmed read at its settled code (points, run ci_7f28fe2,
-   extracted column). ``scripts/plots/read_access.py``.
+   macro's worst trimmed read at its settled code (points, run ci_fb84eac,
+   extracted column; fs, where no read is timed, has no point).
+   ``scripts/plots/read_access.py``.
 
 .. figure:: copy_failure.png
 
    The model's copy-failure probability over both levels at each corner, with the
-   macro's settled read code and code 0 before the search at write code 7, both
-   read with 0 bit errors. ``scripts/plots/copy_failure.py``.
+   macro's settled read code and code 0 before the search at write code 7, white
+   where the macro read every bit right and red where it read bits wrong (fs).
+   ``scripts/plots/copy_failure.py``.
 
-The model is close to the transistors at tt (2.33 ns against the macro's 2.51 in
-the sweep) and ff (1.58 against 1.77), and settles the search at the macro's
-code there. At ss and sf it is 44% and 76% slow and calls for a copy failure where
-the macro reads without error, and at fs it finds no read at all, because its
-periphery run does not open the output latch. Those corners' curves show where
-the model stands, not the macro; the reasons are in the design notes (Model).
+The model is close to the transistors at tt (2.56 ns against the macro's 2.78)
+and ff (2.08 against 2.26), and settles the search at the macro's code at ff and
+two codes higher at tt. At ss it is 32% slow. At sf it finds no code at which a read
+that leaves the IOcell unchanged passes, so it calls for a copy failure where the
+macro reads without error. At fs it finds no such code either, as the macro's data
+columns show. Those corners' curves show where the model stands, not the macro;
+the reasons are in the design notes ("The model at the cold corners").
 
 Standby and retention
 ---------------------
@@ -593,7 +599,7 @@ Standby and retention
      - value
      - bench and netlist
    * - array leakage in sleep, VDDA, ff, 1.98 V, 85 C
-     - 17.5 nA (limit 500)
+     - 17.8 nA (limit 500)
      - leakage, mean of the last 100 ns of a 200 ns sleep, extracted column
    * - bit errors read back after sleep, first access the hold-off allows
      - 0
@@ -618,7 +624,7 @@ Area
    side from the foot: IOcell and column driver first, then the 16 cells.
 
 The drawn column is 3.68 by 90.8 um, 334.13 um2 in LVS (121 devices, 25 ports),
-with zero DRC errors (KLayout and Magic) in run ci_7f28fe2. The array cell is
+with zero DRC errors (KLayout and Magic) in run ci_fb84eac. The array cell is
 3.68 by 3.22 um. The rest of the macro is not drawn, so its area is estimated:
 
 .. list-table::
@@ -659,7 +665,7 @@ These stand in ``signoff/pending``:
   the function bench's bits are wrong. No read is timed there, so read access is
   open at fs too. Six attempts are recorded in the design notes ("fs, 1.62 V,
   85 C"). Every other corner reads every bit right, in reads of both kinds.
-- Energy per read is 7.81 pJ at tt against 4.0, after three recorded attempts
+- Energy per read is 7.80 pJ at tt against 4.0, after three recorded attempts
   (8.4, 7.68 and 7.19 pJ) and the rail timer added since. The copies in the 16
   columns take 2.0 pJ and the pulse generator 1.3 pJ, each over its budget line.
   The 1.5 pJ stretch row is missed too.

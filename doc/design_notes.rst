@@ -2898,10 +2898,13 @@ change, on 8 cores shared with up to five other simulations, took 242.3 CPU minu
      - 1.5
 
 Single runs of the macro took 15 to 25 CPU minutes a corner on a quiet machine, so about a
-third of the macro's figure above is the machine's load. The clean-clone run's figure is in
-the README. The total stays over the 180 CPU minutes aimed at: the five macro runs and the
-ten critical-column samples alone take about 135 on a quiet machine, and their cycle counts
-are set by the patterns.
+third of the macro's figure above is the machine's load. The clean-clone run of ``.ci/run``
+on the final design (commit fb84eac, 8 cores, nothing else running) took 227.8 CPU minutes
+and 37.5 minutes of wall time: the macro's configuration 222.9 (the macro 109.8, the
+critical column 55.1, hold 13.4, generator 9.9, model 9.6, leakage 9.6, retention 9.2, the
+faults 4.7, the flow 1.8), the column's 4.6, set-up and tests 0.3. The total stays over
+the 180 CPU minutes aimed at. The five macro runs and the ten critical-column samples alone
+take 165 of it, and their cycle counts are set by the patterns.
 
 The model at the cold corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -20,7 +20,8 @@ CASE_NAME = re.compile(r"^(?P<corner>[a-z]{2}_\dv\d\d_m?\d+c)(?:_temp_(?P<temp>-
 MACRO_FIGURES = ["trim_code", "trim_fail", "trim_cycles", "bit_errors", "bit_errors_untrimmed",
                  "read_access_ns", "bits_timed", "read_energy_pj", "read_energy_vdda_pj",
                  "read_energy_vddp_pj", "copy_charge_fc", "rp_ns", "wp_ns"]
-COLUMN_FIGURES = ["trim_code", "trim_fail", "bit_errors", "read_access_ns", "bits_timed"]
+COLUMN_FIGURES = ["trim_code", "trim_fail", "bit_errors", "read_access_ns", "read_access_written_ns"]
+COLUMN_LEVELS = re.compile(r"^\.param\s+vr=\S+\s+vw=(\S+)\s*$")
 GENERATOR_FIGURES = ["phase_margin_deg", "loop_gain_min_db", "startup_ns", "code_step_ns",
                      "code_step_write_ns", "line_rise_ns", "generator_current_ua", "generator_sleep_na"]
 COUNTS = {"trim_code", "trim_fail", "trim_cycles", "bit_errors", "bit_errors_untrimmed", "bits_timed",
@@ -282,6 +283,22 @@ def macro_table(config_folder, corners):
     return table
 
 
+def column_code_write(folder):
+    """The column bench types its own deck, column.sp, with vw as a parameter: the top
+    write code joins vw to the supply."""
+    path = os.path.join(folder, "column.sp")
+    if not os.path.isfile(path):
+        raise CollectError(f"{path} is missing")
+    with open(path, errors="replace") as handle:
+        levels = [COLUMN_LEVELS.match(line.strip()) for line in handle]
+    found = [match.group(1) for match in levels if match]
+    if len(found) != 1:
+        raise CollectError(f"{path}: {len(found)} lines set vr and vw, not one")
+    if found[0] not in ("{vdd}", "{VDD}"):
+        raise CollectError(f"{path}: vw is {found[0]}, not the top write code")
+    return max(CODES)
+
+
 def column_table(config_folder, corners):
     table = []
     for case in by_corner(cases(config_folder, "column"), corners, "column"):
@@ -289,7 +306,7 @@ def column_table(config_folder, corners):
         entry = {"corner": case["corner"]}
         for key in COLUMN_FIGURES:
             entry[key] = figure(found, key, case["path"], key in COUNTS)
-        entry["code_write"] = code_write(case["path"])
+        entry["code_write"] = column_code_write(case["path"])
         entry["netlist"] = netlist_label(case["path"])
         table.append(entry)
     return table

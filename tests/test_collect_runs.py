@@ -273,3 +273,14 @@ def test_garbled_model_result_fails(tmp_path, name, text):
 def test_missing_model_result_fails(tmp_path):
     with pytest.raises(collect_runs.CollectError, match="missing"):
         collect_runs.read_model(str(tmp_path / "levels.csv"))
+
+
+def test_column_write_code_from_its_deck(tmp_path):
+    (tmp_path / "column.sp").write_text(".param vr={vr_share*vdd} vw={vdd}\n")
+    assert collect_runs.column_code_write(str(tmp_path)) == 7
+    (tmp_path / "column.sp").write_text(".param vr={vr_share*vdd} vw={0.9*vdd}\n")
+    with pytest.raises(collect_runs.CollectError, match="not the top write code"):
+        collect_runs.column_code_write(str(tmp_path))
+    (tmp_path / "column.sp").unlink()
+    with pytest.raises(collect_runs.CollectError, match="is missing"):
+        collect_runs.column_code_write(str(tmp_path))

@@ -7,6 +7,7 @@ import style
 from style import CORNERS, LABELS, plt
 
 LEVELS = [-12, -10, -8, -6, -4, -2, 0]
+WRONG = "#d62728"
 
 
 def plot(data_folder, model_failure, out):
@@ -30,10 +31,9 @@ def plot(data_folder, model_failure, out):
         point = macro[corner]
         write_code = int(point["code_write"])
         settled = int(point["trim_code"])
-        axis.plot(levels[(corner, 0)][0], levels[(corner, write_code)][1], "^", color="white",
-                  markeredgecolor="black", markersize=6)
-        axis.plot(levels[(corner, settled)][0], levels[(corner, write_code)][1], "o", color="white",
-                  markeredgecolor="black", markersize=6)
+        for code, marker, errors in ((0, "^", point["bit_errors_untrimmed"]), (settled, "o", point["bit_errors"])):
+            axis.plot(levels[(corner, code)][0], levels[(corner, write_code)][1], marker,
+                      color="white" if int(errors) == 0 else WRONG, markeredgecolor="black", markersize=6)
         axis.set_title(LABELS[corner])
         axis.set_xlabel("vr (V)")
         axis.set_ylabel("vw (V)")
@@ -41,10 +41,10 @@ def plot(data_folder, model_failure, out):
 
     legend = axes.flat[5]
     legend.axis("off")
-    legend.plot([], [], "o", color="white", markeredgecolor="black",
-                label="settled read code, 0 bit errors")
-    legend.plot([], [], "^", color="white", markeredgecolor="black",
-                label="code 0 before the search,\n0 bit errors")
+    legend.plot([], [], "o", color="white", markeredgecolor="black", label="settled read code")
+    legend.plot([], [], "^", color="white", markeredgecolor="black", label="code 0 before the search")
+    legend.plot([], [], "s", color="white", markeredgecolor="black", label="0 bit errors")
+    legend.plot([], [], "s", color=WRONG, markeredgecolor="black", label="bits read wrong")
     legend.legend(loc="upper left", title="macro, write code " + ", ".join(str(code) for code in write_codes))
     if shading is not None:
         bar = figure.colorbar(shading, ax=legend, location="bottom", fraction=0.5, pad=0.05)

@@ -44,7 +44,7 @@ typed out by the scripts in `scripts/`, which are committed beside them.
 | row_decoder | cells/row_decoder.spice | input registers, search multiplexer, 4-to-16 decode |
 | row_driver | cells/row_driver.spice | one line at 0, vr or vw through pfet switches |
 | vaxs_generator | cells/vaxs_generator.spice | res_high_po string, two 3-bit tap selects, two followers, clamps |
-| pulse_generator | cells/pulse_generator.spice | enable, hold-off, nested rp and wp from a timing replica and a read timer, row and IOcell enables, q_en |
+| pulse_generator | cells/pulse_generator.spice | enable, hold-off, nested rp and wp from a timing replica, a rail timer and a floor of two slow gates, row and IOcell enables, q_en |
 | trim_search | rtl/trim_search.sv | the start-up read-level search |
 | portless_sram | cells/portless_sram.spice | top level, included by the decks |
 
@@ -55,49 +55,49 @@ run of the macro at tt.
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 7f28fe2,
-which ran `signoff run` on both configurations. The macro has the drawn
-column extracted in every column's place, the replica's too, with the periphery
-(decoder, row drivers, pulse generator, generator) as schematic; the sign-off
-therefore calls its rows met on the schematic. Hold, leakage and retention ran
-on the extracted column too; the generator figures are schematic. The column figures are from
-`signoff/sram_column.toml` (extracted column, schematic periphery); the column's
-read code is from its bench's log.
-Rows not met stand in `signoff/pending`.
+Every figure below is from one `.ci/run` on a clean clone of commit fb84eac,
+which ran `signoff run` on both configurations (`doc/data/`, written by
+`make datasheet-data` from that run). The macro has the drawn column extracted in
+every column's place, the replica's too, with the periphery (decoder, row drivers,
+pulse generator, generator) as schematic; the sign-off therefore calls its rows
+met on the schematic. Hold, leakage and retention ran on the extracted column
+too; the generator figures are schematic. The column figures are from
+`signoff/sram_column.toml` (the extracted column alone, driven as the product's
+drivers drive it). Rows not met stand in `signoff/pending`.
 
 | row | limit | tt, 1.8 V, 25 C | ff, 1.98 V, 85 C | fs, 1.62 V, 85 C | ss, 1.62 V, -40 C | sf, 1.62 V, -40 C |
 |---|---|---|---|---|---|---|
-| bit errors, checkerboard and inverse, each row read twice (macro) | 0 | 0 | 0 | 0 | 0 | 0 |
-| bit errors before the search, at code 0 (macro, printed) | | 0 | 0 | 0 | 0 | 0 |
-| read code the search settled at (macro) | | 1 | 1 | 2 | 3 | 4 |
-| search length, cycles (macro) | 40 | 9 | 9 | 13 | 17 | 21 |
-| read access, ns, worst of 1008 timed bits (macro) | 6.0 | 2.51 | 1.77 | 3.34 | 5.86 | 4.53 |
-| energy per read, pJ (macro; VDDA + VDDP) | 4.0 at tt | 7.19 (2.22 + 4.97), missed | 10.30 | 5.76 | 6.40 | 6.43 |
-| critical column, 10 mismatch samples: bit errors; read access, ns | 0 | 0 in every sample; 2.35 to 2.39 | | | | |
-| array standby leakage, nA, and errors after sleep (leakage bench) | 500 at ff | | 17.5, 0 errors | | | |
+| bit errors, checkerboard and inverse, each row read twice, rows read after their own write (macro) | 0 | 0 | 0 | 496, missed | 0 | 0 |
+| bit errors before the search, at code 0 (macro, printed) | | 0 | 0 | 24 | 0 | 0 |
+| read code the search settled at (macro) | | 1 | 1 | 3 | 2 | 2 |
+| search length, cycles (macro) | 40 | 9 | 9 | 17 | 13 | 13 |
+| read access, ns, worst of 480 timed bits (macro) | 6.0 | 2.78 | 2.26 | none timed, missed | 5.90 | 4.70 |
+| read access of reads that leave the IOcells unchanged, ns, 64 bits (macro) | 6.0 | 2.76 | 2.26 | none timed | 5.90 | 4.70 |
+| destination pulse wp, ns (macro) | | 0.80 | 0.92 | 0.69 | 0.81 | 1.01 |
+| energy per read, pJ (macro; VDDA + VDDP) | 4.0 at tt | 7.80 (2.49 + 5.31), missed | 12.46 | 6.12 | 6.35 | 6.44 |
+| critical column, 10 mismatch samples: bit errors; read access, ns | 0 | 0 in every sample; 2.60 to 2.70 | | | | |
+| array standby leakage, nA, and errors after sleep (leakage bench) | 500 at ff | | 17.8, 0 errors | | | |
 | retention at vdd_retention, bits (stretch) | 0 | 0 | | | | |
 | hold margin, mV, worst of both temperatures and 10 samples | 100 | | 518 | 485 | 445 | 432 |
 | follower phase margin, deg (generator bench) | 45 | 62.2 | 73.1 | 60.1 | 50.5 | 62.0 |
 | generator wake, ns (generator bench) | 40 | 22.0 | 17.2 | 27.8 | 38.5 | 30.4 |
 | drawn column: bit errors, both values in all 16 cells, read twice | 0 | 0 | 0 | 0 | 0 | 0 |
-| drawn column: read code; read access, ns | | 1; 2.37 | 1; 1.68 | 7 with trim_fail; 3.14 | 2; 5.72 | 4; 4.36 |
-| model read access against the macro's, % (model bench, tt) | 15 | 6.65 (2.325 against 2.491 ns) | | | | |
-| unchanged reads wrong in the model bench's macro run, bits (printed) | | 16 of 32 | | | | |
+| drawn column: read code; read access, ns (printed) | | 1; 2.78 | 1; 2.30 | 5; 3.00 | 1; 6.08 | 1; 4.78 |
+| model read access against the macro's, % (model bench, tt) | 15 | 7.78 (2.557 against 2.773 ns) | | | | |
+| model read access beside the macro's, ns (printed) | | 2.56 | 2.08 | none | 7.80 | none |
 | search testbench around the model: failures; unknown outputs after reset | 0; 0 | 0; 0 | | | | |
-| trim_search through the flow: route violations; slack at ss 1.60 V 100 C and ff 1.95 V -40 C, ns, 5% derate | 0; 0 | 0; 0.877; 0.102 | | | | |
+| trim_search through the flow: route violations; slack at ss 1.60 V 100 C and ff 1.95 V -40 C, ns, 5% derate | 0; 0 | 0; 0.865; 0.104 | | | | |
 
 The drawn column is 3.68 by 90.8 um, 334.13 um2 in LVS, with zero DRC errors
-and an LVS match (121 devices, 25 ports). The column bench's search fails at
-fs, 85 C: its replica IOcell does not collapse within the 0.6 ns read pulse
-there (doc/design_notes.rst, "The read timer's cost at fs, 85 C"). The energy
-row is missed after three recorded attempts. A read whose value equals what the
-IOcell already holds fails at tt, ff and fs, and stays open after three
-recorded attempts (doc/design_notes.rst, "Reads that leave the IOcell
-unchanged"); the function rows' checkerboard flips every bit at every read, so
-no sign-off row catches it. All four planted faults were caught. The macro's
-configuration took 306 CPU minutes and 48 minutes on 8 cores in that run, and
-the whole `.ci/run` 56 minutes (`scripts/bench_times.py`); on 2 cores CI would
-exceed its two-hour limit.
+and an LVS match. Every read is right whatever the IOcells held at tt, ff, ss and
+sf. At fs, 1.62 V, 85 C every read toggles the IOcells, and the function and read
+access rows stay open there after six recorded attempts (doc/design_notes.rst,
+"fs, 1.62 V, 85 C"). The energy row is missed after three recorded attempts. All
+five planted faults were caught. The whole `.ci/run` took 227.8 CPU minutes (the
+macro's configuration 222.9, of which the macro 109.8 and the critical column
+55.1) and 37.5 minutes on 8 cores, against 283.2 CPU minutes and 46.3 minutes in
+the clean-clone run before; it is still over the 180 CPU minutes that a 2-core
+machine allows for, and `.ci/run` prints the figure at its end.
 
 ## Sign-off
 
@@ -116,9 +116,10 @@ Each of these does all of its own set-up on a fresh machine:
 - `bash scripts/run_macro.sh` runs the main job, the macro bench at the typical
   corner, and prints its figures.
 - `bash .ci/run` passes the tests: the Python and RTL tests, then `signoff run` on
-  every configuration in `signoff/`, then the open items. It prints the CPU
-  minutes of each bench and check, of each configuration and of the whole run,
-  and the wall time. This is what CI runs.
+  every configuration in `signoff/`, the model's read access beside the macro's
+  at every corner, then the open items. It prints the CPU minutes of each bench
+  and check, of each configuration and of the whole run, and the wall time. This
+  is what CI runs.
 
 While designing, `make layout` draws the column into `build/gds/` (the macro
 simulates it extracted), `make sim BENCH=hold CORNER=ss_1v62_m40c` runs one bench at one
