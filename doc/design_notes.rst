@@ -1921,9 +1921,14 @@ Failures and fixes
 IOcell core and the drawn column's bench
 ----------------------------------------
 
-The IOcell's access device is now twice as strong as before on less gate area, and the
-write clamps are narrower. The cross-coupled pair is unchanged. Sizes now in use, with
-the old ones beside them:
+The core of this section was later withdrawn, because in the macro it lost writes at
+ss, -40 C and hold margin at ff, 85 C ("Reads in pairs in the macro", below). The
+product and the drawn column are back at the 3.0/0.3 core; the column bench of this
+section stays.
+
+The IOcell's access device was made twice as strong as before on less gate area, and the
+write clamps narrower. The cross-coupled pair was unchanged. The sizes of that core, with
+the ones that are in use again beside them:
 
 .. list-table::
    :header-rows: 1
