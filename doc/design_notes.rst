@@ -2711,9 +2711,10 @@ The redrawn IOcell core in the macro
 
 The core of "IOcell core and the drawn column's bench" above (XAX 4.0/0.2 um, write clamps
 2.0 um, opposing paths at L 2) went into the macro with the rail timer. The clean-clone CI
-run of that design read every bit right at tt, ff and sf, but the macro at ss, 1.62 V,
--40 C read 144 bits wrong from code 6, fs, 1.62 V, 85 C read 512 wrong, and the hold bench
-at ff, 1.98 V, 85 C gave 0 mV in one of its ten samples.
+run of that design read every bit right at tt, ff and sf and missed the function row at
+ss, 1.62 V, -40 C and at fs, 1.62 V, 85 C (512 bits there), and the hold bench at ff,
+1.98 V, 85 C gave 0 mV in one of its ten samples. A design run of the macro at ss had read
+144 bits wrong from code 6.
 
 Runs that followed, each on a copy of the tree:
 
