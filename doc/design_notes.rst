@@ -2727,7 +2727,7 @@ Runs that followed, each on a copy of the tree:
 - The same run with the earlier core (XAX 3.0/0.3, clamps 3.0 um, opposing paths at L 4)
   and the rail timer settled at code 2, read every bit right and read in 5.56 ns.
 - The hold bench at ff, 85 C (20 runs, design run) lost up to 5 rows in the write copy of
-  one sample. The N rail on the IOcell's T side rose 242 to 251 mV during that copy, against
+  one sample. The column's T-side N rail (bltn) rose 242 to 251 mV during that copy, against
   10 to 27 mV at -40 C. With the earlier core the worst margin was 518 mV there.
 
 A write makes the IOcell the source with XAX on at the write level. The stronger XAX pulls
