@@ -2908,7 +2908,9 @@ third of the macro's figure above is the machine's load. The clean-clone run of 
 on the final design (commit fb84eac, 8 cores, nothing else running) took 227.8 CPU minutes
 and 37.5 minutes of wall time: the macro's configuration 222.9 (the macro 109.8, the
 critical column 55.1, hold 13.4, generator 9.9, model 9.6, leakage 9.6, retention 9.2, the
-faults 4.7, the flow 1.8), the column's 4.6, set-up and tests 0.3. The total stays over
+faults 4.7, the flow 1.8), the column's 4.6, set-up and tests 0.3. A repeat on commit
+89ab048, which changed documents and scripts that CI does not run, took 245.3 CPU minutes
+and 40.7 minutes, so the figure moves by about 8% between runs. The total stays over
 the 180 CPU minutes aimed at. The five macro runs and the ten critical-column samples alone
 take 165 of it, and their cycle counts are set by the patterns.
 

@@ -96,8 +96,9 @@ access rows stay open there after six recorded attempts (doc/design_notes.rst,
 five planted faults were caught. The whole `.ci/run` took 227.8 CPU minutes (the
 macro's configuration 222.9, of which the macro 109.8 and the critical column
 55.1) and 37.5 minutes on 8 cores, against 283.2 CPU minutes and 46.3 minutes in
-the clean-clone run before; it is still over the 180 CPU minutes that a 2-core
-machine allows for, and `.ci/run` prints the figure at its end.
+the clean-clone run before (a repeat on 89ab048 took 245.3 and 40.7); it is still
+over the 180 CPU minutes that a 2-core machine allows for, and `.ci/run` prints the
+figure at its end.
 
 ## Sign-off
 
