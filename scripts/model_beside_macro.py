@@ -7,14 +7,14 @@ PARAMETERS_CSV the model's parameters.csv. Only the typical corner is judged,
 by the model_read_access row; this table is printed for the other corners."""
 
 import csv
+import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from collect_runs import CollectError as TableError, number, read_values  # noqa: E402
 
 ROW = "read_access"
 NO_VALUE = 20.0           # ns, what macro_post.py gives a read that is never timed
-
-
-class TableError(Exception):
-    pass
 
 
 def rows_of(path, needed):
@@ -30,22 +30,14 @@ def rows_of(path, needed):
     return list(reader)
 
 
-def number(text, path, what):
-    try:
-        return float(text)
-    except (TypeError, ValueError):
-        raise TableError(f"{path}: {what} is not a number ({text!r})")
-
-
 def macro_access(path):
     """Worst read access of the macro at each corner, from its read_access row."""
     access = {}
-    for row in rows_of(path, ["row", "where", "value"]):
-        if row["row"] != ROW:
+    for entry in read_values(path):
+        if entry["row"] != ROW:
             continue
-        corner = row["where"].split()[0]
-        value = number(row["value"], path, f"{ROW} at {corner}")
-        access[corner] = max(value, access.get(corner, value))
+        corner = entry["where"].split()[0]
+        access[corner] = max(entry["value"], access.get(corner, entry["value"]))
     if not access:
         raise TableError(f"{path} has no {ROW} row")
     return access
@@ -56,10 +48,10 @@ def model_access(path):
     model = {}
     for row in rows_of(path, ["corner", "settled_code", "trim_fail", "read_access_ns"]):
         corner = row["corner"]
-        code = int(number(row["settled_code"], path, f"settled_code at {corner}"))
-        failed = int(number(row["trim_fail"], path, f"trim_fail at {corner}"))
+        code = int(number(row["settled_code"], f"{path}: settled_code at {corner}"))
+        failed = int(number(row["trim_fail"], f"{path}: trim_fail at {corner}"))
         text = row["read_access_ns"].strip()
-        model[corner] = (code, failed, number(text, path, f"read_access_ns at {corner}") if text else None)
+        model[corner] = (code, failed, number(text, f"{path}: read_access_ns at {corner}") if text else None)
     if not model:
         raise TableError(f"{path} has no corner")
     return model
