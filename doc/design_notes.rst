@@ -2718,12 +2718,14 @@ ss, 1.62 V, -40 C and at fs, 1.62 V, 85 C (512 bits there), and the hold bench a
 
 Runs that followed, each on a copy of the tree:
 
-- The critical column at ss, -40 C without mismatch (``--samples 0 --schematic``) settled
-  at code 7 and read 20 bits wrong. Rows written 0 over a 1 read back 1 in both reads of
-  their pair, and one row read straight after its write was wrong, so the writes had
-  failed, not the reads.
+- The critical column at ss, -40 C without mismatch (``--samples 0 --schematic``, on a
+  scratch row with no samples) settled at code 7 and read 20 bits wrong: ten rows, both
+  values, each wrong in both reads of its pair, so those cells held the wrong value when
+  they were read. The reads straight after a write were right.
 - The same run with the write clamps at 3.0 um (the replica destination's load with them)
-  settled at code 5 and read 18 bits wrong in the same way.
+  settled at code 5 and read 18 bits wrong: nine rows wrong in both reads of their pair,
+  mostly 0s read as 1, and one row wrong in the read straight after its own write, so that
+  write had failed.
 - The same run with the earlier core (XAX 3.0/0.3, clamps 3.0 um, opposing paths at L 4)
   and the rail timer settled at code 2, read every bit right and read in 5.56 ns.
 - The hold bench at ff, 85 C (20 runs, design run) lost up to 5 rows in the write copy of
@@ -2732,8 +2734,9 @@ Runs that followed, each on a copy of the tree:
 
 A write makes the IOcell the source with XAX on at the write level. The stronger XAX pulls
 the two nodes together against the clamps, so the IOcell drives the cell with less than
-its full split. At ss, -40 C that lost writes of 0 over 1, and at ff, 85 C the source's
-rails moved far enough to upset unselected cells. The core is back at the earlier devices
+its full split. That is the likely cause at both corners: at ss, -40 C writes were lost or
+left cells that a later copy upset, and at ff, 85 C the source's rails moved far enough to
+upset unselected cells. We did not trace which copy upset each wrong row at ss. The core is back at the earlier devices
 (``cells/iocell.spice``, the replica destination in ``cells/pulse_generator.spice``, the
 opposing paths in ``cells/column_driver.spice``), and the drawn column with it: DRC and
 LVS clean in ``signoff run signoff/sram_column.toml --only drc,lvs``, 334.13 um2. The
