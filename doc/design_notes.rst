@@ -1676,6 +1676,12 @@ Schedules
      first read follows a pair of the other word, so it flips every IOcell and
      every bit of dout, and every second read leaves both unchanged.
 
+   The leakage and retention benches read each row twice after the sleep, so that
+   the first read after the wake flips the IOcells and the second leaves them (16
+   cycles more each). In design runs (``signoff sim``, extracted column) the leakage
+   bench at ff read 17.78 nA and no wrong bit after sleep, and the retention bench at
+   tt read no wrong bit, in 12.0 and 11.7 CPU minutes with the two run side by side.
+
    The critical column runs the same two patterns on the far column. The pass
    at code 0 before the search is now rows 0 and 1 only: both written, row 1 read
    twice straight after its write, then row 0 twice (6 cycles instead of 32).

@@ -106,7 +106,10 @@ def sleep_plan(figure, retention):
         # one cycle before sleep ends.
         plan.retention = (plan.sleep[0] + 1, plan.sleep[1] - 2)
     plan.cycle += 13                        # ten cycles asleep, two of hold-off
-    plan.block(figure, "read", False)
+    # Each row read twice, so that the second read finds the IOcells holding its word
+    for row in range(ROWS):
+        plan.add(figure, "read", row, checkerboard(row, False))
+        plan.add(figure, "read", row, checkerboard(row, False))
     return plan
 
 
