@@ -4,7 +4,7 @@ XPT t f bltp vdda sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58
 XNT t f bltn vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58    $ short, regenerates from the collapsed level in about 1 ns at ss, -40 C; width for a 15 mV offset sigma
 XPF f t blfp vdda sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58   $ mirror of XPT
 XNF f t blfn vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58    $ mirror of XNT
-XAX t io_axs f vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58       $ strong, erases the preset within wp against the short pull-downs at fs, 85 C
+XAX t io_axs f vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58       $ as wide as the core holds; stalls short of collapse within the 0.69 ns wp at fs, 85 C, and 4.0/0.2 lost writes at ss, -40 C
 
 * LOAD AND WRITE CLAMP
 * io_we stays high through a write's copy, so the IOcell cannot collapse as the
