@@ -2923,6 +2923,24 @@ and 40.7 minutes, so the figure moves by about 8% between runs. The total stays 
 the 180 CPU minutes aimed at. The five macro runs and the ten critical-column samples alone
 take 165 of it, and their cycle counts are set by the patterns.
 
+Bench and script failures
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The model bench stopped in the clean-clone CI run with "the search had not
+  finished when the accesses began". Its macro run gave the search a fixed 21
+  cycles, enough for a settled code of 3 with one kind of read, and the search of
+  both kinds takes up to 37. The run now gives it the worst case, 38 cycles.
+- ``make datasheet-data`` refused the column's results, because the column's
+  bench became a command that types its own deck and no longer prints
+  bits_timed or has a run.sp. ``scripts/collect_runs.py`` now takes the column's
+  read access of both kinds and reads the write level from the deck it typed.
+- The copy-failure plot marked every macro point as read with 0 bit errors,
+  fs's 496 wrong bits included. A point is now white or red by the bits read
+  wrong.
+- Eight macro-sized ngspice runs at once (2.7 GB each) ran this machine's 24 GB
+  out of memory, and the kernel killed two design runs. Design runs are now kept
+  to five or six of that size at a time.
+
 The model at the cold corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
