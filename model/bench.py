@@ -12,22 +12,27 @@ from model.tables import SimulationError, echoed, figure, signoff_environment
 
 MACRO_DECK = "benches/model_macro.sp"
 MACRO_SCHEDULE = "benches/model_macro_schedule.csv"
+MACRO_SEQUENCE = "benches/model_macro_sequence.in"
 COSIM_IMAGE = "build/cosim/trim_search.vvp"
 
 
 # MACRO RUN
 
 def macro_deck(root, header, netlist_path):
-    """The generated deck on the sign-off's models and netlist. The top level is
-    included from the project and the search's image is copied beside the run,
-    as the sign-off does for its own decks."""
+    """The generated deck on the sign-off's models and netlist. The top level and
+    the sequencer's table are taken from the project, and the search's image is
+    copied beside the run, as the sign-off does for its own decks."""
     with open(os.path.join(root, MACRO_DECK)) as handle:
         title, *body = handle.read().splitlines()
     text = "\n".join(body)
     text = text.replace(".include cells/portless_sram.spice", f".include {os.path.join(root, 'cells/portless_sram.spice')}")
     text = text.replace('"$ROOT/build/cosim/trim_search.vvp"', '"./trim_search.vvp"')
-    if "$ROOT" in text or "./trim_search.vvp" not in text:
-        raise SimulationError(f"{MACRO_DECK}: search image line not found")
+    sequence = f'"$ROOT/{MACRO_SEQUENCE}"'
+    if "./trim_search.vvp" not in text or sequence not in text:
+        raise SimulationError(f"{MACRO_DECK}: search image or sequence table line not found")
+    text = text.replace(sequence, f'"{os.path.join(root, MACRO_SEQUENCE)}"')
+    if "$ROOT" in text:
+        raise SimulationError(f"{MACRO_DECK}: a $ROOT path is left")
     return "\n".join([title, header, f".include {netlist_path}", text]) + "\n"
 
 

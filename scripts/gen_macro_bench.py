@@ -8,7 +8,7 @@ EDGE_NS = 0.15
 ROWS = 16
 BITS = 16
 RELEASE_EDGE = 2          # rst_n rises in the low half before this edge
-SEARCH_CYCLES = 38        # the search's worst case is 37 cycles
+SEARCH_CYCLES = 39        # the search's worst case is 38 cycles
 HANDOVER_CYCLES = 2       # busy takes the decoder one cycle after trim_en is seen
 UNTRIMMED_ROWS = (0, 1)   # one row of each word at code 0
 FAR_COLUMN = 15
@@ -722,19 +722,16 @@ def breakdown_deck(plan):
     return lines
 
 
-MODEL_SEARCH_CYCLES = SEARCH_CYCLES   # the search's worst case, whatever code it settles at
 MODEL_ROW = 5
 
 
 def model_plan():
     """The model bench's macro run: the search, then both values on two rows, each
     row read twice in a row and row 6 straight after its second write, while dout
-    holds row 5's word. The run drives its inputs at fixed times, because the
-    model bench places only the search's image beside its run, so the search is
-    given the cycles of its worst case and the bench checks that it ended in time."""
+    holds row 5's word. The sequencer starts the accesses at trim_done, as in the
+    macro bench, and the model bench checks that the search finished."""
     plan = Plan()
-    plan.search_start = plan.cycle
-    plan.cycle += MODEL_SEARCH_CYCLES
+    plan.search()
     rows = (MODEL_ROW, MODEL_ROW + 1)
     for kind, row in (("write", rows[0]), ("write", rows[1]), ("read", rows[0]), ("read", rows[0]),
                       ("write", rows[1]), ("read", rows[1]), ("read", rows[1])):
@@ -744,32 +741,17 @@ def model_plan():
 
 def model_deck(plan):
     bits = list(range(BITS))
-    settled = edge(plan.search_start + MODEL_SEARCH_CYCLES) - PERIOD_NS / 4
     lines = ["model macro: the search, then both values read in pairs, one pair straight after its write"] + header()
-    lines += fixed_stimulus(plan, bits) + [""] + macro_instance() + [cosim_model(), ""]
+    lines += sequenced_stimulus(plan, bits, "model_macro") + [""] + macro_instance() + [cosim_model(), ""]
     lines += initial_state([f"xmacro.xcol{bit}" for bit in bits] + ["xmacro.xreplica"], "xmacro.xpg", extracted=True) + [""]
+    lines += sequenced_control(plan, bits, "")
     lines += [
-        ".control",
-        "set num_threads=1",
-        f"save clk vddp {' '.join(f'dout{bit}' for bit in bits)} code_read0 code_read1 code_read2 trim_done trim_fail",
-        f"tran 0.5n {edge(plan.cycle) + 2.0:.1f}n",
-        "",
-        "* SEARCH RESULT, before the first access. The vectors take names of their own,",
-        "* because a vector named after a node would replace that node in the trace.",
-        "meas tran vsup FIND v(vddp) AT=1n",
-        f"meas tran code0 FIND v(code_read0) AT={settled}n",
-        f"meas tran code1 FIND v(code_read1) AT={settled}n",
-        f"meas tran code2 FIND v(code_read2) AT={settled}n",
-        f"meas tran done FIND v(trim_done) AT={settled}n",
-        f"meas tran fail FIND v(trim_fail) AT={settled}n",
-        "let trim_code = (code0 gt vsup / 2) + 2 * (code1 gt vsup / 2) + 4 * (code2 gt vsup / 2)",
+        "* trim_done at the first access; 0 if the run stopped before the search ended",
+        "meas tran done FIND v(trim_done) AT=$&first_edge",
         "let search_done = done gt vsup / 2",
-        "let search_fail = fail gt vsup / 2",
-        'echo "trim_code = $&trim_code"',
         'echo "trim_done = $&search_done"',
-        'echo "trim_fail = $&search_fail"',
     ]
-    return lines + finish(bits, sequenced=False)
+    return lines + finish(bits)
 
 
 def main():
