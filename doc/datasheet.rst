@@ -13,7 +13,8 @@ access gate of the source is driven to the read level vr and that of the
 destination to the write level vw. Whether a copy succeeds depends on both
 levels, so each comes from a 3-bit code. A start-up search on a replica column
 steps the read code upwards until the replica copies both values against an
-opposing current, then adds one guard step. The write code is set by a pin.
+opposing current, then adds five guard codes, at most up to the top code. The write
+code is set by a pin.
 
 Every block is transistor-level SPICE on ``nfet_01v8`` and ``pfet_01v8`` with the
 kit's ``res_high_po`` and MIM capacitors, except the search, which is
@@ -27,7 +28,7 @@ Features
   worst, at ss, 1.62 V, -40 C); the macro does not read at fs, 1.62 V, 85 C
 - 1.62 to 1.98 V, -40 to 85 C, separate array (VDDA) and periphery (VDDP) supplies
 - no sense amplifier, no precharge, array rails held at the supplies
-- read level trimmed at start-up by an on-chip search in at most 37 cycles,
+- read level trimmed at start-up by an on-chip search in at most 38 cycles,
   17 at the slowest corner run
 - sleep mode with data kept on VDDA, 17.8 nA array leakage at ff, 1.98 V, 85 C
 - 16 data columns and one replica column, each 3.68 by 90.8 um as drawn
@@ -147,7 +148,8 @@ Reset and search
    the pair finds the replica IOcell preset to the other value and flips it, and
    the other finds it holding the value just written; the read of 0 flips at even
    codes and the read of 1 at odd codes. It stops at the first code that passes
-   all four copies, adds one guard step (saturating at 7) and raises trim_done.
+   all four copies, adds five guard codes (saturating at 7) and, after a second spare
+   write that lets the levels settle, raises trim_done.
    While the search runs it owns we and addr, and the user's accesses are ignored.
 
    The search uses row 0 of the array, so row 0 holds no user data once the

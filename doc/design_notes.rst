@@ -1161,8 +1161,8 @@ be run.
 
 Every case checks:
 
-- the settled code, which is the first passing code plus the guard step,
-  saturating at 7, or code 7 with ``fail`` when no code passes. A sleep seen at
+- the settled code, which is the first passing code plus the guard steps
+  (``GUARD_STEPS``, five since "The search's guard" below), saturating at 7, or code 7 with ``fail`` when no code passes. A sleep seen at
   the edge that ends the second read of a code, after the next code has been
   presented, loses that read, and the search goes on from the presented code.
   The testbench sees this from the outputs and then counts only codes from the
@@ -1234,10 +1234,11 @@ The first run of this testbench found two faults in the RTL, both repaired:
   the registered enable, one falling edge after the rising edge that sees
   ``trim_en``.
 
-The fault ``tests/faults/logic_guard.patch`` removes the guard step: the
+The fault ``tests/faults/logic_guard.patch`` removes the guard: the
 passing branch sets ``plan_code`` back to the code under test. In a patched
 copy, ``make test-logic`` on the same stand-in printed ``failures = 15103``
-(tt and sf settled at 2, ss at 5), and ``signoff run --only faults`` in a copy
+(tt and sf settled at 2, ss at 5); with the five guard codes the patched copy
+printed ``failures = 16148`` on the model's table. Earlier, ``signoff run --only faults`` in a copy
 with the stand-in at the model's path reported the fault caught by
 ``spec:logic_bench``.
 
@@ -2837,12 +2838,14 @@ decides the copy. The attempts, each a recorded run:
 #. The replica's unchanged read made real (above): the macro settles at code 3 and reads
    496 bits wrong.
 
-The row stays in signoff/pending with its best figure, 496 bits at fs. A repair needs a wp
-at fs about 1.6 times the one at ss from an element that no run here has shown, or a
-replica whose test of the unchanged read is as hard as the data columns' at fs, so that the
-search settles at code 4 or above there. The column bench, whose search is a deck's own
-control loop on the extracted column, settles at 5 at fs and reads every bit right with the
-same 0.67 ns wp.
+#. The search's guard at five codes (next section): the macro settles at code 7 at fs and
+   reads every bit right there.
+
+Before the seventh attempt the row stood in signoff/pending with 496 bits at fs, and a
+repair needed a wp at fs about 1.6 times the one at ss from an element that no run here
+had shown, or a search that settles at a code the data columns read right at. The column
+bench, whose search is a deck's own control loop on the extracted column, had settled at
+5 at fs and read every bit right with the same 0.67 ns wp.
 
 A longer pulse at fs alone
    Two more elements were tried for a wp that grows at fs, 1.62 V, 85 C without
@@ -2867,6 +2870,120 @@ A longer pulse at fs alone
    its mobility gains, so neither element gave wp at fs 1.6 times its wp at ss, which
    fs needs (about 1.35 ns at fs with 0.85 ns or less at ss). The mirrored timer also
    ran longest at sf, where its current falls with the nfet mirror's headroom.
+
+The search's guard
+~~~~~~~~~~~~~~~~~~
+
+The macro runs at fs show why the search's code was too low there. The replica first
+passes both kinds of read at code 2, and the data columns' unchanged reads toggle the
+IOcells at every code up to 6. The search now settles five codes above its first pass, at
+most at the top code (``GUARD_STEPS`` in ``rtl/trim_search.sv``). The move from the first
+guard step to the last is made at the rising edge that sees the pass, in a second spare
+write, so that the levels have from that falling edge to the first access (30 ns) to
+settle, as after a single step; the search takes one cycle more, 38 at most.
+
+Macro runs at fs, 1.62 V, 85 C (design runs, extracted column), each with the search built
+with the guard in the first column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - guard, codes
+     - settled code
+     - bit errors
+     - read access; of unchanged reads (ns)
+   * - 1, as before
+     - 3
+     - 496
+     - none timed
+   * - 3
+     - 5
+     - 280
+     - none timed
+   * - 4
+     - 6
+     - 8
+     - none timed
+   * - 5
+     - 7
+     - 0
+     - 4.08; 3.45
+
+At code 5 the second read of most pairs toggled the IOcells, and a flipping read that
+followed a toggled one found the IOcells on its own word and toggled them too; a few reads
+came out with only their 0s wrong. The reads straight after a write were right. The reads bench at fs (extracted column, code fixed, IOcell splits traced)
+shows the IOcells still on the wrong side when wp closes in the reads that should leave
+them: -81 to -101 mV at code 3 and -37 to -47 mV at code 5, against 2 to 7 mV of split
+at ss, 1.62 V, -40 C, code 2, where the IOcells have collapsed. A higher read level drives
+the rails harder against the IOcell's own push, and only the top level wins within the
+0.69 ns wp.
+
+With the guard at five codes (design runs, extracted column):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settled code
+     - search cycles
+     - bit errors
+     - read access; of unchanged reads (ns)
+     - energy per read (pJ)
+   * - tt, 1.8 V, 25 C
+     - 5
+     - 10
+     - 0
+     - 2.76; 2.76
+     - 8.22 (7.80 at code 1)
+   * - ss, 1.62 V, -40 C
+     - 6
+     - 14
+     - 0
+     - 5.74; 5.53
+     - 7.12 (6.35 at code 2)
+   * - ff, 1.98 V, 85 C
+     - 5
+     - 10
+     - 0
+     - 2.24; 2.22
+     - 12.83
+   * - sf, 1.62 V, -40 C
+     - 6
+     - 14
+     - 0
+     - 5.12; 5.01
+     - 5.70 (6.44 at code 2)
+   * - fs, 1.62 V, 85 C
+     - 7
+     - 18
+     - 0
+     - 4.08; 3.45
+     - 6.52
+
+The critical column at tt, with its ten fixed-seed mismatch samples, settled at codes 5
+to 7 and read every bit right in each sample, with 2.57 to 2.69 ns of read access. The
+column bench (``signoff/sram_column.toml``, the extracted column alone), whose own search
+now takes the same five guard codes, settled at 5 at tt, ss, ff and sf and at 7 at fs and
+read every bit right at all five. At ss the higher code shortens the access (5.74 against
+5.90 ns); at sf it lengthens it (5.12 against 4.70 ns), which we did not trace.
+
+The guard costs energy at tt, where the copies run at a higher read level (8.22 against
+7.80 pJ), and leaves little of the search's trimming: every corner settles within the top
+three codes. The hold bench picks its own read code, the highest at which the source keeps
+its data, so the higher codes do not move its margin. The read-window table above, run on
+the withdrawn core, put the top of the window above the top code at every case.
+
+Rail equalizers at fs
+   A schematic trial in a copy of the tree points at the repair that would let the search
+   trim again. An nfet (1.0/0.15 um) across each column's N rails and a pfet (2.0/0.15 um)
+   across its P rails, on for the first three gate delays of a read's wp (inverters at
+   L 0.5 um from wp), took away the IOcell's own push from the rails. In the reads bench
+   at fs, code 3 (schematic column, ``--schematic``), the reads as built read 24 repeat
+   and 16 after-write bits wrong; with the equalizers every bit was right, with 2.78 ns of
+   read access, and with five gate delays of equalization every bit was right with
+   3.08 ns. It was not taken into the product: it needs a control line through the drawn
+   column and its layout, the equalizers' energy, and runs at every corner and under
+   mismatch.
 
 CPU of CI
 ~~~~~~~~~
@@ -2923,6 +3040,51 @@ and 40.7 minutes, so the figure moves by about 8% between runs. The total stays 
 the 180 CPU minutes aimed at. The five macro runs and the ten critical-column samples alone
 take 165 of it, and their cycle counts are set by the patterns.
 
+The model bench's macro run now starts its accesses at trim_done through the same
+sequencer as the macro bench, instead of at fixed times after a window of the search's
+worst case. The model bench at tt then took 6.7 CPU minutes in a design run (9.6 in the
+clean-clone run of fb84eac), with model_read_access at 7.07%.
+
+Four changes to the simulator's settings were run on one deck of the critical column at
+tt (sample 1 of the fixed seed, the sign-off's own init file, ngspice alone with
+``rusage all``), with the macro bench's settings (gear, reltol 3e-3, trtol 4, 0.5 ns
+largest step) as the base:
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - time points
+     - CPU s
+     - settled code, wp (ns)
+     - bit errors; read access (ns)
+   * - as built
+     - 20101
+     - 400
+     - 4, 0.790
+     - 0; 2.694
+   * - largest step 2 ns
+     - 18135
+     - 387
+     - 4, 0.802
+     - 0; 2.690
+   * - trapezoidal integration
+     - 12114
+     - 307
+     - 4, 0.758
+     - 2; none timed
+   * - trapezoidal, largest step 2 ns
+     - 9338
+     - 251
+     - 2, 0.769
+     - 4; 2.80
+
+A relative tolerance of 5e-3, run beside the base without the init file, moved the
+search's first pass by two codes. None was taken: the trapezoidal rule read bits wrong and
+moved the search, a looser tolerance moved the search, and the longer step saved 3%.
+The search's first pass sits on a copy signal of a few millivolts against the opposing
+path, so it is the most sensitive figure of these benches to the simulator's accuracy.
+
 Bench and script failures
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -2937,6 +3099,12 @@ Bench and script failures
 - The copy-failure plot marked every macro point as read with 0 bit errors,
   fs's 496 wrong bits included. A point is now white or red by the bits read
   wrong.
+- A deck copied out of a sign-off run folder and run with ngspice alone read no init
+  file, since the sign-off names its own through ``SPICE_USERINIT_DIR``; without the
+  init file's compatibility mode the same critical-column sample first passed the
+  search at code 0 instead of 3. Copied decks are now run with that variable set to
+  the run's ``spice`` folder, and only runs made that way are compared with the
+  sign-off's.
 - Eight macro-sized ngspice runs at once (2.7 GB each) ran this machine's 24 GB
   out of memory, and the kernel killed two design runs. Design runs are now kept
   to five or six of that size at a time.
@@ -2945,7 +3113,8 @@ The model at the cold corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make model-sweep`` on the present design (block simulations at the five corners,
-extracted column, model) gives:
+extracted column, model; the search's five guard codes in both) gives, beside the macro's
+design runs with the same guard:
 
 .. list-table::
    :header-rows: 1
@@ -2960,39 +3129,41 @@ extracted column, model) gives:
      - 1.69
      - 122
      - 0.239
-     - 3, 2.56
-     - 1, 2.78
+     - 7, 2.52
+     - 5, 2.76
    * - ss, 1.62 V, -40 C
      - 0.96
      - 1580
      - 0.426
-     - 3, 7.80
-     - 2, 5.90
+     - 7, 7.43
+     - 6, 5.74
    * - ff, 1.98 V, 85 C
      - 1.59
      - 65
      - 0.386
-     - 1, 2.08
-     - 1, 2.26
+     - 5, 2.06
+     - 5, 2.24
    * - sf, 1.62 V, -40 C
      - 34.3
      - 743
      - 0
      - 7 with trim_fail, none
-     - 2, 4.70
+     - 6, 5.12
    * - fs, 1.62 V, 85 C
      - 4.87
      - 156
      - 0
      - 7 with trim_fail, none
-     - 3, none timed (496 bits wrong)
+     - 7, 4.08
 
 The noise is referred through the decision's whole gain now ("Model", "Block simulations" above). The model still does not hold at
 -40 C in two ways. Its regeneration is one time constant fitted to the collapse trace, and
 at ss the fit (1.58 ns) is slower than the latch that the macro times, so the model's
-access at ss is 35% long. At sf the fit finds no drive after release, the unchanged read's
+access at ss is 29% long. At sf the fit finds no drive after release, the unchanged read's
 split is left to the collapsed gain of a few hundredths, and the model passes no code for
 that kind, where the macro reads every bit right. At fs the model too finds no code at which
-the unchanged read passes, which is what the macro's data columns show. ``.ci/run`` prints
+the unchanged read passes; the macro's data columns fail it up to code 6 and pass it at 7. ``.ci/run`` prints
 the model's access beside the macro's at every corner (``scripts/model_beside_macro.py``);
-model_read_access judges tt alone, 7.8% in the sign-off run.
+model_read_access judges tt alone, 7.8% in the clean-clone run of fb84eac and 7.07% in a
+design run of the model bench with one guard step; with five the model settles at 7 and
+the macro at 5 at tt.
