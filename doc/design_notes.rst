@@ -2817,11 +2817,12 @@ right at 5.
 fs, 1.62 V, 85 C
 ~~~~~~~~~~~~~~~~
 
-The function row is still missed at fs. In the macro (extracted column) every read there
-toggles the IOcells whatever the cells hold: a row read twice gives its word and then the
-inverse, a row read straight after its own write gives the inverse, and a flipping read
-that follows an unchanged one then finds the IOcells on its own word and toggles them too.
-At wp 0.69 ns, set by the floor, the IOcell stalls short of collapse and its own push
+The function row was missed at fs until the seventh attempt below. In the macro (extracted
+column, search settled at code 1 or 3) every read there toggled the IOcells whatever the
+cells held: a row read twice gave its word and then the
+inverse, a row read straight after its own write gave the inverse, and a flipping read
+that followed an unchanged one then found the IOcells on its own word and toggled them
+too. At wp 0.69 ns, set by the floor, the IOcell stalls short of collapse and its own push
 decides the copy. The attempts, each a recorded run:
 
 #. The rail timer as built. In the reads bench at fs, code 2, the flipping reads were right
@@ -2967,11 +2968,18 @@ now takes the same five guard codes, settled at 5 at tt, ss, ff and sf and at 7 
 read every bit right at all five. At ss the higher code shortens the access (5.74 against
 5.90 ns); at sf it lengthens it (5.12 against 4.70 ns), which we did not trace.
 
+The clean-clone run of ``.ci/run`` on commit 656afb4 gave the same macro figures at every
+corner, and the critical column at codes 5 to 7 with every bit right in each sample.
+
 The guard costs energy at tt, where the copies run at a higher read level (8.22 against
 7.80 pJ), and leaves little of the search's trimming: every corner settles within the top
-three codes. The hold bench picks its own read code, the highest at which the source keeps
-its data, so the higher codes do not move its margin. The read-window table above, run on
-the withdrawn core, put the top of the window above the top code at every case.
+three codes. The hold bench picks its own read code, the highest at which a sample's
+source keeps its split above 0.7 of the supply through the copy, so the higher codes do
+not move its margin; at sf, -40 C that code is 0 to 4 over the ten samples, below the
+search's 6 there. The macro at sf (no mismatch) reads every bit right at code 6 with each
+row read twice, so no source lost its data, but no mismatch run reads at sf. The
+read-window table above, run on the withdrawn core, put the top of the window above the
+top code at every case.
 
 Rail equalizers at fs
    A schematic trial in a copy of the tree points at the repair that would let the search
@@ -3039,6 +3047,17 @@ faults 4.7, the flow 1.8), the column's 4.6, set-up and tests 0.3. A repeat on c
 and 40.7 minutes, so the figure moves by about 8% between runs. The total stays over
 the 180 CPU minutes aimed at. The five macro runs and the ten critical-column samples alone
 take 165 of it, and their cycle counts are set by the patterns.
+
+The clean-clone run of ``.ci/run`` on commit 656afb4, with the search's five guard codes,
+took 325.2 CPU minutes and 51.8 minutes of wall time on 8 cores: the macro's configuration
+319.8 (the macro 156.4, its longest corner sf at 40.6; the critical column 90.1; hold 15.2;
+retention and leakage 14.6 each; generator 13.5; model 7.0; faults 6.8; flow 2.0) and the
+column's 5.1. The generator and hold benches, which this change did not touch, took 36%
+and 13% more CPU than in the run of fb84eac, so this machine ran slower during this run.
+Design runs of the macro at tt with one and with five guard codes took 23 and 25 CPU
+minutes under a similar load, so the guard itself costs little beyond its one search
+cycle. The total is far over the 180 CPU minutes aimed at, and on two cores ``.ci/run``
+would not finish within two hours at this machine's speed in that run.
 
 The model bench's macro run now starts its accesses at trim_done through the same
 sequencer as the macro bench, instead of at fixed times after a window of the search's

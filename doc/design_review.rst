@@ -248,8 +248,11 @@ operating point at the five corners.
      - blocks landing on 2 cores
      - The patterns start at trim_done, the pass at code 0 is 6 cycles, the
        generator and cell hold faults run their bench at one corner, and
-       ``.ci/run`` prints the CPU of each bench and the whole. The total is still
-       over 180 CPU minutes (doc/design_notes.rst, "CPU of CI").
+       ``.ci/run`` prints the CPU of each bench and the whole; the model bench's
+       macro run starts at trim_done too. The total is still over 180 CPU minutes:
+       325.2 in the clean-clone run of 656afb4, on a machine that ran the unchanged
+       generator bench a third slower than before (doc/design_notes.rst, "CPU of
+       CI").
      - the CPU and wall time that ``.ci/run`` prints
    * - 30
      - Read energy is 7.19 pJ against 4.0, with the pulse generator and the
