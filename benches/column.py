@@ -7,7 +7,6 @@ import subprocess
 import sys
 
 ROWS = 16
-GUARD_STEPS = 5        # codes above the first pass, as rtl/trim_search.sv settles
 READ_SHARES = [0.700, 0.729, 0.757, 0.786, 0.814, 0.843, 0.871, 0.900]   # res_high_po string fractions
 PERIOD = 20.0           # ns, 50 MHz
 # A print step of 10 ps ran onto a source's breakpoint at 40.3 ns and stopped the run with a
@@ -294,7 +293,7 @@ def deck(header, netlist, figures, wp, vdd):
                "let trim_fail = 1",
                "let code = 0",
                "",
-               f"* SEARCH, the first code whose two reads are right, plus {GUARD_STEPS} guard steps",
+               "* SEARCH, the first code whose two reads are right, plus a guard step",
                "while code le 7",
                "  let share = shares[code]",
                "  let preset_value = 1 - (code - 2 * floor(code / 2))",
@@ -311,7 +310,7 @@ def deck(header, netlist, figures, wp, vdd):
     passed = " and ".join(f"((search{index} gt half) eq {value})" for index, (_, value) in enumerate(search_reads))
     control += [f"  echo \"search code $&code: {' '.join(f'$&search{index}' for index in range(len(search_reads)))}\"",
                 f"  if {passed}",
-                f"    let settled = code + {GUARD_STEPS}",
+                "    let settled = code + 1",
                 "    if settled gt 7",
                 "      let settled = 7",
                 "    end",

@@ -7,7 +7,7 @@ import numpy as np
 from . import copy
 
 WORST_OF_16 = 1.766          # expected largest of 16 standard normal draws
-GUARD_STEPS = 5              # codes above the first pass, as rtl/trim_search.sv settles
+GUARD_STEPS = 1
 KINDS = {"flip": 1.0, "unchanged": -1.0}   # sign of the destination's own part
 
 
@@ -221,8 +221,8 @@ class Corner:
         return reads and writes
 
     def settled_code(self):
-        """The code the search stops at: GUARD_STEPS above the first code at which
-        both kinds pass, and at most the top code."""
+        """The code the search stops at: the first at which both kinds pass, one
+        guard step up."""
         for code in range(8):
             if self.replica_passes(code):
                 return min(code + GUARD_STEPS, 7), False

@@ -1,14 +1,7 @@
 // Start-up search for the read-level code on the replica column.
 `timescale 1ns / 1ps
 
-module trim_search #(
-    // Codes between the first code whose pair of reads passes and the code
-    // that the search settles at, which is at most the top code. At fs, 1.62 V,
-    // 85 C the replica first passes at code 2 and the data columns read every
-    // bit right only at code 7, so the guard is five codes
-    // (doc/design_notes.rst, The search's guard).
-    parameter int GUARD_STEPS = 5
-) (
+module trim_search (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       sleep,
@@ -31,7 +24,6 @@ module trim_search #(
         READ0,     // IOcell preset to 1 at even codes
         WRITE1,
         READ1,     // IOcell preset to 0 at odd codes
-        SETTLE,    // spare write while the levels move to the guard code
         FINISH
     } step_t;
 
@@ -52,11 +44,6 @@ module trim_search #(
 
     logic [2:0] next_code;
     assign next_code = (test_code == 3'd7) ? 3'd7 : test_code + 3'd1;
-
-    // The code that the search settles at when test_code passes
-    logic [2:0] guard_code;
-    assign guard_code = (int'(test_code) + GUARD_STEPS > 7) ? 3'd7
-                                                            : 3'(int'(test_code) + GUARD_STEPS);
 
     // RISING EDGE: RESULTS AND NEXT ACCESS
     // replica_q is taken at the rising edge that ends a read, after the
@@ -110,16 +97,12 @@ module trim_search #(
                     end
 
                     INIT:   plan <= WRITE0;
-                    SETTLE: plan <= FINISH;
                     READ0:  plan <= WRITE1;
                     WRITE1: plan <= READ1;
 
                     // Step the code at the falling edge of the second read,
                     // before its result is known. If the code passes, the step
-                    // is the first guard step and the write that follows is
-                    // spare; the rest of the guard is taken in one move, with a
-                    // second spare write so that the levels have as long to
-                    // settle before the first access as after a single step.
+                    // is the guard step and the write that follows is spare.
                     READ1: begin
                         plan      <= WRITE0;
                         plan_code <= next_code;
@@ -129,8 +112,7 @@ module trim_search #(
                         if (current != READ1) begin
                             plan <= READ0;
                         end else if (read0_pass && replica_q) begin
-                            plan      <= SETTLE;
-                            plan_code <= guard_code;
+                            plan <= FINISH;
                         end else if (test_code == 3'd7) begin
                             plan      <= FINISH;
                             plan_fail <= 1'b1;
@@ -182,13 +164,12 @@ module trim_search #(
             busy      <= (plan != FINISH) && enabled;
             done      <= (plan == FINISH);
             fail      <= plan_fail;
-            trim_we   <= (plan == INIT) || (plan == WRITE0) || (plan == WRITE1)
-                         || (plan == SETTLE);
+            trim_we   <= (plan == INIT) || (plan == WRITE0) || (plan == WRITE1);
 
             late_clear <= late_set;
             case (plan)
                 INIT, WRITE1: din_fall <= 1'b1;
-                WRITE0, SETTLE: din_fall <= 1'b0;
+                WRITE0:       din_fall <= 1'b0;
                 READ0:        din_fall <= unchanged_read ? 1'b0 : 1'b1;
                 READ1:        din_fall <= unchanged_read ? 1'b1 : 1'b0;
                 default:      din_fall <= din_fall;

@@ -157,14 +157,12 @@ def test_preset_against_the_copy_lowers_the_decision():
     assert corner.decision_signal(state) == pytest.approx(0.030 - 0.004 / 0.4, abs=1e-4)
 
 
-def test_search_settles_five_guard_steps_above_the_first_pass():
-    # the replica passes from code 1 with 120 mV against it and from code 2 with 125 mV
-    rails = dict(corner_parameters()["rails"], opposing_signal=0.120)
+def test_search_settles_one_guard_step_above_the_first_pass():
+    # read signal 0.1 V/V of level: code 0 gives 120 mV, and each code 4 mV more
+    rails = dict(corner_parameters()["rails"], opposing_signal=0.125)
     corner = Corner(corner_parameters(rails=rails))
-    assert [corner.replica_passes(code) for code in range(4)] == [False, True, True, True]
-    assert corner.settled_code() == (6, False)
-    rails["opposing_signal"] = 0.125
-    assert Corner(corner_parameters(rails=rails)).settled_code() == (7, False)
+    assert [corner.replica_passes(code) for code in range(4)] == [False, False, True, True]
+    assert corner.settled_code() == (3, False)
     rails["opposing_signal"] = 0.5
     assert Corner(corner_parameters(rails=rails)).settled_code() == (7, True)
 

@@ -428,7 +428,7 @@ module trim_search_tb;
             end
 
             first         = first_pass(mask & {2{8'hff << skip_floor}});
-            expected_code = (first + dut.GUARD_STEPS >= 7) ? 7 : first + dut.GUARD_STEPS;
+            expected_code = (first >= 7) ? 7 : first + 1;
             expected_fail = (first == NEVER);
 
             if (done && done_edge == 0) begin
