@@ -13,8 +13,7 @@ access gate of the source is driven to the read level vr and that of the
 destination to the write level vw. Whether a copy succeeds depends on both
 levels, so each comes from a 3-bit code. A start-up search on a replica column
 steps the read code upwards until the replica copies both values against an
-opposing current, then adds five guard codes, at most up to the top code. The write
-code is set by a pin.
+opposing current, then adds one guard step. The write code is set by a pin.
 
 Every block is transistor-level SPICE on ``nfet_01v8`` and ``pfet_01v8`` with the
 kit's ``res_high_po`` and MIM capacitors, except the search, which is
@@ -24,12 +23,12 @@ Features
 --------
 
 - 16 x 16 bits, one access per rising clock edge at 50 MHz
-- read access at most 6 ns from the clock edge at every corner run (5.74 ns
-  worst, at ss, 1.62 V, -40 C)
+- read access at most 6 ns from the clock edge at tt, ff, ss and sf (5.90 ns
+  worst, at ss, 1.62 V, -40 C); the macro does not read at fs, 1.62 V, 85 C
 - 1.62 to 1.98 V, -40 to 85 C, separate array (VDDA) and periphery (VDDP) supplies
 - no sense amplifier, no precharge, array rails held at the supplies
-- read level trimmed at start-up by an on-chip search in at most 38 cycles,
-  18 at the slowest corner run
+- read level trimmed at start-up by an on-chip search in at most 37 cycles,
+  17 at the slowest corner run
 - sleep mode with data kept on VDDA, 17.8 nA array leakage at ff, 1.98 V, 85 C
 - 16 data columns and one replica column, each 3.68 by 90.8 um as drawn
 
@@ -111,16 +110,16 @@ Read
    line the destination. The pulse generator opens the source pulse, then the
    destination pulse inside it. A rail timer, a copy of a column's N-rail load
    discharging a capacitor, closes the destination pulse after about one rail
-   time constant, and never before two slow gates have run (0.80 ns at tt, 0.82
-   at ss, 0.92 at ff, 0.96 at sf, 0.69 at fs). The timing replica closes the
+   time constant, and never before two slow gates have run (0.80 ns at tt, 0.81
+   at ss, 0.92 at ff, 1.01 at sf, 0.69 at fs). The timing replica closes the
    source pulse and opens the output latch once its copy has regenerated, and
    dout changes within the read access time. dout then holds the word until the
    next read.
 
-   A read is right whatever the IOcells held before it, at every corner run: the
+   A read is right whatever the IOcells held before it at tt, ff, ss and sf: the
    same word read twice in a row, a word read straight after its own write, and
-   a word read after another. At fs, 1.62 V, 85 C this holds only at the top read
-   code, which the search's five guard codes reach there.
+   a word read after another. At fs, 1.62 V, 85 C every read toggles the IOcells
+   and the macro does not read. See "Limits not met and open points".
 
 Write
    With we high at a rising edge, din is loaded into the IOcells, then the IOcell
@@ -148,8 +147,7 @@ Reset and search
    the pair finds the replica IOcell preset to the other value and flips it, and
    the other finds it holding the value just written; the read of 0 flips at even
    codes and the read of 1 at odd codes. It stops at the first code that passes
-   all four copies, adds five guard codes (saturating at 7) and, after a second spare
-   write that lets the levels settle, raises trim_done.
+   all four copies, adds one guard step (saturating at 7) and raises trim_done.
    While the search runs it owns we and addr, and the user's accesses are ignored.
 
    The search uses row 0 of the array, so row 0 holds no user data once the
@@ -177,7 +175,7 @@ Reset and search
      - unchanged
    * - search
      - ignored
-     - 38 at most (10 to 18 at the corners run, hold-off included)
+     - 37 at most (9 to 17 at the corners run, hold-off included)
      - not valid
    * - sleep
      - ignored
@@ -198,7 +196,7 @@ Timing
      - the only frequency run
    * - read access, clk rising to dout at half the supply
      - 6.0 ns max
-     - 2.24 to 5.74 ns at the five corners, see below
+     - 2.26 to 5.90 ns at tt, ff, ss and sf, see below
    * - setup and hold of we, addr, din
      - not characterised
      - every bench changes these inputs at the falling edge, 10 ns from the
@@ -257,11 +255,11 @@ every dout bit was loaded with a 20 fF MIM capacitor.
 Electrical characteristics
 --------------------------
 
-Every figure in this section is from run ci_656afb4, the ``.ci/run`` of both
-configurations on a clean clone of commit 656afb4 (tables in ``doc/data/``,
-written by ``scripts/collect_runs.py``). It is the first whole run with the
-search's five guard codes; the access benches read each row twice and read rows
-straight after their own write.
+Every figure in this section is from run ci_fb84eac, the ``.ci/run`` of both
+configurations on a clean clone of commit fb84eac (tables in ``doc/data/``,
+written by ``scripts/collect_runs.py``). It is the first whole run in which the
+access benches read each row twice and read rows straight after their own write,
+with the rail timer and the search's two kinds of read.
 
 Sign-off labels the macro's rows "schematic", but the decks show what was
 simulated: the macro, critical-column, leakage and retention benches had the
@@ -290,25 +288,25 @@ extracted column with schematic periphery.
      - 0
      - 0
      - 0
-     - 0
+     - 496
      - extracted
-     - met
-   * - read access, ns, worst of 480 timed bits (488 at fs)
+     - missed at fs
+   * - read access, ns, worst of 480 timed bits
      - 6.0
-     - 2.76
-     - 5.74
-     - 2.24
-     - 5.12
-     - 4.08
+     - 2.78
+     - 5.90
+     - 2.26
+     - 4.70
+     - none timed
      - extracted
-     - met
+     - missed at fs
    * - search length, cycles
      - 40
-     - 10
-     - 14
-     - 10
-     - 14
-     - 18
+     - 9
+     - 13
+     - 9
+     - 13
+     - 17
      - extracted
      - met
    * - bit errors of the critical column, 10 mismatch samples
@@ -331,7 +329,7 @@ extracted column with schematic periphery.
      - met
    * - energy per 16-bit read at 50 MHz, pJ
      - 4.0
-     - 8.22
+     - 7.80
      -
      -
      -
@@ -340,7 +338,7 @@ extracted column with schematic periphery.
      - missed
    * - energy per read, stretch, pJ
      - 1.5
-     - 8.22
+     - 7.80
      -
      -
      -
@@ -385,7 +383,7 @@ extracted column with schematic periphery.
      - met
    * - model read access against the macro, %
      - 15
-     - 8.69 (2.522 against 2.762 ns)
+     - 7.78 (2.557 against 2.773 ns)
      -
      -
      -
@@ -421,7 +419,7 @@ extracted column with schematic periphery.
      - met
    * - search logic, worst slack at the slow and fast Liberty corners, ns
      - 0 min
-     - 0.864 and 0.099
+     - 0.865 and 0.104
      -
      -
      -
@@ -455,11 +453,11 @@ Figures of the macro bench at each corner, beside the rows above:
      - sf
      - fs
    * - read code the search settled at
-     - 5
-     - 6
-     - 5
-     - 6
-     - 7
+     - 1
+     - 2
+     - 1
+     - 2
+     - 3
    * - bit errors at code 0 before the search (64 bits, rows 0 and 1 read twice)
      - 0
      - 0
@@ -471,13 +469,13 @@ Figures of the macro bench at each corner, beside the rows above:
      - 0
      - 0
      - 0
-     - 0
+     - 496
    * - read access of reads that leave the IOcells unchanged, ns
      - 2.76
-     - 5.53
-     - 2.22
-     - 5.01
-     - 3.45
+     - 5.90
+     - 2.26
+     - 4.70
+     - none timed
    * - write code
      - 7
      - 7
@@ -485,22 +483,22 @@ Figures of the macro bench at each corner, beside the rows above:
      - 7
      - 7
    * - energy per read, pJ (VDDA + VDDP)
-     - 8.22 (2.83 + 5.39)
-     - 7.12 (2.93 + 4.19)
-     - 12.83 (4.50 + 8.33)
-     - 5.70 (1.61 + 4.09)
-     - 6.52 (2.17 + 4.35)
+     - 7.80 (2.49 + 5.31)
+     - 6.35 (2.27 + 4.08)
+     - 12.46 (4.21 + 8.24)
+     - 6.44 (2.30 + 4.15)
+     - 6.12 (1.89 + 4.23)
    * - source pulse rp, ns
-     - 1.73
-     - 3.90
-     - 1.47
-     - 3.49
-     - 2.69
+     - 1.74
+     - 3.63
+     - 1.51
+     - 3.26
+     - 1.94
    * - destination pulse wp, ns
      - 0.80
-     - 0.82
+     - 0.81
      - 0.92
-     - 0.96
+     - 1.01
      - 0.69
    * - generator current, uA (generator bench)
      - 15.8
@@ -517,11 +515,10 @@ margin that the search guarantees.
 
 The drawn column alone (``signoff/sram_column.toml``, the extracted column driven
 through the output resistance and edges of the product's drivers, with its own
-search in the deck and the product's five guard codes) settled at code 5 at tt, ss,
-ff and sf, with read access of 2.78, 6.07, 2.30 and 4.80 ns (printed, not a row),
-and at code 7 at fs, with 3.00 ns. It read all its cells right in both kinds of
-read at every corner. Its drivers and lines come from bench sources sized to the
-product's, so its access is not the macro's.
+search in the deck) settled at code 1 at tt, ss, ff and sf, with read access of
+2.78, 6.08, 2.30 and 4.78 ns (printed, not a row). At fs, 1.62 V, 85 C its search
+passed first at code 4 and settled at 5, where the column read all its cells right
+in both kinds of read with 3.00 ns access, two codes above the macro's code 3.
 
 Levels and write code
 ---------------------
@@ -529,7 +526,7 @@ Levels and write code
 .. figure:: levels.png
 
    Read and write level at the line for each code and corner, generator bench
-   (schematic), run ci_656afb4. Squares mark the code the macro's search settled at.
+   (schematic), run ci_fb84eac. Squares mark the code the macro's search settled at.
 
 Only write code 7, which joins vw to VDDP, has been run in the macro, and it
 wrote with no error at every corner. We recommend tying code_write to 7. The table
@@ -573,24 +570,23 @@ Read access against code
 
    Model read access against read code at each corner (lines, from
    ``model/results/access_vs_code.csv``, written by ``make model-sweep``) with the
-   macro's worst trimmed read at its settled code (points, run ci_656afb4,
-   extracted column).
+   macro's worst trimmed read at its settled code (points, run ci_fb84eac,
+   extracted column; fs, where no read is timed, has no point).
    ``scripts/plots/read_access.py``.
 
 .. figure:: copy_failure.png
 
    The model's copy-failure probability over both levels at each corner, with the
    macro's settled read code and code 0 before the search at write code 7, white
-   where the macro read every bit right and red where it read bits wrong (code 0
-   before the search at fs).
+   where the macro read every bit right and red where it read bits wrong (fs).
    ``scripts/plots/copy_failure.py``.
 
-The model is close to the transistors at tt (2.52 ns against the macro's 2.76)
-and ff (2.06 against 2.24), and settles the search at the macro's code at ff and
-two codes higher at tt. At ss it is 29% slow. At sf it finds no code at which a read
+The model is close to the transistors at tt (2.56 ns against the macro's 2.78)
+and ff (2.08 against 2.26), and settles the search at the macro's code at ff and
+two codes higher at tt. At ss it is 32% slow. At sf it finds no code at which a read
 that leaves the IOcell unchanged passes, so it calls for a copy failure where the
-macro reads without error. At fs it finds no such code either, where the macro's
-data columns read right at the top code only. Those corners' curves show where the model stands, not the macro;
+macro reads without error. At fs it finds no such code either, as the macro's data
+columns show. Those corners' curves show where the model stands, not the macro;
 the reasons are in the design notes ("The model at the cold corners").
 
 Standby and retention
@@ -628,7 +624,7 @@ Area
    side from the foot: IOcell and column driver first, then the 16 cells.
 
 The drawn column is 3.68 by 90.8 um, 334.13 um2 in LVS (121 devices, 25 ports),
-with zero DRC errors (KLayout and Magic) in run ci_656afb4. The array cell is
+with zero DRC errors (KLayout and Magic) in run ci_fb84eac. The array cell is
 3.68 by 3.22 um. The rest of the macro is not drawn, so its area is estimated:
 
 .. list-table::
@@ -664,35 +660,34 @@ Limits not met and open points
 
 These stand in ``signoff/pending``:
 
-- Energy per read is 8.22 pJ at tt against 4.0, after three recorded attempts
-  (8.4, 7.68 and 7.19 pJ), the rail timer added since and the search's five guard
-  codes, which raise the read level (7.80 pJ at code 1). The copies in the 16
+- At fs, 1.62 V, 85 C the macro does not read: every read toggles the IOcells,
+  whose collapse stalls within the 0.69 ns destination pulse there, and 496 of
+  the function bench's bits are wrong. No read is timed there, so read access is
+  open at fs too. Seven attempts are recorded in the design notes ("fs, 1.62 V,
+  85 C" and "The search's guard"). Every other corner reads every bit right, in
+  reads of both kinds. The macro reads right at fs at the top read code only; a
+  search that settled five codes above its first pass reached it, but at ss and
+  sf, -40 C under mismatch that search's high codes upset the sources, so it was
+  withdrawn. Rail equalizers on for the start of the destination pulse read every
+  bit right at fs at code 3 in a schematic trial; they are not in the product.
+- In the critical column under mismatch at ss, 1.62 V, -40 C (design run, six
+  fixed-seed samples) every bit was read right, but read access was 6.06 to
+  6.46 ns in five of the six samples, against 6 ns. The sign-off's mismatch row
+  is at tt only.
+- Energy per read is 7.80 pJ at tt against 4.0, after three recorded attempts
+  (8.4, 7.68 and 7.19 pJ) and the rail timer added since. The copies in the 16
   columns take 2.0 pJ and the pulse generator 1.3 pJ, each over its budget line.
   The 1.5 pJ stretch row is missed too.
 
 Open points that no row catches:
 
 - The model agrees with the macro at tt and ff only (within 9%). At ss its read
-  access is 29% long, and at sf it finds no code at which a read that leaves the
+  access is 35% long, and at sf it finds no code at which a read that leaves the
   IOcell unchanged passes, where the macro reads every bit right. ``.ci/run``
   prints the model's access beside the macro's at every corner.
-- At fs, 1.62 V, 85 C the data columns read right only at the top read code:
-  the IOcells are still on the wrong side when the 0.69 ns destination pulse
-  closes in reads that should leave them, at every lower code. The search reaches
-  the top code there only through its five guard codes, so every corner now
-  settles within the top three codes and the search trims little. Rail
-  equalizers on for the start of the pulse read every bit right at fs at code 3 in
-  a schematic trial; they are not in the product (design notes, "The search's
-  guard").
-- The search at ss settles at code 6, and its read access of 5.74 ns keeps 4%
-  of margin against 6 ns. A design bench of single reads at ss (reads bench,
-  code 2) took 6.19 ns for a read straight after a write, against the macro's
-  5.90 ns at that code; the difference was not traced.
-- The hold bench's own read code, the highest at which a sample's source keeps
-  its split above 0.7 of the supply through the copy, is 0 to 4 at sf, -40 C over
-  its ten samples, below the search's code 6 there. The macro at sf reads every
-  bit right at code 6, each row twice, but no mismatch run at sf reads at that
-  code.
+- The search at ss settles at code 2, and its read access of 5.90 ns keeps 2%
+  of margin against 6 ns. A design bench of single reads at ss, code 3 took 6.04
+  and 6.07 ns for reads straight after a write.
 - At ss, 1.62 V, -40 C the IOcells that a read leaves unchanged regenerate about
   1.1 ns after the output latch has opened (reads bench, code 3). The latch is
   transparent until the clock falls, so dout is right and moves only where a

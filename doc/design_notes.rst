@@ -1161,8 +1161,8 @@ be run.
 
 Every case checks:
 
-- the settled code, which is the first passing code plus the guard steps
-  (``GUARD_STEPS``, five since "The search's guard" below), saturating at 7, or code 7 with ``fail`` when no code passes. A sleep seen at
+- the settled code, which is the first passing code plus the guard step,
+  saturating at 7, or code 7 with ``fail`` when no code passes. A sleep seen at
   the edge that ends the second read of a code, after the next code has been
   presented, loses that read, and the search goes on from the presented code.
   The testbench sees this from the outputs and then counts only codes from the
@@ -1234,11 +1234,10 @@ The first run of this testbench found two faults in the RTL, both repaired:
   the registered enable, one falling edge after the rising edge that sees
   ``trim_en``.
 
-The fault ``tests/faults/logic_guard.patch`` removes the guard: the
+The fault ``tests/faults/logic_guard.patch`` removes the guard step: the
 passing branch sets ``plan_code`` back to the code under test. In a patched
 copy, ``make test-logic`` on the same stand-in printed ``failures = 15103``
-(tt and sf settled at 2, ss at 5); with the five guard codes the patched copy
-printed ``failures = 16148`` on the model's table. Earlier, ``signoff run --only faults`` in a copy
+(tt and sf settled at 2, ss at 5), and ``signoff run --only faults`` in a copy
 with the stand-in at the model's path reported the fault caught by
 ``spec:logic_bench``.
 
@@ -2817,9 +2816,8 @@ right at 5.
 fs, 1.62 V, 85 C
 ~~~~~~~~~~~~~~~~
 
-The function row was missed at fs until the seventh attempt below. In the macro (extracted
-column, search settled at code 1 or 3) every read there toggled the IOcells whatever the
-cells held: a row read twice gave its word and then the
+The function row is still missed at fs. In the macro (extracted column, search settled at
+code 1 or 3) every read there toggled the IOcells whatever the cells held: a row read twice gave its word and then the
 inverse, a row read straight after its own write gave the inverse, and a flipping read
 that followed an unchanged one then found the IOcells on its own word and toggled them
 too. At wp 0.69 ns, set by the floor, the IOcell stalls short of collapse and its own push
@@ -2839,12 +2837,14 @@ decides the copy. The attempts, each a recorded run:
 #. The replica's unchanged read made real (above): the macro settles at code 3 and reads
    496 bits wrong.
 
-#. The search's guard at five codes (next section): the macro settles at code 7 at fs and
-   reads every bit right there.
+#. The search's guard at five codes (next section): the macro settled at code 7 at fs and
+   read every bit right there, but under mismatch at ss and sf, -40 C the critical column
+   then read bits wrong in most samples, and the guard was withdrawn.
 
-Before the seventh attempt the row stood in signoff/pending with 496 bits at fs, and a
-repair needed a wp at fs about 1.6 times the one at ss from an element that no run here
-had shown, or a search that settles at a code the data columns read right at. The column
+The row stays in signoff/pending with its best figure, 496 bits at fs. A repair needs a
+wp at fs about 1.6 times the one at ss from an element that no run here has shown, a
+replica whose unchanged read is as hard as the data columns' at fs and no harder at the
+cold corners, or the rail equalizers of the next section. The column
 bench, whose search is a deck's own control loop on the extracted column, had settled at
 5 at fs and read every bit right with the same 0.67 ns wp.
 
@@ -2877,11 +2877,13 @@ The search's guard
 
 The macro runs at fs show why the search's code was too low there. The replica first
 passes both kinds of read at code 2, and the data columns' unchanged reads toggle the
-IOcells at every code up to 6. The search now settles five codes above its first pass, at
-most at the top code (``GUARD_STEPS`` in ``rtl/trim_search.sv``). The move from the first
-guard step to the last is made at the rising edge that sees the pass, in a second spare
-write, so that the levels have from that falling edge to the first access (30 ns) to
-settle, as after a single step; the search takes one cycle more, 38 at most.
+IOcells at every code up to 6. A search that settles five codes above its first pass, at
+most at the top code, was built (``GUARD_STEPS`` in ``rtl/trim_search.sv`` of commit
+6813adb), with the logic bench, its cases, the guard fault, the model and the column
+bench following it. The move from the first guard step to the last was made at the rising
+edge that saw the pass, in a second spare write, so that the levels had from that falling
+edge to the first access (30 ns) to settle, as after a single step; the search took one
+cycle more, 38 at most. It was withdrawn (below), and the search is back at one step.
 
 Macro runs at fs, 1.62 V, 85 C (design runs, extracted column), each with the search built
 with the guard in the first column:
@@ -2971,15 +2973,56 @@ read every bit right at all five. At ss the higher code shortens the access (5.7
 The clean-clone run of ``.ci/run`` on commit 656afb4 gave the same macro figures at every
 corner, and the critical column at codes 5 to 7 with every bit right in each sample.
 
-The guard costs energy at tt, where the copies run at a higher read level (8.22 against
-7.80 pJ), and leaves little of the search's trimming: every corner settles within the top
+The guard cost energy at tt, where the copies ran at a higher read level (8.22 against
+7.80 pJ), and left little of the search's trimming: every corner settled within the top
 three codes. The hold bench picks its own read code, the highest at which a sample's
-source keeps its split above 0.7 of the supply through the copy, so the higher codes do
-not move its margin; at sf, -40 C that code is 0 to 4 over the ten samples, below the
-search's 6 there. The macro at sf (no mismatch) reads every bit right at code 6 with each
-row read twice, so no source lost its data, but no mismatch run reads at sf. The
-read-window table above, run on the withdrawn core, put the top of the window above the
-top code at every case.
+source keeps its split above 0.7 of the supply through the copy; at sf, -40 C that code
+is 0 to 4 over the ten samples, below the code 6 that the guard gave there.
+
+Mismatch at the cold corners
+   The critical column was then run with ten fixed-seed mismatch samples at ss and sf,
+   -40 C (``signoff sim signoff/portless_sram.toml critical_column --corner ...``, design
+   runs, extracted column), beside the same runs of the search with one guard step (a
+   worktree at commit 0ab0fee). The runs with one step were stopped after six samples
+   of each corner, to free the machine for CI:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner, guard
+        - settled codes
+        - samples with bit errors
+        - bit errors, worst sample
+        - read access of the right samples (ns)
+      * - ss, -40 C, five codes
+        - 6 to 7
+        - 7 of 10
+        - 8
+        - 5.74 to 5.86
+      * - sf, -40 C, five codes
+        - 5 to 7
+        - 9 of 10
+        - 29
+        - 4.69
+      * - ss, -40 C, one step
+        - 3 to 5
+        - 0 of 6
+        - 0
+        - 5.64 to 6.46
+      * - sf, -40 C, one step
+        - 1 to 4
+        - 0 of 6
+        - 0
+        - 4.61 to 4.98
+
+   At codes 6 and 7 the wrong bits were 1s read as 0 in both reads of a pair, so the
+   cells held the wrong value: the top read levels upset the sources, as the hold
+   bench's read codes foretold. Five guard codes move the failure from fs, nominal, to
+   the cold corners under mismatch, where one step reads every bit right; they were
+   withdrawn. At ss under mismatch the search with one step reads right but slowly:
+   five of its six samples took 6.06 to 6.46 ns against the 6 ns limit, which the
+   nominal corners of the sign-off do not show (signoff/pending,
+   ss_mismatch_read_access).
 
 Rail equalizers at fs
    A schematic trial in a copy of the tree points at the repair that would let the search
@@ -2991,7 +3034,8 @@ Rail equalizers at fs
    read access, and with five gate delays of equalization every bit was right with
    3.08 ns. It was not taken into the product: it needs a control line through the drawn
    column and its layout, the equalizers' energy, and runs at every corner and under
-   mismatch.
+   mismatch. It would lower the code that fs needs, where the guard raised the code at
+   every corner.
 
 CPU of CI
 ~~~~~~~~~
@@ -3057,7 +3101,10 @@ and 13% more CPU than in the run of fb84eac, so this machine ran slower during t
 Design runs of the macro at tt with one and with five guard codes took 23 and 25 CPU
 minutes under a similar load, so the guard itself costs little beyond its one search
 cycle. The total is far over the 180 CPU minutes aimed at, and on two cores ``.ci/run``
-would not finish within two hours at this machine's speed in that run.
+would not finish within two hours at this machine's speed in that run. The clean-clone
+run of e2a99fb, with one guard step again, took 296.7 CPU minutes and 50.0 minutes
+without its ff macro run, which was killed (next section), and with design runs beside
+it for its first eight minutes, so its figure is no measure of the design.
 
 The model bench's macro run now starts its accesses at trim_done through the same
 sequencer as the macro bench, instead of at fixed times after a window of the search's
@@ -3124,6 +3171,16 @@ Bench and script failures
   search at code 0 instead of 3. Copied decks are now run with that variable set to
   the run's ``spice`` folder, and only runs made that way are compared with the
   sign-off's.
+- The clean-clone run of ``.ci/run`` on e2a99fb (the search back at one step) lost
+  its macro run at ff, 1.98 V, 85 C to the kernel's out-of-memory killer (ngspice
+  exit code -9), because six critical-column design runs were still running beside
+  CI's eight jobs. The function, read_access and trim_cycles rows then had no value
+  at ff, the sign-off ended in FAIL, and ``scripts/model_beside_macro.py`` stopped
+  on the missing read_access row, as it should. Its other macro runs gave the figures
+  of the run of fb84eac to the last digit (tt 2.78 ns, ss 5.90, sf 4.70, fs 496 bits
+  wrong), and the model bench gave 7.07%. The ff macro run was made again alone
+  (``signoff sim signoff/portless_sram.toml macro --corner ff_1v98_85c -j 1`` in
+  the same clone): 0 bit errors, read access 2.26 ns, 9 search cycles and 12.46 pJ, the figures of the run of fb84eac, in 25.2 CPU minutes. No design run is to run beside CI.
 - Eight macro-sized ngspice runs at once (2.7 GB each) ran this machine's 24 GB
   out of memory, and the kernel killed two design runs. Design runs are now kept
   to five or six of that size at a time.
@@ -3132,8 +3189,7 @@ The model at the cold corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make model-sweep`` on the present design (block simulations at the five corners,
-extracted column, model; the search's five guard codes in both) gives, beside the macro's
-design runs with the same guard:
+extracted column, model) gives:
 
 .. list-table::
    :header-rows: 1
@@ -3148,41 +3204,41 @@ design runs with the same guard:
      - 1.69
      - 122
      - 0.239
-     - 7, 2.52
-     - 5, 2.76
+     - 3, 2.56
+     - 1, 2.78
    * - ss, 1.62 V, -40 C
      - 0.96
      - 1580
      - 0.426
-     - 7, 7.43
-     - 6, 5.74
+     - 3, 7.80
+     - 2, 5.90
    * - ff, 1.98 V, 85 C
      - 1.59
      - 65
      - 0.386
-     - 5, 2.06
-     - 5, 2.24
+     - 1, 2.08
+     - 1, 2.26
    * - sf, 1.62 V, -40 C
      - 34.3
      - 743
      - 0
      - 7 with trim_fail, none
-     - 6, 5.12
+     - 2, 4.70
    * - fs, 1.62 V, 85 C
      - 4.87
      - 156
      - 0
      - 7 with trim_fail, none
-     - 7, 4.08
+     - 3, none timed (496 bits wrong)
 
 The noise is referred through the decision's whole gain now ("Model", "Block simulations" above). The model still does not hold at
 -40 C in two ways. Its regeneration is one time constant fitted to the collapse trace, and
 at ss the fit (1.58 ns) is slower than the latch that the macro times, so the model's
-access at ss is 29% long. At sf the fit finds no drive after release, the unchanged read's
+access at ss is 35% long. At sf the fit finds no drive after release, the unchanged read's
 split is left to the collapsed gain of a few hundredths, and the model passes no code for
 that kind, where the macro reads every bit right. At fs the model too finds no code at which
-the unchanged read passes; the macro's data columns fail it up to code 6 and pass it at 7. ``.ci/run`` prints
+the unchanged read passes, which is what the macro's data columns show. ``.ci/run`` prints
 the model's access beside the macro's at every corner (``scripts/model_beside_macro.py``);
-model_read_access judges tt alone, 7.8% in the clean-clone run of fb84eac and 7.07% in a
+model_read_access judges tt alone, 7.8% in the sign-off run.
 design run of the model bench with one guard step; with five the model settles at 7 and
 the macro at 5 at tt.

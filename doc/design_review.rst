@@ -211,11 +211,11 @@ operating point at the five corners.
      - A rail timer (a copy of a column's N-rail load discharging 100 fF, started
        with wp) closes a read's wp together with the two slow gates, which stay
        as its floor. wp is 0.80 ns at tt, 0.92 at ff, 0.81 at ss and 1.01 at sf
-       in the macro, and every read of both kinds is right there. At fs, 1.62 V,
-       85 C wp is the floor's 0.69 ns, and the unchanged reads toggled the IOcells
-       at every code up to 6; the search now settles five codes above its first
-       pass, at 7 there, where every read is right (doc/design_notes.rst, "The
-       search's guard").
+       in the macro, and every read of both kinds is right there. Not repaired at
+       fs, 1.62 V, 85 C: wp is the floor's 0.69 ns and the unchanged reads toggle
+       the IOcells at every code up to 6; function stays open there after the
+       attempts in doc/design_notes.rst, "fs, 1.62 V, 85 C" and "The search's
+       guard".
      - function, function_typical, critical_column_mismatch, column_function;
        the reads bench (``benches/reads.toml``)
    * - 26
@@ -238,10 +238,10 @@ operating point at the five corners.
    * - 28
      - The IOcell stalls 130 to 170 mV short of collapse at fs, 1.62 V, 85 C.
      - likely misses the function rows
-     - The core is not changed. A core with XAX at 4.0/0.2 um was drawn (DRC and
-       LVS clean) and run in the macro, where it lost writes at ss, -40 C and hold
-       margin at ff, 85 C, so the 3.0/0.3 core stays. At fs the macro reads right
-       at the top read code, which the search's five guard codes reach.
+     - Not repaired. A core with XAX at 4.0/0.2 um was drawn (DRC and LVS clean)
+       and run in the macro, where it lost writes at ss, -40 C and hold margin at
+       ff, 85 C, so the 3.0/0.3 core stays. At fs the macro reads right at the top
+       read code only.
      - function and read_access at fs; the column bench at fs
    * - 29
      - CI took 286 to 339 CPU minutes, too much for a 2-core machine.
@@ -249,10 +249,8 @@ operating point at the five corners.
      - The patterns start at trim_done, the pass at code 0 is 6 cycles, the
        generator and cell hold faults run their bench at one corner, and
        ``.ci/run`` prints the CPU of each bench and the whole; the model bench's
-       macro run starts at trim_done too. The total is still over 180 CPU minutes:
-       325.2 in the clean-clone run of 656afb4, on a machine that ran the unchanged
-       generator bench a third slower than before (doc/design_notes.rst, "CPU of
-       CI").
+       macro run starts at trim_done too. The total is still over 180 CPU minutes
+       (doc/design_notes.rst, "CPU of CI").
      - the CPU and wall time that ``.ci/run`` prints
    * - 30
      - Read energy is 7.19 pJ against 4.0, with the pulse generator and the
@@ -275,8 +273,8 @@ operating point at the five corners.
        operating point, and the reads bench runs ten mismatch samples at tt. A
        schematic trial at fs, code 3, with equalizers on for the first gate delays
        of wp read every bit right where the column as built read 40 wrong; it
-       needs a control line through the drawn column and runs at every corner
-       before it can replace the search's guard (doc/design_notes.rst, "Rail
+       needs a control line through the drawn column and runs at every corner and
+       under mismatch before it goes into the product (doc/design_notes.rst, "Rail
        equalizers at fs").
      - the reads bench at the five corners and under mismatch
    * - 33
@@ -307,7 +305,8 @@ operating point at the five corners.
        moved at the falling edge was loaded into the IOcell by the write's last
        nanosecond of io_we, and the read then flipped it. The replica's unchanged
        read still passes codes below those at which the data columns read right
-       at fs, so the search settles five codes above its first pass.
+       at fs. Five guard codes repaired fs and were withdrawn, since under
+       mismatch at ss and sf, -40 C they read bits wrong where one step does not.
      - the logic bench and its replica table; trim_cycles at every corner
    * - 37
      - The model's noise at the cold corners was 48 and 106 mV, and its access at

@@ -55,52 +55,57 @@ run of the macro at tt.
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 656afb4
-(run ci_656afb4), which ran `signoff run` on both configurations (`doc/data/`,
-written by `make datasheet-data` from that run). The macro has the drawn column
-extracted in every column's place, the replica's too, with the periphery (decoder,
-row drivers, pulse generator, generator) as schematic; the sign-off therefore calls
-its rows met on the schematic. Hold, leakage and retention ran on the extracted
-column too; the generator figures are schematic. The column figures are from
+Every figure below is from one `.ci/run` on a clean clone of commit fb84eac,
+which ran `signoff run` on both configurations (`doc/data/`, written by
+`make datasheet-data` from that run). The macro has the drawn column extracted in
+every column's place, the replica's too, with the periphery (decoder, row drivers,
+pulse generator, generator) as schematic; the sign-off therefore calls its rows
+met on the schematic. Hold, leakage and retention ran on the extracted column
+too; the generator figures are schematic. The column figures are from
 `signoff/sram_column.toml` (the extracted column alone, driven as the product's
 drivers drive it). Rows not met stand in `signoff/pending`.
 
 | row | limit | tt, 1.8 V, 25 C | ff, 1.98 V, 85 C | fs, 1.62 V, 85 C | ss, 1.62 V, -40 C | sf, 1.62 V, -40 C |
 |---|---|---|---|---|---|---|
-| bit errors, checkerboard and inverse, each row read twice, rows read after their own write (macro) | 0 | 0 | 0 | 0 | 0 | 0 |
+| bit errors, checkerboard and inverse, each row read twice, rows read after their own write (macro) | 0 | 0 | 0 | 496, missed | 0 | 0 |
 | bit errors before the search, at code 0 (macro, printed) | | 0 | 0 | 24 | 0 | 0 |
-| read code the search settled at, five codes above its first pass (macro) | | 5 | 5 | 7 | 6 | 6 |
-| search length, cycles (macro) | 40 | 10 | 10 | 18 | 14 | 14 |
-| read access, ns, worst of the timed bits (macro; 480, 488 at fs) | 6.0 | 2.76 | 2.24 | 4.08 | 5.74 | 5.12 |
-| read access of reads that leave the IOcells unchanged, ns, 64 bits (macro) | 6.0 | 2.76 | 2.22 | 3.45 | 5.53 | 5.01 |
-| destination pulse wp, ns (macro) | | 0.80 | 0.92 | 0.69 | 0.82 | 0.96 |
-| energy per read, pJ (macro; VDDA + VDDP) | 4.0 at tt | 8.22 (2.83 + 5.39), missed | 12.83 | 6.52 | 7.12 | 5.70 |
-| critical column, 10 mismatch samples: bit errors; read access, ns; codes | 0 | 0 in every sample; 2.57 to 2.69; 5 to 7 | | | | |
+| read code the search settled at (macro) | | 1 | 1 | 3 | 2 | 2 |
+| search length, cycles (macro) | 40 | 9 | 9 | 17 | 13 | 13 |
+| read access, ns, worst of 480 timed bits (macro) | 6.0 | 2.78 | 2.26 | none timed, missed | 5.90 | 4.70 |
+| read access of reads that leave the IOcells unchanged, ns, 64 bits (macro) | 6.0 | 2.76 | 2.26 | none timed | 5.90 | 4.70 |
+| destination pulse wp, ns (macro) | | 0.80 | 0.92 | 0.69 | 0.81 | 1.01 |
+| energy per read, pJ (macro; VDDA + VDDP) | 4.0 at tt | 7.80 (2.49 + 5.31), missed | 12.46 | 6.12 | 6.35 | 6.44 |
+| critical column, 10 mismatch samples: bit errors; read access, ns | 0 | 0 in every sample; 2.60 to 2.70 | | | | |
 | array standby leakage, nA, and errors after sleep (leakage bench) | 500 at ff | | 17.8, 0 errors | | | |
 | retention at vdd_retention, bits (stretch) | 0 | 0 | | | | |
 | hold margin, mV, worst of both temperatures and 10 samples | 100 | | 518 | 485 | 445 | 432 |
 | follower phase margin, deg (generator bench) | 45 | 62.2 | 73.1 | 60.1 | 50.5 | 62.0 |
 | generator wake, ns (generator bench) | 40 | 22.0 | 17.2 | 27.8 | 38.5 | 30.4 |
 | drawn column: bit errors, both values in all 16 cells, read twice | 0 | 0 | 0 | 0 | 0 | 0 |
-| drawn column: read code; read access, ns (printed) | | 5; 2.78 | 5; 2.30 | 7; 3.00 | 5; 6.07 | 5; 4.80 |
-| model read access against the macro's, % (model bench, tt) | 15 | 8.69 (2.522 against 2.762 ns) | | | | |
-| model read access beside the macro's, ns (printed) | | 2.52 | 2.06 | none | 7.43 | none |
+| drawn column: read code; read access, ns (printed) | | 1; 2.78 | 1; 2.30 | 5; 3.00 | 1; 6.08 | 1; 4.78 |
+| model read access against the macro's, % (model bench, tt) | 15 | 7.78 (2.557 against 2.773 ns) | | | | |
+| model read access beside the macro's, ns (printed) | | 2.56 | 2.08 | none | 7.80 | none |
 | search testbench around the model: failures; unknown outputs after reset | 0; 0 | 0; 0 | | | | |
-| trim_search through the flow: route violations; slack at ss 1.60 V 100 C and ff 1.95 V -40 C, ns, 5% derate | 0; 0 | 0; 0.864; 0.099 | | | | |
+| trim_search through the flow: route violations; slack at ss 1.60 V 100 C and ff 1.95 V -40 C, ns, 5% derate | 0; 0 | 0; 0.865; 0.104 | | | | |
 
 The drawn column is 3.68 by 90.8 um, 334.13 um2 in LVS, with zero DRC errors
-and an LVS match. Every read is right whatever the IOcells held, at every corner:
-the search settles five codes above the first code at which its replica passes,
-since at fs, 1.62 V, 85 C the data columns read right only at the top code
-(doc/design_notes.rst, "The search's guard"). The energy row is missed after three
-recorded attempts, and the guard's higher read level adds 0.4 pJ at tt. All five
-planted faults were caught. The whole `.ci/run` took 325.2 CPU minutes (the
-macro's configuration 319.8, of which the macro 156.4 and the critical column
-90.1) and 51.8 minutes on 8 cores. The generator bench, which this work did not
-change, took 13.5 CPU minutes against 9.9 in the run of fb84eac (227.8 CPU
-minutes and 37.5 minutes then), so the machine ran about a third slower; the total
-is over the 180 CPU minutes that a 2-core machine allows for, and `.ci/run`
-prints the figure at its end.
+and an LVS match. Every read is right whatever the IOcells held at tt, ff, ss and
+sf. At fs, 1.62 V, 85 C every read toggles the IOcells, and the function and read
+access rows stay open there after seven recorded attempts (doc/design_notes.rst,
+"fs, 1.62 V, 85 C" and "The search's guard"): a search that settled five codes
+above its first pass read fs right, but upset sources under mismatch at ss and sf,
+-40 C, and was withdrawn. Under mismatch at ss (design run, six samples) the
+critical column reads right but in up to 6.46 ns, a row of `signoff/pending`.
+The model bench's macro run now starts at trim_done; in the clean-clone run of
+e2a99fb it gave 7.07% (2.557 against 2.752 ns), and that run's other macro figures
+equal the table's. Its macro run at ff was killed for memory (doc/design_notes.rst,
+"Bench and script failures"). The energy row is missed after three recorded attempts. All
+five planted faults were caught. The whole `.ci/run` took 227.8 CPU minutes (the
+macro's configuration 222.9, of which the macro 109.8 and the critical column
+55.1) and 37.5 minutes on 8 cores, against 283.2 CPU minutes and 46.3 minutes in
+the clean-clone run before (a repeat on 89ab048 took 245.3 and 40.7); it is still
+over the 180 CPU minutes that a 2-core machine allows for, and `.ci/run` prints the
+figure at its end.
 
 ## Sign-off
 
