@@ -447,15 +447,14 @@ def initial_state(columns, pulse_generator, extracted=False):
     return lines
 
 
-def finish(bits, sequenced=True):
+def finish(bits):
     douts = " ".join(f"dout{bit}" for bit in bits)
-    marker = " sequence_end" if sequenced else ""
     return [
         "",
         "* DATA OUT FOR THE POST SCRIPT, at the simulator's own time points",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata out.txt clk {douts} trim_done{marker}",
+        f"wrdata out.txt clk {douts} trim_done sequence_end",
         ".endc",
         ".end",
     ]
