@@ -25,7 +25,7 @@ Features
 - 16 x 16 bits, one access per rising clock edge at 50 MHz
 - read access at most 6 ns from the clock edge at tt, ff, ss and sf (5.90 ns
   worst, at ss, 1.62 V, -40 C); the macro does not read at fs, 1.62 V, 85 C
-- 1.62 to 1.98 V, -40 to 85 C, separate array (VDDA) and periphery (VDDP) supplies
+- 1.62 to 1.98 V, -40 to 85 C, VDDA and VDDP at the same voltage outside sleep
 - no sense amplifier, no precharge, array rails held at the supplies
 - read level trimmed at start-up by an on-chip search in at most 37 cycles,
   17 at the slowest corner run
@@ -85,7 +85,8 @@ Pins
      - high if no read code passed the search. code_read is then 7.
    * - VDDA
      - supply
-     - the 16 data columns
+     - the 16 data columns. Outside sleep it must be at the VDDP voltage. With VDDA
+       at 1.98 V and VDDP at 1.62 V the macro neither writes nor reads.
    * - VDDP
      - supply
      - periphery, level generator, replica column and search logic

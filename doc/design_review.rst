@@ -325,3 +325,9 @@ operating point at the five corners.
        while dout holds the other word, and ``benches/macro_post.py`` times them
        apart as read_access_unchanged_ns.
      - read_access at every corner
+   * - 39
+     - With VDDA at 1.98 V and VDDP at 1.62 V the macro neither writes nor reads;
+       the levels follow VDDP.
+     - no row; the specification has one supply
+     - None; the datasheet requires equal supplies outside sleep.
+     - datasheet, Features and Pins
