@@ -15,6 +15,7 @@ generate:
 	$(PYTHON) scripts/gen_row_blocks.py
 	$(PYTHON) scripts/gen_portless_sram.py
 	$(PYTHON) scripts/gen_macro_bench.py
+	$(PYTHON) scripts/gen_reads_bench.py
 	$(PYTHON) scripts/gen_decode_bench.py
 
 # One bench at one corner, while designing

@@ -60,17 +60,17 @@ def whole(text, where):
 
 # LIMITS
 
-def read_limits(path):
+def read_toml(path):
     if not os.path.isfile(path):
         raise CollectError(f"{path} is missing")
     try:
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
     except tomllib.TOMLDecodeError as error:
         raise CollectError(f"{path}: {error}") from None
-    corners = [corner["name"] for corner in data.get("corner", [])]
-    if not corners:
-        raise CollectError(f"{path} names no corner")
+
+
+def spec_list(data, path, corners):
     rows = []
     for spec in data.get("spec", []):
         bounds = [bound for bound in ("max", "min") if bound in spec]
@@ -85,7 +85,22 @@ def read_limits(path):
             "stretch": bool(spec.get("stretch", False)),
             "unit": spec.get("unit", ""),
         })
-    return corners, rows
+    return rows
+
+
+def read_limits(path):
+    data = read_toml(path)
+    corners = [corner["name"] for corner in data.get("corner", [])]
+    if not corners:
+        raise CollectError(f"{path} names no corner")
+    return corners, spec_list(data, path, corners)
+
+
+def project_rows(path, corners):
+    """The configuration's own rows beside the limits file's, none if it has no file there."""
+    if not os.path.isfile(path):
+        return []
+    return spec_list(read_toml(path), path, corners)
 
 
 # SIGN-OFF TABLE
@@ -133,11 +148,12 @@ def judge(value, bound, limit):
 
 def spec_rows(config, values_path, limits_path, netlists):
     corners, rows = read_limits(limits_path)
+    rows += project_rows(os.path.join(os.path.dirname(limits_path), f"{config}.toml"), corners)
     entries = read_values(values_path)
     known = {row["name"] for row in rows}
     for entry in entries:
         if entry["row"] not in known:
-            raise CollectError(f"{values_path}: row {entry['row']} is not in {limits_path}")
+            raise CollectError(f"{values_path}: row {entry['row']} is neither in {limits_path} nor in its configuration")
     table = []
     for row in rows:
         bench = row["figure"].split(".")[0]

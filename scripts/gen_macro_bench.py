@@ -12,6 +12,7 @@ SEARCH_CYCLES = 38        # the search's worst case is 37 cycles
 HANDOVER_CYCLES = 2       # busy takes the decoder one cycle after trim_en is seen
 UNTRIMMED_ROWS = (0, 1)   # one row of each word at code 0
 FAR_COLUMN = 15
+STEP_PS = 80              # the transient's largest step; see header()
 
 
 def edge(index):
@@ -405,7 +406,7 @@ def sequenced_control(plan, bits, probes):
         "set num_threads=1",
         f"save clk vddp {douts} code_read0 code_read1 code_read2 trim_done trim_fail sequence_end i(Vvdda) i(Vvddp) {probes}".rstrip(),
         "stop when v(sequence_end) > $&half_supply",
-        f"tran 0.5n {run_length(plan):.1f}n",
+        f"tran 0.5n {run_length(plan):.1f}n 0 {STEP_PS}p",
         "",
         "* FIRST ACCESS AFTER THE SEARCH, the first rising edge after trim_done",
         "meas tran vsup FIND v(vddp) AT=1n",
@@ -578,12 +579,16 @@ def header(retention=False):
         "* XSPICE devices would cut trtol to 1, which triples the time points. At the default of 7",
         "* the step reaches 0.5 ns across an output edge and moves the regeneration by up to 0.5 ns,",
         "* so trtol is 4, which keeps the read access within 0.2 ns of a run at 2.",
-        "* A relative tolerance of 3e-3 halves the time points, and the copy signals are tens of millivolts.",
+        f"* The step is capped at {STEP_PS} ps and the relative tolerance is 1e-3. The replica and the",
+        "* IOcells regenerate from a split of a few millivolts, and with steps of up to 0.5 ns or a",
+        "* tolerance of 3e-3 the simulator ends that regeneration early: at ss the read access came",
+        f"* out up to 0.5 ns short. Halving the cap to {STEP_PS // 2} ps moves read access at ss by under",
+        "* 1% (the step bench, signoff/portless_sram.toml).",
         "* Device bypass skips the model evaluation of devices whose terminals have not",
         "* moved, which is most of the array in any cycle, and halves the load time.",
         "* The operating point's plain Newton attempt fails after 100 iterations in the macro, so",
         "* noopiter goes straight to gmin stepping, which reaches the same point 35 s sooner.",
-        ".option method=gear klu xtrtol=4 trtol=4 reltol=3e-3 bypass=1 noopiter",
+        ".option method=gear klu xtrtol=4 trtol=4 reltol=1e-3 bypass=1 noopiter",
         "",
         "* SUPPLIES",
     ]
@@ -636,7 +641,9 @@ def breakdown_deck(plan):
     stop = edge(plan.cycle)
     quiet = (stop + PERIOD_NS, stop + 3 * PERIOD_NS)
     lines = ["access breakdown: one read by block and in time, read code fixed"]
-    lines += [line for line in header() if not line.startswith("* XSPICE") and "trtol is" not in line and "output edge" not in line][:7]
+    options = header()
+    options = options[:options.index(next(line for line in options if line.startswith(".option"))) + 1]
+    lines += [line for line in options if not line.startswith("* XSPICE") and "trtol is" not in line and "output edge" not in line]
     lines += [
         "",
         f".param code_read={BREAKDOWN_CODE}",
@@ -683,7 +690,7 @@ def breakdown_deck(plan):
         ".control",
         "set num_threads=1",
         "save vdd_gen clk vr vw row_on q_en xpg.rp xpg.wp axs0 axs1 io_axs dout0 " + " ".join(f"i({source})" for _, source in supplies),
-        f"tran 0.5n {quiet[1]:.1f}n",
+        f"tran 0.5n {quiet[1]:.1f}n 0 {STEP_PS}p",
         "meas tran vsup FIND v(vdd_gen) AT=1n",
         "let half = vsup / 2",
         "",

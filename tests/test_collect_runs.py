@@ -62,6 +62,24 @@ def test_spec_rows_known_answer(run, tmp_path):
                 if entry["row"] == "hold_margin" and entry["corner"] == "tt_1v80_25c"]
 
 
+def test_configuration_row_beside_the_limits(run, tmp_path):
+    # a row of the configuration itself, as the step row of signoff/portless_sram.toml
+    limits = tmp_path / "limits"
+    shutil.copytree(LIMITS, limits)
+    (limits / "portless_sram.toml").write_text(
+        '[[spec]]\nname = "read_access_step"\nfigure = "step.read_access_change_pct"\nmax = 1.0\n'
+        'corners = ["ss_1v62_m40c"]\nunit = "%"\n')
+    values = run / MACRO_SPEC / "values.csv"
+    with open(values, "a") as handle:
+        handle.write("read_access_step,ss_1v62_m40c,1.5,%,schematic\n")
+    tables = collect_runs.collect(str(run), str(tmp_path / "out"), "test_run", str(limits))
+    step = rows_of(tables, "read_access_step", "ss_1v62_m40c")
+    assert (step["worst"], step["status"], step["bench"]) == (1.5, "missed", "step")
+    # without the configuration the row is refused
+    with pytest.raises(collect_runs.CollectError):
+        collect(run, tmp_path)
+
+
 def test_command_bench_keeps_the_table_netlist(run, tmp_path):
     slack = rows_of(collect(run, tmp_path), "flow_slack_slow", "tt_1v80_25c")
     assert (slack["worst"], slack["status"], slack["netlist"]) == (0.854, "met", "configured")
