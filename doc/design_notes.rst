@@ -2816,6 +2816,14 @@ right at 5.
 fs, 1.62 V, 85 C
 ~~~~~~~~~~~~~~~~
 
+With the step resolved ("Time step of the macro benches", below) the macro reads every
+bit right at fs, 1.62 V, 85 C: code 4, 21 search cycles and 3.19 ns of read access at a
+40 ps cap (design run, extracted column), and the same code, cycles and 3.19 ns at the
+80 ps cap of the benches now. The failures and
+attempts of this section and the next were runs with steps of up to 0.5 ns and a
+tolerance of 3e-3, which end the IOcells' regeneration early; their figures stand as
+those runs gave them.
+
 The function row is still missed at fs. In the macro (extracted column, search settled at
 code 1 or 3) every read there toggled the IOcells whatever the cells held: a row read twice gave its word and then the
 inverse, a row read straight after its own write gave the inverse, and a flipping read
@@ -3242,3 +3250,134 @@ the model's access beside the macro's at every corner (``scripts/model_beside_ma
 model_read_access judges tt alone, 7.8% in the sign-off run.
 design run of the model bench with one guard step; with five the model settles at 7 and
 the macro at 5 at tt.
+
+Time step of the macro benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro benches ran ``tran 0.5n`` with no step cap, trtol 4 and a relative tolerance
+of 3e-3, so ngspice took steps of up to 0.5 ns through the regeneration of the replica
+and the IOcells. Both regenerate from a split of a few millivolts on nodes near 0.6 V,
+below what that step control resolves, and the simulator ended the regeneration early.
+The sign-off's read access at ss, 1.62 V, -40 C, 5.90 ns, was not a resolved figure.
+
+The reads bench at ss, code 2 (``signoff sim benches/reads.toml reads --at
+code_read=2``, design runs, extracted column; CPU on a shared machine, a rough guide)
+read every bit right in each run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - flipping reads (ns)
+     - reads after their own write (ns)
+     - CPU s
+   * - reltol 3e-3, no cap (the benches before)
+     - 5.56 to 5.83
+     - 5.97, 6.19
+     - about 600
+   * - reltol 1e-3, no cap
+     - 5.72 to 5.93
+     - 6.25
+     -
+   * - reltol 3e-3, cap 20 ps
+     - up to 6.70
+     -
+     -
+   * - reltol 1e-3, cap 160 ps
+     - 5.89 to 6.03
+     - 6.23, 6.22
+     - 590
+   * - reltol 1e-3, cap 80 ps
+     - 6.01 to 6.08
+     - 6.29, 6.30
+     - 648
+   * - reltol 1e-3, cap 40 ps
+     - 6.06 to 6.12
+     - 6.30, 6.30
+     - 808
+   * - reltol 1e-3, cap 20 ps
+     - 6.06 to 6.14
+     - 6.33, 6.33
+     - about 1300
+   * - reltol 5e-4, cap 40 ps
+     - 6.04 to 6.14
+     - 6.31
+     -
+   * - reltol 1e-3, cap 10 ps
+     - 6.10 to 6.30
+     - 6.64
+     - about 2700
+
+Every macro bench (macro, critical column, leakage, retention, access breakdown, model
+macro) and the reads bench now run at reltol 1e-3 with the step capped at 80 ps
+(``STEP_PS`` in ``scripts/gen_macro_bench.py`` and ``scripts/gen_reads_bench.py``).
+Halving the cap to 40 ps moved the worst read access by 0.12% and any one read by at
+most 0.7%. The step bench (``benches/step.sp``, typed out by
+``scripts/gen_reads_bench.py``) runs the reads bench at ss, code 2 twice in one deck, at
+80 and at 40 ps, and the row read_access_step of ``signoff/portless_sram.toml`` holds the
+move of the worst read access within 1%. The column bench already ran at reltol 1e-3
+with a 37 ps step, and the pulse bench at 10 ps.
+
+The reads that leave the IOcells unchanged are the least settled figure: they resolve
+from a split of 1 to 2 mV, which the IOcell's own push on its rails leaves against the
+source's, and at a 10 ps cap the read after its own write took 6.64 ns, 5% over the run
+at 20 ps. In silicon a mismatch offset of a few millivolts decides such a read, which
+the nominal runs do not model; the critical column's mismatch samples read them at tt.
+
+Read access at ss, 1.62 V, -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the step resolved the macro reads in 6.20 ns at ss against 6.0 (design run at a 40 ps
+cap, extracted column).
+One read at ss, code 2 (reads bench, cap 40 ps, extracted column), in ns from the clock
+pin at half the supply: the read clock 0.51, the start gate 0.84, the data row enabled
+1.17, wp from 1.10 to 1.92; the replica's df at 0.55 of the supply at 4.78, 2.86 ns after
+wp closes; q_en 0.73 ns later (five gates of 0.06 to 0.17 ns); dout 0.55 to 0.8 ns after
+q_en. The regeneration after wp is the largest share. The IOcell core collapses to about
+0.58 V, where at ss, -40 C both its devices sit near threshold, and the data IOcells
+regenerate after the replica (q_en margin -0.11 ns for flipping reads and -0.48 ns for
+the unchanged ones), so dout waits for them behind the open latch.
+
+Four mends were tried, each in the reads bench at ss, code 2, with the 40 ps cap
+(design runs; extracted column unless named):
+
+#. The IOcell core's nfets, and the replica's, as ``nfet_01v8_lvt``: 5.00 to 5.07 ns at
+   ss, and tt, ff and sf right. At fs, 1.62 V, 85 C the unchanged reads toggled the
+   IOcells (24 repeat and 16 after-write bits wrong) at every code from 2 to 6, where the
+   core as built reads right at codes 2 and 3. With the IOcell's access gate XAX low-
+   threshold as well: 4.95 to 5.01 ns, and fs still wrong. Low-threshold pfets leak about
+   1 uA each at ff, 1.98 V, 85 C. Left out, since they break function at fs.
+#. The IOcell's pull-ups at L 0.2 um (widths 2.5 to 3.5 um, XAX 3.0/0.3 to 4.0/0.3):
+   4.92 to 5.15 ns at ss, but at fs the replica never reached the collapse trip, q_en
+   never opened and all 64 bits were wrong. A model of the isolated core showed the
+   regeneration speed at ss trading directly against the split that fs keeps. Left out.
+#. The periphery: the data row enabled from the cycle's first gate (the row select from a
+   NAND4 of ck_read, we_n, ok and reg_q_n in the pulse generator), row_on at
+   0.79 ns: 6.08 to 6.12 ns for flips and 6.18 after a write; with the start gate
+   flattened as well, 5.99 to 6.04 and 6.12; with the replica's source enabled early and
+   larger detection and q_en gates, 6.00 to 6.06 and 6.17. fs read right. Not taken: the
+   reads after a write stay over 6 ns, and the change was not run at every corner.
+   Single trials that gave nothing: row drivers twice as wide (6.36 ns), a longer floor
+   (6.36 and 6.71), a lower sense trip (6.45), a larger output path (5.97 to 6.34), and
+   higher read codes (6.19, 6.12 and 6.05 ns at codes 3, 4 and 5).
+#. The rail equalizers of the fs section, on for three gate delays from wp rising, on the
+   schematic column (``--schematic``): 5.89 ns, against 5.85 ns for the same schematic
+   column without them. They raised the unchanged reads' split (2.0 to 3.4 mV) and the
+   q_en margin (0.64 to 1.05 ns), but on the schematic column the replica, not the data
+   IOcells, sets the access.
+
+The schematic column reads in 5.85 ns where the extracted one takes 6.30 ns (code 2,
+40 ps cap). The extracted netlist of the run puts 7.05 fF of wiring on the IOcell's t
+(4.0 fF of it to vss) and 6.76 fF on f (2.7 fF to vdda, 1.6 fF to vss), and couples the
+IOcell's own control lines unequally onto the two nodes: io_axs 0.205 fF to t and 0.171 fF
+to f, q_en 0.199 and 0.092 fF. io_axs falling by 1.62 V across its 0.034 fF of difference
+moves the split by about 2 mV if each node holds about 30 fF (an estimate, not a run), the
+size of the split that an unchanged read has to resolve. In the extracted runs the unchanged reads leave wp with the split
+1.3 to 1.9 mV the wrong way and recover late (q_en margin -0.48 to -0.55 ns). The same deck
+with every capacitor on t and f removed from the extracted netlist (42 capacitors, ngspice
+alone on the run's deck, 80 ps cap) read every bit right in 5.99 to 6.04 ns, with the
+unchanged reads' split 0.8 to 1.0 mV the right way and q_en margins of 0.86 to 1.08 ns.
+A foot drawn with t and f coupled equally to each control line and with less wiring on
+them is the next attempt, and would still leave the read paced by the replica at about
+6.0 ns in this bench; it was not made here. The row stays in signoff/pending with its best
+figure.

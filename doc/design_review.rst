@@ -331,3 +331,9 @@ operating point at the five corners.
      - no row; the specification has one supply
      - None; the datasheet requires equal supplies outside sleep.
      - datasheet, Features and Pins
+   * - 40
+     - Read access at ss was timed with steps of up to 0.5 ns through the
+       regeneration; resolved, it is over 6 ns.
+     - misses read_access at ss
+     - Macro benches cap the step at 80 ps; four mends recorded, none taken.
+     - read_access_step; signoff/pending
