@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out benches/reads.sp, benches/step.sp and benches/reads_schedule.csv, which
+"""Type out benches/reads.sp and benches/step.sp with their schedules, which
 benches/reads_post.py and benches/step_post.py read."""
 
 import csv
@@ -43,9 +43,22 @@ def word(row):
     return sum(1 << bit for bit in range(BITS) if (row + bit) % 2)
 
 
-def accesses():
+# The step bench's shorter sequence, run twice: a flipping read, then a read straight
+# after its own write while dout holds the other word, which is the slowest read at
+# ss, then a flipping read again.
+STEP_SEQUENCE = [
+    ("write", 0, ""),
+    ("write", 1, ""),
+    ("read", 0, "flip"),
+    ("write", 1, ""),
+    ("read", 1, "after_write"),
+    ("read", 0, "flip"),
+]
+
+
+def accesses(sequence=SEQUENCE):
     first = RELEASE_EDGE + HOLD_OFF
-    return [(first + number, kind, row, read) for number, (kind, row, read) in enumerate(SEQUENCE)]
+    return [(first + number, kind, row, read) for number, (kind, row, read) in enumerate(sequence)]
 
 
 def pwl(points):
@@ -198,17 +211,18 @@ def schedule(plan, path):
 
 
 def main():
-    plan = accesses()
+    plan, step_plan = accesses(), accesses(STEP_SEQUENCE)
     decks = {
         "reads": deck(plan, "reads: a row read twice, a read after its own write and flipping reads, read code fixed",
                       DEFAULT_CODE, [STEP_PS]),
-        "step": deck(plan, "step: the reads bench at the read code of the macro at ss, its step capped at "
-                     f"{STEP_PS} ps and at {STEP_PS // 2} ps", STEP_CODE, [STEP_PS, STEP_PS // 2]),
+        "step": deck(step_plan, "step: flipping reads and a read after its own write at the read code of the macro at ss, "
+                     f"its step capped at {STEP_PS} ps and at {STEP_PS // 2} ps", STEP_CODE, [STEP_PS, STEP_PS // 2]),
     }
     for name, lines in decks.items():
         with open(f"benches/{name}.sp", "w") as handle:
             handle.write("\n".join(lines) + "\n")
     schedule(plan, "benches/reads_schedule.csv")
+    schedule(step_plan, "benches/step_schedule.csv")
 
 
 if __name__ == "__main__":
