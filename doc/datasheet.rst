@@ -23,8 +23,8 @@ Features
 --------
 
 - 16 x 16 bits, one access per rising clock edge at 50 MHz
-- read access at most 6 ns from the clock edge at tt, ff, ss and sf (5.90 ns
-  worst, at ss, 1.62 V, -40 C); the macro does not read at fs, 1.62 V, 85 C
+- read access at most 6 ns from the clock edge at tt, ff, sf and fs; at ss,
+  1.62 V, -40 C read access is over 6 ns (6.16 ns)
 - 1.62 to 1.98 V, -40 to 85 C, VDDA and VDDP at the same voltage outside sleep
 - no sense amplifier, no precharge, array rails held at the supplies
 - read level trimmed at start-up by an on-chip search in at most 37 cycles,
@@ -112,15 +112,14 @@ Read
    destination pulse inside it. A rail timer, a copy of a column's N-rail load
    discharging a capacitor, closes the destination pulse after about one rail
    time constant, and never before two slow gates have run (0.80 ns at tt, 0.81
-   at ss, 0.92 at ff, 1.01 at sf, 0.69 at fs). The timing replica closes the
+   at ss, 0.90 at ff, 0.98 at sf, 0.68 at fs). The timing replica closes the
    source pulse and opens the output latch once its copy has regenerated, and
    dout changes within the read access time. dout then holds the word until the
    next read.
 
-   A read is right whatever the IOcells held before it at tt, ff, ss and sf: the
+   A read is right whatever the IOcells held before it, at every corner: the
    same word read twice in a row, a word read straight after its own write, and
-   a word read after another. At fs, 1.62 V, 85 C every read toggles the IOcells
-   and the macro does not read. See "Limits not met and open points".
+   a word read after another.
 
 Write
    With we high at a rising edge, din is loaded into the IOcells, then the IOcell
@@ -197,7 +196,8 @@ Timing
      - the only frequency run
    * - read access, clk rising to dout at half the supply
      - 6.0 ns max
-     - 2.26 to 5.90 ns at tt, ff, ss and sf, see below
+     - 2.31 to 3.19 ns at tt, ff and fs, 4.81 at sf, 6.16 at ss (over the
+       limit), see below
    * - setup and hold of we, addr, din
      - not characterised
      - every bench changes these inputs at the falling edge, 10 ns from the
@@ -256,11 +256,16 @@ every dout bit was loaded with a 20 fF MIM capacitor.
 Electrical characteristics
 --------------------------
 
-Every figure in this section is from run ci_fb84eac, the ``.ci/run`` of both
-configurations on a clean clone of commit fb84eac (tables in ``doc/data/``,
-written by ``scripts/collect_runs.py``). It is the first whole run in which the
-access benches read each row twice and read rows straight after their own write,
-with the rail timer and the search's two kinds of read.
+Every figure in this section is from run ci_b83c086, the ``.ci/run`` of both
+configurations on a clean clone of commit b83c086 (tables in ``doc/data/``,
+written by ``scripts/collect_runs.py``). It is the first whole run with the
+transient's step capped at 80 ps in every macro bench (the critical column's bench
+has since gone back to the uncapped step, to keep CI within its time); the runs before it took
+steps of up to 0.5 ns, which left read access at ss up to 0.5 ns short and read
+fs wrong. That run had not reached the leakage, retention, model and step benches
+when this was written: the leakage and retention figures below are from run
+ci_fb84eac, before the cap, and the step row's figure (0.12%) from a design run of the
+reads bench at ss, code 2.
 
 Sign-off labels the macro's rows "schematic", but the decks show what was
 simulated: the macro, critical-column, leakage and retention benches had the
@@ -289,25 +294,34 @@ extracted column with schematic periphery.
      - 0
      - 0
      - 0
-     - 496
+     - 0
      - extracted
-     - missed at fs
+     - met
    * - read access, ns, worst of 480 timed bits
      - 6.0
-     - 2.78
-     - 5.90
-     - 2.26
-     - 4.70
-     - none timed
+     - 2.79
+     - 6.16
+     - 2.31
+     - 4.81
+     - 3.19
      - extracted
-     - missed at fs
+     - missed at ss
+   * - move of read access at ss with the step cap halved, %
+     - 1.0
+     -
+     - 0.12
+     -
+     -
+     -
+     - extracted
+     - met
    * - search length, cycles
      - 40
      - 9
      - 13
      - 9
      - 13
-     - 17
+     - 21
      - extracted
      - met
    * - bit errors of the critical column, 10 mismatch samples
@@ -330,7 +344,7 @@ extracted column with schematic periphery.
      - met
    * - energy per 16-bit read at 50 MHz, pJ
      - 4.0
-     - 7.80
+     - 7.84
      -
      -
      -
@@ -458,25 +472,25 @@ Figures of the macro bench at each corner, beside the rows above:
      - 2
      - 1
      - 2
-     - 3
+     - 4
    * - bit errors at code 0 before the search (64 bits, rows 0 and 1 read twice)
      - 0
      - 0
      - 0
      - 0
-     - 24
+     - 8
    * - bit errors after the search (1088 bits)
      - 0
      - 0
      - 0
      - 0
-     - 496
+     - 0
    * - read access of reads that leave the IOcells unchanged, ns
-     - 2.76
-     - 5.90
-     - 2.26
-     - 4.70
-     - none timed
+     - 2.79
+     - 6.16
+     - 2.31
+     - 4.81
+     - 3.19
    * - write code
      - 7
      - 7
@@ -484,23 +498,23 @@ Figures of the macro bench at each corner, beside the rows above:
      - 7
      - 7
    * - energy per read, pJ (VDDA + VDDP)
-     - 7.80 (2.49 + 5.31)
-     - 6.35 (2.27 + 4.08)
-     - 12.46 (4.21 + 8.24)
-     - 6.44 (2.30 + 4.15)
-     - 6.12 (1.89 + 4.23)
+     - 7.84 (2.53 + 5.31)
+     - 6.63 (2.51 + 4.12)
+     - 12.57 (4.35 + 8.22)
+     - 6.61 (2.46 + 4.15)
+     - 6.05 (1.86 + 4.19)
    * - source pulse rp, ns
-     - 1.74
-     - 3.63
-     - 1.51
-     - 3.26
-     - 1.94
+     - 1.78
+     - 4.53
+     - 1.55
+     - 3.37
+     - 1.93
    * - destination pulse wp, ns
      - 0.80
      - 0.81
-     - 0.92
-     - 1.01
-     - 0.69
+     - 0.90
+     - 0.98
+     - 0.68
    * - generator current, uA (generator bench)
      - 15.8
      - 9.8
@@ -511,15 +525,15 @@ Figures of the macro bench at each corner, beside the rows above:
 The macro bench holds trim_en low for its first cycles, so the pass before the
 search runs at code_read 0 with the write code at 7 and the array in the user's
 hands: rows 0 and 1 are written, row 1 is read twice straight after its write,
-then row 0 twice. Code 0 read every bit right at tt, ff, ss and sf, without the
-margin that the search guarantees.
+then row 0 twice. Code 0 read every bit right at tt, ff, ss and sf, and 8 bits
+wrong at fs, without the margin that the search guarantees.
 
 The drawn column alone (``signoff/sram_column.toml``, the extracted column driven
 through the output resistance and edges of the product's drivers, with its own
 search in the deck) settled at code 1 at tt, ss, ff and sf, with read access of
 2.78, 6.08, 2.30 and 4.78 ns (printed, not a row). At fs, 1.62 V, 85 C its search
 passed first at code 4 and settled at 5, where the column read all its cells right
-in both kinds of read with 3.00 ns access, two codes above the macro's code 3.
+in both kinds of read with 3.00 ns access, one code above the macro's code 4.
 
 Levels and write code
 ---------------------
@@ -572,23 +586,26 @@ Read access against code
    Model read access against read code at each corner (lines, from
    ``model/results/access_vs_code.csv``, written by ``make model-sweep``) with the
    macro's worst trimmed read at its settled code (points, run ci_fb84eac,
-   extracted column; fs, where no read is timed, has no point).
+   before the step cap, extracted column; fs, where that run timed no read, has no
+   point).
    ``scripts/plots/read_access.py``.
 
 .. figure:: copy_failure.png
 
    The model's copy-failure probability over both levels at each corner, with the
    macro's settled read code and code 0 before the search at write code 7, white
-   where the macro read every bit right and red where it read bits wrong (fs).
+   where the macro read every bit right and red where it read bits wrong (run
+   ci_fb84eac, before the step cap, which read fs wrong; with the cap fs reads
+   every bit right at code 4, and code 0 before the search reads 8 bits wrong).
    ``scripts/plots/copy_failure.py``.
 
-The model is close to the transistors at tt (2.56 ns against the macro's 2.78)
-and ff (2.08 against 2.26), and settles the search at the macro's code at ff and
-two codes higher at tt. At ss it is 32% slow. At sf it finds no code at which a read
-that leaves the IOcell unchanged passes, so it calls for a copy failure where the
-macro reads without error. At fs it finds no such code either, as the macro's data
-columns show. Those corners' curves show where the model stands, not the macro;
-the reasons are in the design notes ("The model at the cold corners").
+The model is close to the transistors at tt (2.56 ns against the macro's 2.79)
+and ff (2.08 against 2.31), and settles the search at the macro's code at ff and
+two codes higher at tt. At ss it is 27% slow. At sf and fs it finds no code at
+which a read that leaves the IOcell unchanged passes, so it calls for a copy
+failure where the macro reads without error. Those corners' curves show where the
+model stands, not the macro; the reasons are in the design notes ("The model at
+the cold corners").
 
 Standby and retention
 ---------------------
@@ -661,21 +678,21 @@ Limits not met and open points
 
 These stand in ``signoff/pending``:
 
-- At fs, 1.62 V, 85 C the macro does not read: every read toggles the IOcells,
-  whose collapse stalls within the 0.69 ns destination pulse there, and 496 of
-  the function bench's bits are wrong. No read is timed there, so read access is
-  open at fs too. Seven attempts are recorded in the design notes ("fs, 1.62 V,
-  85 C" and "The search's guard"). Every other corner reads every bit right, in
-  reads of both kinds. The macro reads right at fs at the top read code only; a
-  search that settled five codes above its first pass reached it, but at ss and
-  sf, -40 C under mismatch that search's high codes upset the sources, so it was
-  withdrawn. Rail equalizers on for the start of the destination pulse read every
-  bit right at fs at code 3 in a schematic trial; they are not in the product.
+- Read access at ss, 1.62 V, -40 C is 6.16 ns against 6 ns, for flipping reads
+  and for reads that leave the IOcells unchanged alike; every other corner reads
+  within 6 ns. Four mends are recorded in the design notes ("Read access at ss,
+  1.62 V, -40 C"): low-threshold nfets and shorter pull-ups in the IOcell core
+  read in about 5 ns at ss but broke reads at fs, an earlier data row gave about
+  0.1 ns, and rail equalizers gave nothing on the schematic column. The drawn
+  foot couples the IOcell's own control lines unequally onto its two nodes, and
+  the unchanged reads at ss then leave the copy with their split the wrong way
+  and recover late; that layout is the next attempt.
 - In the critical column under mismatch at ss, 1.62 V, -40 C (design run, six
-  fixed-seed samples) every bit was read right, but read access was 6.06 to
-  6.46 ns in five of the six samples, against 6 ns. The sign-off's mismatch row
-  is at tt only.
-- Energy per read is 7.80 pJ at tt against 4.0, after three recorded attempts
+  fixed-seed samples, steps of up to 0.5 ns) every bit was read right, but read
+  access was 6.06 to 6.46 ns in five of the six samples, against 6 ns. No
+  mismatch run at ss has been made with the capped step, which lengthens read
+  access there. The sign-off's mismatch row is at tt only.
+- Energy per read is 7.84 pJ at tt against 4.0, after three recorded attempts
   (8.4, 7.68 and 7.19 pJ) and the rail timer added since. The copies in the 16
   columns take 2.0 pJ and the pulse generator 1.3 pJ, each over its budget line.
   The 1.5 pJ stretch row is missed too.
@@ -683,16 +700,14 @@ These stand in ``signoff/pending``:
 Open points that no row catches:
 
 - The model agrees with the macro at tt and ff only (within 9%). At ss its read
-  access is 35% long, and at sf it finds no code at which a read that leaves the
-  IOcell unchanged passes, where the macro reads every bit right. ``.ci/run``
-  prints the model's access beside the macro's at every corner.
-- The search at ss settles at code 2, and its read access of 5.90 ns keeps 2%
-  of margin against 6 ns. A design bench of single reads at ss, code 3 took 6.04
-  and 6.07 ns for reads straight after a write.
-- At ss, 1.62 V, -40 C the IOcells that a read leaves unchanged regenerate about
-  1.1 ns after the output latch has opened (reads bench, code 3). The latch is
-  transparent until the clock falls, so dout is right and moves only where a
-  write came between, but q_en has no margin for these reads there.
+  access is 27% long, and at sf and fs it finds no code at which a read that
+  leaves the IOcell unchanged passes, where the macro reads every bit right.
+  ``.ci/run`` prints the model's access beside the macro's at every corner.
+- At ss, 1.62 V, -40 C the IOcells regenerate after the output latch has opened:
+  0.15 to 0.17 ns after it in flipping reads and 0.52 to 0.55 ns after it in reads
+  that leave them unchanged (reads bench, code 2, extracted column, 80 ps step
+  cap). The latch is transparent until the clock falls, so dout is right, but it
+  waits for the IOcells, and that sets the read access at ss.
 - The read code step of the generator takes 20.9 ns at ss against a 10 ns design
   target, and the read line rises in up to 2.5 ns at the low codes at sf against
   0.6 ns.

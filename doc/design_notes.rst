@@ -3308,15 +3308,79 @@ read every bit right in each run:
      - 6.64
      - about 2700
 
-Every macro bench (macro, critical column, leakage, retention, access breakdown, model
-macro) and the reads bench now run at reltol 1e-3 with the step capped at 80 ps
-(``STEP_PS`` in ``scripts/gen_macro_bench.py`` and ``scripts/gen_reads_bench.py``).
-Halving the cap to 40 ps moved the worst read access by 0.12% and any one read by at
-most 0.7%. The step bench (``benches/step.sp``, typed out by
-``scripts/gen_reads_bench.py``) runs the reads bench at ss, code 2 twice in one deck, at
-80 and at 40 ps, and the row read_access_step of ``signoff/portless_sram.toml`` holds the
-move of the worst read access within 1%. The column bench already ran at reltol 1e-3
+Every macro bench but the critical column (macro, leakage, retention, access breakdown,
+model macro) and the reads bench now run at reltol 1e-3 with the step capped at 80 ps
+(``STEP_PS`` in ``scripts/gen_macro_bench.py``, which ``scripts/gen_reads_bench.py``
+takes). Halving the cap to 40 ps moved the worst read access of the reads bench by 0.12%
+and any one read by at most 0.7%. The step bench (``benches/step.sp``, typed out by
+``scripts/gen_reads_bench.py``) runs a shorter sequence of the reads bench at ss, code 2
+(two flipping reads and a read straight after its own write while dout holds the other
+word, the slowest kind at ss) twice in one deck, at 80 and at 40 ps, and the row
+read_access_step of ``signoff/portless_sram.toml`` holds the move of its worst read access
+within 1%. The sign-off runs its rows in the order of the limits file and then the
+configuration's own, so the step bench starts last; its sequence is short for that
+reason. The column bench already ran at reltol 1e-3
 with a 37 ps step, and the pulse bench at 10 ps.
+
+The critical column keeps the uncapped step at reltol 3e-3, to keep CI within its two
+hours. The clean-clone run of ``.ci/run`` on b83c086, with every macro bench capped,
+had run for 102 minutes on 8 cores and not finished: the five macro runs took about 75
+minutes each beside the
+rest, the ten critical-column samples about 27 minutes each in the three remaining
+slots, and the step bench started last. At tt, in three fixed-seed samples (design runs,
+extracted column), the 80 ps cap left every bit right and moved read access by 0.5%,
+0.1% and 1.7% (2.694, 2.620, 2.665 ns uncapped against 2.680, 2.618, 2.710 ns), and moved
+the third sample's settled code from 3 to 1. The critical column's printed timing is
+therefore not a converged figure; its row, bit errors under mismatch, read every bit
+right both ways. The figures of the critical column in the README and the datasheet are
+from that run of b83c086, at the 80 ps cap.
+
+The whole macro bench at each corner (extracted column), at a 40 ps cap in design runs
+and at 80 ps in the clean-clone run of ``.ci/run`` on b83c086, read every bit right and
+settled at the same code in the same number of cycles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code, cycles
+     - read access at 40 ps (ns)
+     - at 80 ps (ns)
+     - rp, wp at 80 ps (ns)
+     - energy at 80 ps (pJ)
+   * - tt, 1.8 V, 25 C
+     - 1, 9
+     - 2.795
+     - 2.788
+     - 1.78, 0.80
+     - 7.84
+   * - ss, 1.62 V, -40 C
+     - 2, 13
+     - 6.195
+     - 6.165
+     - 4.53, 0.81
+     - 6.63
+   * - ff, 1.98 V, 85 C
+     - 1, 9
+     - 2.318
+     - 2.312
+     - 1.55, 0.90
+     - 12.57
+   * - sf, 1.62 V, -40 C
+     - 2, 13
+     - 4.839
+     - 4.807
+     - 3.37, 0.98
+     - 6.61
+   * - fs, 1.62 V, 85 C
+     - 4, 21
+     - 3.189
+     - 3.187
+     - 1.93, 0.68
+     - 6.05
+
+Before the cap the sign-off's run of fb84eac had read 5.90 ns at ss and 4.70 ns at sf, and
+496 bits wrong at fs, where the search settled at code 3 in 17 cycles.
 
 The reads that leave the IOcells unchanged are the least settled figure: they resolve
 from a split of 1 to 2 mV, which the IOcell's own push on its rails leaves against the
@@ -3327,8 +3391,8 @@ the nominal runs do not model; the critical column's mismatch samples read them 
 Read access at ss, 1.62 V, -40 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the step resolved the macro reads in 6.20 ns at ss against 6.0 (design run at a 40 ps
-cap, extracted column).
+With the step resolved the macro reads in 6.16 ns at ss against 6.0 (clean-clone run of
+``.ci/run`` on b83c086, 80 ps cap, extracted column; 6.20 ns in a design run at 40 ps).
 One read at ss, code 2 (reads bench, cap 40 ps, extracted column), in ns from the clock
 pin at half the supply: the read clock 0.51, the start gate 0.84, the data row enabled
 1.17, wp from 1.10 to 1.92; the replica's df at 0.55 of the supply at 4.78, 2.86 ns after

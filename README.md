@@ -55,9 +55,11 @@ run of the macro at tt.
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit fb84eac,
-which ran `signoff run` on both configurations (`doc/data/`, written by
-`make datasheet-data` from that run). The macro has the drawn column extracted in
+The macro, critical-column, hold, generator, logic and flow figures below are from
+the `.ci/run` on a clean clone of commit b83c086, read from its run folders before it
+had finished; a row that names another run is from that run, and the drawn column's
+rows are from the run of fb84eac (`doc/data/` still holds that run's tables). The
+macro has the drawn column extracted in
 every column's place, the replica's too, with the periphery (decoder, row drivers,
 pulse generator, generator) as schematic; the sign-off therefore calls its rows
 met on the schematic. Hold, leakage and retention ran on the extracted column
@@ -67,45 +69,50 @@ drivers drive it). Rows not met stand in `signoff/pending`.
 
 | row | limit | tt, 1.8 V, 25 C | ff, 1.98 V, 85 C | fs, 1.62 V, 85 C | ss, 1.62 V, -40 C | sf, 1.62 V, -40 C |
 |---|---|---|---|---|---|---|
-| bit errors, checkerboard and inverse, each row read twice, rows read after their own write (macro) | 0 | 0 | 0 | 496, missed | 0 | 0 |
-| bit errors before the search, at code 0 (macro, printed) | | 0 | 0 | 24 | 0 | 0 |
-| read code the search settled at (macro) | | 1 | 1 | 3 | 2 | 2 |
-| search length, cycles (macro) | 40 | 9 | 9 | 17 | 13 | 13 |
-| read access, ns, worst of 480 timed bits (macro) | 6.0 | 2.78 | 2.26 | none timed, missed | 5.90 | 4.70 |
-| read access of reads that leave the IOcells unchanged, ns, 64 bits (macro) | 6.0 | 2.76 | 2.26 | none timed | 5.90 | 4.70 |
-| destination pulse wp, ns (macro) | | 0.80 | 0.92 | 0.69 | 0.81 | 1.01 |
-| energy per read, pJ (macro; VDDA + VDDP) | 4.0 at tt | 7.80 (2.49 + 5.31), missed | 12.46 | 6.12 | 6.35 | 6.44 |
-| critical column, 10 mismatch samples: bit errors; read access, ns | 0 | 0 in every sample; 2.60 to 2.70 | | | | |
-| array standby leakage, nA, and errors after sleep (leakage bench) | 500 at ff | | 17.8, 0 errors | | | |
-| retention at vdd_retention, bits (stretch) | 0 | 0 | | | | |
+| bit errors, checkerboard and inverse, each row read twice, rows read after their own write (macro) | 0 | 0 | 0 | 0 | 0 | 0 |
+| bit errors before the search, at code 0 (macro, printed) | | 0 | 0 | 8 | 0 | 0 |
+| read code the search settled at (macro) | | 1 | 1 | 4 | 2 | 2 |
+| search length, cycles (macro) | 40 | 9 | 9 | 21 | 13 | 13 |
+| read access, ns, worst of 480 timed bits (macro) | 6.0 | 2.79 | 2.31 | 3.19 | 6.16, missed | 4.81 |
+| read access of reads that leave the IOcells unchanged, ns, 64 bits (macro) | 6.0 | 2.79 | 2.31 | 3.19 | 6.16 | 4.81 |
+| move of read access with the step cap halved from 80 to 40 ps, % (design run of the reads bench) | 1.0 at ss | | | | 0.12 | |
+| source pulse rp, ns (macro) | | 1.78 | 1.55 | 1.93 | 4.53 | 3.37 |
+| destination pulse wp, ns (macro) | | 0.80 | 0.90 | 0.68 | 0.81 | 0.98 |
+| energy per read, pJ (macro; VDDA + VDDP) | 4.0 at tt | 7.84 (2.53 + 5.31), missed | 12.57 | 6.05 | 6.63 | 6.61 |
+| critical column, 10 mismatch samples: bit errors; read access, ns (80 ps cap) | 0 | 0 in every sample; 2.62 to 2.73 | | | | |
+| array standby leakage, nA, and errors after sleep (leakage bench; run of fb84eac, before the cap) | 500 at ff | | 17.8, 0 errors | | | |
+| retention at vdd_retention, bits (stretch; run of fb84eac, before the cap) | 0 | 0 | | | | |
 | hold margin, mV, worst of both temperatures and 10 samples | 100 | | 518 | 485 | 445 | 432 |
 | follower phase margin, deg (generator bench) | 45 | 62.2 | 73.1 | 60.1 | 50.5 | 62.0 |
 | generator wake, ns (generator bench) | 40 | 22.0 | 17.2 | 27.8 | 38.5 | 30.4 |
 | drawn column: bit errors, both values in all 16 cells, read twice | 0 | 0 | 0 | 0 | 0 | 0 |
 | drawn column: read code; read access, ns (printed) | | 1; 2.78 | 1; 2.30 | 5; 3.00 | 1; 6.08 | 1; 4.78 |
-| model read access against the macro's, % (model bench, tt) | 15 | 7.78 (2.557 against 2.773 ns) | | | | |
+| model read access against the macro's, % (model bench, tt; run of fb84eac, before the cap) | 15 | 7.78 (2.557 against 2.773 ns) | | | | |
 | model read access beside the macro's, ns (printed) | | 2.56 | 2.08 | none | 7.80 | none |
 | search testbench around the model: failures; unknown outputs after reset | 0; 0 | 0; 0 | | | | |
 | trim_search through the flow: route violations; slack at ss 1.60 V 100 C and ff 1.95 V -40 C, ns, 5% derate | 0; 0 | 0; 0.865; 0.104 | | | | |
 
 The drawn column is 3.68 by 90.8 um, 334.13 um2 in LVS, with zero DRC errors
-and an LVS match. Every read is right whatever the IOcells held at tt, ff, ss and
-sf. At fs, 1.62 V, 85 C every read toggles the IOcells, and the function and read
-access rows stay open there after seven recorded attempts (doc/design_notes.rst,
-"fs, 1.62 V, 85 C" and "The search's guard"): a search that settled five codes
-above its first pass read fs right, but upset sources under mismatch at ss and sf,
--40 C, and was withdrawn. Under mismatch at ss (design run, six samples) the
-critical column reads right but in up to 6.46 ns, a row of `signoff/pending`.
-The model bench's macro run now starts at trim_done; in the clean-clone run of
-e2a99fb it gave 7.07% (2.557 against 2.752 ns), and that run's other macro figures
-equal the table's. Its macro run at ff was killed for memory (doc/design_notes.rst,
-"Bench and script failures"). The energy row is missed after three recorded attempts. All
-five planted faults were caught. The whole `.ci/run` took 227.8 CPU minutes (the
-macro's configuration 222.9, of which the macro 109.8 and the critical column
-55.1) and 37.5 minutes on 8 cores, against 283.2 CPU minutes and 46.3 minutes in
-the clean-clone run before (a repeat on 89ab048 took 245.3 and 40.7); it is still
-over the 180 CPU minutes that a 2-core machine allows for, and `.ci/run` prints the
-figure at its end.
+and an LVS match. Every read is right whatever the IOcells held, at every corner.
+Every macro bench but the critical column caps the transient's step at 80 ps
+(the critical column keeps the old step to keep CI within two hours, and prints its
+timing unconverged); before, steps of up to
+0.5 ns ended the IOcells' regeneration early, which left read access at ss up to
+0.5 ns short and read fs wrong (doc/design_notes.rst, "Time step of the macro
+benches"). Read access at ss, 1.62 V, -40 C is 6.16 ns against 6.0, a row of
+`signoff/pending` after four recorded attempts (doc/design_notes.rst, "Read access
+at ss, 1.62 V, -40 C"). Under mismatch at ss (design run, six samples, with the
+old step) the critical column reads right but in up to 6.46 ns, a row of
+`signoff/pending`. The energy row is missed after three recorded attempts.
+The clean-clone `.ci/run` of b83c086, with every macro bench capped, was still
+running after 102 minutes on 8 cores, against 37.5 minutes for the run of fb84eac
+before the cap: the five macro runs took about 75 minutes each, the ten
+critical-column samples about 27 minutes each in the three slots left, and the
+step bench started last. The critical column has since gone back to the uncapped
+step. The leakage, retention, model and step figures above are from the runs that
+the table names, since that run had not reached them when this was written; its
+faults and the drawn column's configuration were not seen. `.ci/run` is far over the 180 CPU
+minutes that a 2-core machine allows for, and prints its figure at its end.
 
 ## Sign-off
 
