@@ -152,14 +152,20 @@ def report(results):
     return lines
 
 
+def load_reads_trace(path):
+    """A trace that holds every column measure() reads."""
+    trace = load_trace(path)
+    wanted = ["clk", "wp", "io_axs", "q_en"] + [f"{name}{bit}" for name in ("dout", "split") for bit in range(BITS)]
+    if missing := [name for name in wanted if name not in trace]:
+        raise TraceError(f"{path} lacks {' '.join(missing)}")
+    return trace
+
+
 def main(argv):
     if len(argv) != 1:
         raise TraceError("usage: reads_post.py SCHEDULE")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    trace = load_trace(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "out.txt"))
-    wanted = ["clk", "wp", "io_axs", "q_en"] + [f"{name}{bit}" for name in ("dout", "split") for bit in range(BITS)]
-    if missing := [name for name in wanted if name not in trace]:
-        raise TraceError(f"trace lacks {' '.join(missing)}")
+    trace = load_reads_trace(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "out.txt"))
     for line in report(measure(trace, load_schedule(argv[0]), vdd)):
         print(line)
     return 0

@@ -12,9 +12,7 @@ import os
 import sys
 
 import reads_post
-from macro_post import TraceError, load_trace
-
-WANTED = ["clk", "wp", "io_axs", "q_en"] + [f"{name}{bit}" for name in ("dout", "split") for bit in range(reads_post.BITS)]
+from macro_post import TraceError
 
 
 def accesses(results):
@@ -43,10 +41,7 @@ def compare(coarse, fine):
 
 
 def run(directory, schedule, step, vdd):
-    path = os.path.join(directory, f"out_{step}ps.txt")
-    trace = load_trace(path)
-    if missing := [name for name in WANTED if name not in trace]:
-        raise TraceError(f"{path} lacks {' '.join(missing)}")
+    trace = reads_post.load_reads_trace(os.path.join(directory, f"out_{step}ps.txt"))
     return reads_post.measure(trace, schedule, vdd)
 
 
