@@ -510,7 +510,7 @@ def din_drivers(sheet):
     c.box(POLY, 850, -24620, 1180, -24350)
     for x, y in ((185, -25875), (-1130, -25875), (1015, -24485)):
         c.square(LICON, x, y, 170)
-    c.box(NPC, -1320, -26060, 365, -25690)
+    c.box(NPC, -1320, -26060, 370, -25690)                # 0.1 past the dinb poly contact (licon.15)
     c.box(NPC, 830, -24670, 1200, -24300)
 
     # dinb: drain of XI1 to the gates of XI2
