@@ -735,6 +735,9 @@ Failures met while drawing:
 - Magic licon.9 and psdm.5a. A poly contact must be 0.235 um from p+ diffusion,
   taps included. The latch's outer q_en and q_enb contacts were 0.19 um from the
   ptap row, so the latch and buffer rows moved down 45 nm.
+- KLayout licon.15, which the sign-off's DRC deck does not run. The npc over the
+  din drivers' gate contacts enclosed the dinb contact by 0.095 um, under 0.1 um;
+  the npc now reaches 0.1 um past it.
 - Periphery pitch. At 0.43 um poly pitch a gate contact does not fit beside a li
   strap in the next source or drain. Such contacts moved into widened regions
   (0.40 um) or onto the strips' outer sides, and the latch's complementary gates
